@@ -1,0 +1,143 @@
+// ----------------------------------------------------------------------------
+// kabsar_ctrl.sv: offset calibration and SAR conversion sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module kabsar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    output logic       samp_top,
+    output logic       samp_in,
+    output logic       ref_en,
+    output logic [9:0] dac,
+    output logic       comp_clk,
+    output logic [4:0] trim_p,
+    output logic [4:0] trim_n,
+    output logic [9:0] data,
+    output logic       valid,
+    output logic       cal_done,
+    output logic       sampling
+);
+
+    // ---- Sequence constants
+    localparam logic [1:0] IDLE      = 2'd0;
+    localparam logic [1:0] CALIBRATE = 2'd1;
+    localparam logic [1:0] CONVERT   = 2'd2;
+
+    localparam logic [4:0] CAL_SIGN  = 5'd8;
+    localparam logic [4:0] CAL_LAST  = 5'd13;
+    localparam logic [4:0] TRACK_END = 5'd7;
+    localparam logic [4:0] SAMPLE    = 5'd8;
+    localparam logic [4:0] HOLD      = 5'd9;
+    localparam logic [4:0] CONV_LAST = 5'd19;
+
+    localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
+    localparam logic [4:0] TRIM_TOP  = 5'b1_0000;
+
+    logic [1:0] mode, mode_next;
+    logic [4:0] cycle, cycle_next;
+    logic       fire;
+    logic       first_decision;
+
+    // ---- Cycle counter
+    // IDLE lasts from reset to the first rising edge, so c = 0 is a whole cycle.
+    always_comb begin
+        mode_next  = mode;
+        cycle_next = cycle + 5'd1;
+        case (mode)
+            IDLE: begin
+                mode_next  = CALIBRATE;
+                cycle_next = 5'd0;
+            end
+            CALIBRATE:
+                if (cycle == CAL_LAST) begin
+                    mode_next  = CONVERT;
+                    cycle_next = 5'd0;
+                end
+            default:
+                if (cycle == CONV_LAST)
+                    cycle_next = 5'd0;
+        endcase
+    end
+
+    wire calibrating      = mode == CALIBRATE;
+    wire converting       = mode == CONVERT;
+    wire calibrating_next = mode_next == CALIBRATE;
+    wire converting_next  = mode_next == CONVERT;
+
+    // ---- Trial masks
+    wire [4:0] trim_mask = TRIM_TOP >> (cycle - (CAL_SIGN + 5'd1));
+    wire [9:0] dac_mask  = MID_SCALE >> (cycle - (HOLD + 5'd1));
+    wire       trim_keep = comp == first_decision;
+
+    // ---- Registers
+    // Every switch control is a flop decoded from the next state, so no
+    // decoder glitch reaches a switch gate in the core.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode           <= IDLE;
+            cycle          <= 5'd0;
+            samp_top       <= 1'b0;
+            samp_in        <= 1'b0;
+            ref_en         <= 1'b0;
+            fire           <= 1'b0;
+            sampling       <= 1'b0;
+            dac            <= MID_SCALE;
+            trim_p         <= 5'd0;
+            trim_n         <= 5'd0;
+            first_decision <= 1'b0;
+            cal_done       <= 1'b0;
+            data           <= 10'd0;
+            valid          <= 1'b0;
+        end else begin
+            mode  <= mode_next;
+            cycle <= cycle_next;
+
+            // switch states of the coming cycle
+            samp_top <= calibrating_next
+                        | (converting_next && cycle_next != 5'd0 && cycle_next <= TRACK_END);
+            samp_in  <= converting_next && cycle_next != 5'd0 && cycle_next <= SAMPLE;
+            ref_en   <= calibrating_next || (converting_next && cycle_next > HOLD);
+            fire     <= (calibrating_next && cycle_next >= CAL_SIGN)
+                        || (converting_next && cycle_next > HOLD);
+            sampling <= converting_next && cycle_next >= HOLD;
+            valid    <= converting && cycle == CONV_LAST;
+
+            // offset search: sign at s = 0, then five magnitude bits
+            if (calibrating && cycle == CAL_SIGN) begin
+                first_decision <= comp;
+                if (comp)
+                    trim_p <= TRIM_TOP;
+                else
+                    trim_n <= TRIM_TOP;
+            end else if (calibrating && cycle > CAL_SIGN) begin
+                if (first_decision)
+                    trim_p <= (trim_keep ? trim_p : trim_p & ~trim_mask) | (trim_mask >> 1);
+                else
+                    trim_n <= (trim_keep ? trim_n : trim_n & ~trim_mask) | (trim_mask >> 1);
+            end
+            if (calibrating && cycle == CAL_LAST)
+                cal_done <= 1'b1;
+
+            // successive approximation, bit 9 tried first
+            if (calibrating_next)
+                dac <= MID_SCALE;
+            else if (converting && cycle == HOLD)
+                dac <= MID_SCALE;
+            else if (converting && cycle > HOLD)
+                dac <= (comp ? dac : dac & ~dac_mask) | (dac_mask >> 1);
+            if (converting && cycle == CONV_LAST)
+                data <= {dac[9:1], comp};
+        end
+    end
+
+    // ---- Comparator clock
+    // fire changes just after the rising edge, when ~clk is already low, so
+    // the AND only ever switches through its ~clk input and cannot glitch.
+    // comp_clk therefore rises with the falling edge and falls with the next
+    // rising edge, while the comparator's SR latch holds comp for sampling.
+    assign comp_clk = fire & ~clk;
+
+endmodule

@@ -1,0 +1,50 @@
+// ----------------------------------------------------------------------------
+// kabsar_ctrl_cosim.sv: controller wrapper for ngspice d_cosim
+// ----------------------------------------------------------------------------
+//
+// The d_cosim vectors list each port most significant bit first, ports in
+// the order declared here. The outputs are split in two ports because the
+// Icarus shim handles at most 32 bits a port.
+//
+//   Input vector (3 nodes)          Output vector (37 nodes)
+//   node  port bit     signal       node    port bit          signal
+//   0     inputs[2]    clk          0       core[23]          samp_top
+//   1     inputs[1]    rst_n        1       core[22]          samp_in
+//   2     inputs[0]    comp         2       core[21]          ref_en
+//                                   3..12   core[20:11]       dac[9:0]
+//                                   13      core[10]          comp_clk
+//                                   14..18  core[9:5]         trim_p[4:0]
+//                                   19..23  core[4:0]         trim_n[4:0]
+//                                   24..33  status[12:3]      data[9:0]
+//                                   34      status[2]         valid
+//                                   35      status[1]         cal_done
+//                                   36      status[0]         sampling
+//
+// Nodes 0 to 23 follow the control ports of kabsar_core in order.
+
+`timescale 1ns / 1ps
+
+module kabsar_ctrl_cosim (
+    input  logic [2:0]  inputs,
+    output logic [23:0] core,
+    output logic [12:0] status
+);
+
+    kabsar_ctrl ctrl (
+        .clk      (inputs[2]),
+        .rst_n    (inputs[1]),
+        .comp     (inputs[0]),
+        .samp_top (core[23]),
+        .samp_in  (core[22]),
+        .ref_en   (core[21]),
+        .dac      (core[20:11]),
+        .comp_clk (core[10]),
+        .trim_p   (core[9:5]),
+        .trim_n   (core[4:0]),
+        .data     (status[12:3]),
+        .valid    (status[2]),
+        .cal_done (status[1]),
+        .sampling (status[0])
+    );
+
+endmodule

@@ -1,0 +1,301 @@
+// ----------------------------------------------------------------------------
+// kabsar_ctrl_tb.sv: self-checking testbench of the Kabsar controller
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module kabsar_ctrl_tb;
+
+    // ---- Settings
+    localparam real PERIOD    = 1000.0;
+    localparam real VREF      = 1.0;
+    localparam real TRIM_STEP = 0.75e-3;
+    localparam int  CAL_CYCLES  = 14;
+    localparam int  CONV_CYCLES = 20;
+    localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
+
+    // ---- Device under test
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       comp = 1'b0;
+    logic       samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
+    logic [9:0] dac, data;
+    logic [4:0] trim_p, trim_n;
+
+    kabsar_ctrl dut (.*);
+
+    // rising edges at 500 + 1000 n, falling edges at 1000 n
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ---- Scoreboard
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok)
+            passed++;
+        else begin
+            failed++;
+            if (failed <= 25)
+                $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    // ---- Core stand-in
+    // Top plates at vcm give the comparator 0 V, otherwise the held input
+    // less the trial level. comp follows the SR latch: it changes only when
+    // comp_clk rises, and comp = 1 means the trip point is below the input.
+    real vos_raw = 0.0;
+    real vin = 0.0;
+    real vin_held = 0.0;
+
+    function automatic real vos_trimmed();
+        return vos_raw + TRIM_STEP * (real'(int'(trim_p)) - real'(int'(trim_n)));
+    endfunction
+
+    function automatic real trial_level(input logic [9:0] code);
+        return real'(int'(code)) * VREF / 512.0 - VREF;
+    endfunction
+
+    function automatic int ideal_code(input real v);
+        real x;
+        x = $floor((v + VREF) * 512.0 / VREF);
+        if (x < 0.0)
+            return 0;
+        if (x > 1023.0)
+            return 1023;
+        return int'(x);
+    endfunction
+
+    always @(negedge samp_top)
+        if (rst_n && samp_in)
+            vin_held = vin;
+
+    always @(posedge comp_clk)
+        comp <= (samp_top ? 0.0 : vin_held - trial_level(dac)) > vos_trimmed();
+
+    // ---- Expected sequence
+    // cycle counts rising edges since reset release, -1 in reset and until
+    // the first edge, so 0 to 13 is the calibration.
+    int cycle = -1;
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            cycle <= -1;
+        else
+            cycle <= cycle + 1;
+
+    int code_expected[$];
+    int sign_first;
+    int trim_expected;
+
+    function automatic int expected_trim(input real vos);
+        int steps;
+        if (vos < 0.0) begin
+            steps = int'($ceil(-vos / TRIM_STEP)) - 1;
+            return steps > 31 ? 31 : steps;
+        end
+        steps = int'($floor(vos / TRIM_STEP));
+        return steps > 31 ? -31 : -steps;
+    endfunction
+
+    function automatic int signed_trim();
+        return int'(trim_p) - int'(trim_n);
+    endfunction
+
+    task automatic check_reset_state(input string where);
+        check(samp_top === 1'b0 && samp_in === 1'b0 && ref_en === 1'b0,
+              {where, ": switches not open in reset"});
+        check(comp_clk === 1'b0, {where, ": comp_clk high in reset"});
+        check(trim_p === 5'd0 && trim_n === 5'd0, {where, ": trim code not cleared"});
+        check(cal_done === 1'b0 && valid === 1'b0 && sampling === 1'b0,
+              {where, ": status not cleared"});
+        check(dac === MID_SCALE && data === 10'd0, {where, ": dac or data not at reset value"});
+    endtask
+
+    // every output sampled 250 ns after each clock edge
+    task automatic check_cycle(input bit low_half);
+        int  k, conversion, bit_index;
+        bit  calibrating, firing;
+        logic [9:0] expected_dac;
+        logic [36:0] outputs;
+        string where;
+
+        where = $sformatf("cycle %0d %s half", cycle, low_half ? "low" : "high");
+        // reduction XOR is x when any bit is x or z
+        outputs = {samp_top, samp_in, ref_en, dac, comp_clk, trim_p, trim_n,
+                   data, valid, cal_done, sampling};
+        check((^outputs) !== 1'bx, $sformatf("%s: unknown output %b", where, outputs));
+        check(trim_p == 5'd0 || trim_n == 5'd0, {where, ": both trim banks set"});
+
+        if (cycle < 0) begin
+            check_reset_state(where);
+            return;
+        end
+
+        calibrating = cycle < CAL_CYCLES;
+        k = (cycle - CAL_CYCLES) % CONV_CYCLES;
+        conversion = (cycle - CAL_CYCLES) / CONV_CYCLES;
+
+        if (calibrating) begin
+            firing = cycle >= 8;
+            check(samp_top === 1'b1 && samp_in === 1'b0 && ref_en === 1'b1,
+                  {where, ": calibration switch state"});
+            check(dac === MID_SCALE, {where, ": dac not at mid-scale in calibration"});
+            check(cal_done === 1'b0 && valid === 1'b0 && sampling === 1'b0,
+                  {where, ": status during calibration"});
+            if (cycle <= 8)
+                check(trim_p === 5'd0 && trim_n === 5'd0, {where, ": trim set before the sign"});
+        end else begin
+            firing = k >= 10;
+            check(samp_top === (k >= 1 && k <= 7), {where, ": samp_top"});
+            check(samp_in === (k >= 1 && k <= 8), {where, ": samp_in"});
+            check(ref_en === (k >= 10), {where, ": ref_en"});
+            check(sampling === (k >= 9), {where, ": sampling"});
+            check(valid === (k == 0 && conversion >= 1), {where, ": valid"});
+            check(cal_done === 1'b1, {where, ": cal_done low after calibration"});
+            check(signed_trim() == trim_expected,
+                  $sformatf("%s: trim code %0d, expected %0d", where, signed_trim(), trim_expected));
+            if (k == 0 && conversion >= 1)
+                check(data == code_expected[conversion - 1],
+                      $sformatf("%s: data %0d, expected %0d", where, data,
+                                code_expected[conversion - 1]));
+            if (k >= 10) begin
+                bit_index = 19 - k;
+                expected_dac = 10'(code_expected[conversion]);
+                expected_dac = (expected_dac >> (bit_index + 1)) << (bit_index + 1);
+                expected_dac[bit_index] = 1'b1;
+                check(dac === expected_dac,
+                      $sformatf("%s: dac %b, expected %b", where, dac, expected_dac));
+            end
+        end
+
+        check(comp_clk === (low_half && firing), {where, ": comp_clk level"});
+    endtask
+
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        check_cycle(1'b0);
+    end
+
+    always @(negedge clk) begin
+        #(PERIOD / 4);
+        check_cycle(1'b1);
+    end
+
+    // record the expected code of each conversion at its sampling instant,
+    // shifted by the offset left after calibration (large where the raw
+    // offset is beyond the trim range)
+    always @(negedge samp_top)
+        if (rst_n && samp_in)
+            code_expected.push_back(ideal_code(vin - vos_trimmed()));
+
+    // ---- Calibration result
+    always @(posedge cal_done) begin
+        real residual;
+        residual = vos_trimmed();
+        check(signed_trim() == trim_expected,
+              $sformatf("offset %.3f mV: trim code %0d, expected %0d",
+                        vos_raw * 1e3, signed_trim(), trim_expected));
+        if (trim_expected > -31 && trim_expected < 31)
+            check(vos_raw < 0.0 ? residual < 0.0 && residual > -TRIM_STEP
+                                : residual >= 0.0 && residual < TRIM_STEP,
+                  $sformatf("offset %.3f mV: residual %.3f mV", vos_raw * 1e3, residual * 1e3));
+    end
+
+    // ---- Comparator clock edges
+    // comp_clk may rise only with a falling clock edge and fall only with a
+    // rising one or with reset, which also catches zero-width glitches.
+    always @(posedge comp_clk)
+        check(rst_n === 1'b1 && clk === 1'b0 && $time % 1000 == 0, "comp_clk rise off the falling edge");
+
+    always @(negedge comp_clk)
+        check(rst_n === 1'b0 || (clk === 1'b1 && $time % 1000 == 500),
+              "comp_clk fall off the rising edge");
+
+    always @(trim_p or trim_n)
+        if (rst_n)
+            check(trim_p == 5'd0 || trim_n == 5'd0, "trim_p and trim_n both non-zero");
+
+    // ---- Stimulus
+    real offsets[] = '{-0.3e-3, 0.4e-3, -4.1e-3, 4.2e-3, -11.7e-3, 11.6e-3,
+                       -23.3e-3, 22.9e-3, -30e-3, 30e-3, -0.05e-3, 0.02e-3};
+    real inputs[] = '{0.14, -0.42, 0.98, -0.98, 0.70, -0.14, 1.2, -1.2, 0.42, -0.70};
+    int  run = 0;
+
+    // input centred in its code, so a residual offset under half an LSB
+    // cannot move the result
+    function automatic real code_centre(input real v);
+        real lsb;
+        lsb = 2.0 * VREF / 1024.0;
+        if (v >= VREF || v <= -VREF)
+            return v;
+        return ($floor((v + VREF) / lsb) + 0.5) * lsb - VREF;
+    endfunction
+
+    task automatic release_reset(input real after_falling_edge);
+        @(negedge clk);
+        #(after_falling_edge);
+        vos_raw = offsets[run % offsets.size()];
+        trim_expected = expected_trim(vos_raw);
+        code_expected.delete();
+        run++;
+        rst_n = 1'b1;
+    endtask
+
+    // assert reset in the given cycle, high or low half, then check the
+    // switches at once and again before release
+    task automatic reset_at(input int target, input bit low_half, input real hold);
+        string where;
+        wait (cycle == target);
+        if (low_half)
+            @(negedge clk);
+        #(PERIOD / 8);
+        rst_n = 1'b0;
+        #1;
+        where = $sformatf("reset in cycle %0d %s half", target, low_half ? "low" : "high");
+        check_reset_state(where);
+        #(hold);
+        check_reset_state({where, ", before release"});
+    endtask
+
+    // a new input for each conversion, set while tracking
+    always @(posedge samp_in)
+        vin = code_centre(inputs[(run + code_expected.size()) % inputs.size()]);
+
+    // a declared initial value makes no event, so the power-on reset
+    // must be a falling edge
+    initial begin
+        #10 rst_n = 1'b0;
+        #(PERIOD * 2.3);
+        check_reset_state("power-on reset");
+
+        // reset in every calibration cycle, then a full calibration and
+        // two conversions before the next reset
+        for (int c = 0; c < CAL_CYCLES; c++)
+            for (int half = 0; half < 2; half++) begin
+                release_reset(100.0 + 50.0 * half);
+                reset_at(c, half, PERIOD * (1 + half) + 300.0);
+                release_reset(250.0);
+                reset_at(CAL_CYCLES + 2 * CONV_CYCLES + 1, 1'b0, 700.0);
+            end
+
+        // reset in every cycle of the second conversion
+        for (int k = 0; k < CONV_CYCLES; k++)
+            for (int half = 0; half < 2; half++) begin
+                release_reset(300.0);
+                reset_at(CAL_CYCLES + CONV_CYCLES + k, half, PERIOD * 2);
+            end
+
+        // long run for the free-running sequence
+        release_reset(200.0);
+        wait (cycle == CAL_CYCLES + 8 * CONV_CYCLES + 3);
+        check(code_expected.size() >= 8, "fewer than eight conversions sampled");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        // vvp -N turns $stop into exit code 1
+        if (failed != 0)
+            $stop(0);
+        $finish(0);
+    end
+
+endmodule
