@@ -82,11 +82,11 @@ cl_cal_done cal_done 0 5f
 cl_sampling sampling 0 5f
 
 * ---- Stimulus
-* Rising clock edges at 0.5 us + n us. Reset falls at 20 ns, because a
-* level held from time 0 gives the logic no edge, and is released in the
-* low half, so c = 0 starts at 2.5 us.
+* Rising clock edges at 0.5 us + n us. Reset is held from time 0, when
+* the shim's first input update gives the logic its reset edge, and is
+* released in the low half, so c = 0 starts at 2.5 us.
 vclk   clk   0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-vrst_n rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 2.2u 0 2.201u {vdd})
+vrst_n rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
 
 * Comparator answers, changed in the low half of each firing cycle as the
 * SR latch would. Sign 1 and magnitude 1 0 1 1 0 (trim_p = 22), then the
@@ -124,8 +124,13 @@ let dac_code = (v(dac9) gt vh)*512 + (v(dac8) gt vh)*256 + (v(dac7) gt vh)*128
 + + (v(dac3) gt vh)*8 + (v(dac2) gt vh)*4 + (v(dac1) gt vh)*2 + (v(dac0) gt vh)
 let trim_code = trim_p_code - trim_n_code
 let both_banks = (trim_p_code gt 0) * (trim_n_code gt 0)
+let comp_clk_high = v(comp_clk) gt vh
+let switches   = v(samp_top) + v(samp_in) + v(ref_en) + v(comp_clk) + v(cal_done)
++ + v(valid) + v(sampling)
 
 * ---- Sampled figures
+meas tran switches_reset  max  switches   from=0 to=2.4u
+meas tran dac_reset       find dac_code   at=1u
 meas tran trim_code_cal   find trim_code  at=17u
 meas tran both_banks_max  max  both_banks from=0 to=58u
 meas tran dac_cal         find dac_code   at=6u
@@ -139,25 +144,33 @@ meas tran valid_first     when v(valid)=0.6 rise=1
 meas tran sampling_first  when v(sampling)=0.6 rise=1
 meas tran samp_top_fall   when v(samp_top)=0.6 fall=1 from=17u
 meas tran samp_in_fall    when v(samp_in)=0.6 fall=1 from=17u
-meas tran comp_clk_pulses_count integ v(comp_clk) from=0 to=58u
+meas tran comp_clk_high_time integ comp_clk_high from=0 to=58u
 
 * ---- Checks
+* mismatches keeps its starting value when a measure above failed
+let mismatches = 99
 let trim_code_expected  = 22
 let data_conv0_expected = 665
 let data_conv1_expected = 358
-let comp_clk_pulses = comp_clk_pulses_count / (1.2 * 500n)
-let mismatches = (trim_code_cal ne trim_code_expected) + (data_conv0 ne data_conv0_expected)
-+ + (data_conv1 ne data_conv1_expected) + (both_banks_max ne 0) + (dac_cal ne 512)
-+ + (valid_conv0 lt vh) + (valid_after_cal gt vh)
+let comp_clk_pulses = floor(comp_clk_high_time / 500n + 0.5)
 let cal_done_us  = cal_done_rise * 1e6
 let comp_clk_us  = comp_clk_first * 1e6
 let valid_us     = valid_first * 1e6
 let sampling_us  = sampling_first * 1e6
 let samp_top_us  = samp_top_fall * 1e6
 let samp_in_us   = samp_in_fall * 1e6
+
+* edges expected within 10 ns of c = 14, c = 8.5, conversion 1 and k = 9, 8, 9
+let late_edges = (abs(cal_done_us - 16.5) gt 0.01) + (abs(comp_clk_us - 11.0) gt 0.01)
++ + (abs(valid_us - 36.5) gt 0.01) + (abs(sampling_us - 25.5) gt 0.01)
++ + (abs(samp_top_us - 24.5) gt 0.01) + (abs(samp_in_us - 25.5) gt 0.01)
+let mismatches = (trim_code_cal ne trim_code_expected) + (data_conv0 ne data_conv0_expected)
++ + (data_conv1 ne data_conv1_expected) + (both_banks_max ne 0) + (dac_cal ne 512)
++ + (valid_conv0 lt vh) + (valid_after_cal gt vh) + (comp_clk_pulses ne 26)
++ + (switches_reset gt 0.1) + (dac_reset ne 512) + late_edges
 print trim_code_cal trim_code_expected data_conv0 data_conv0_expected
 print data_conv1 data_conv1_expected comp_clk_pulses
-print cal_done_us comp_clk_us valid_us sampling_us samp_top_us samp_in_us
+print cal_done_us comp_clk_us valid_us sampling_us samp_top_us samp_in_us late_edges
 print mismatches
 .endc
 

@@ -1,0 +1,132 @@
+dac_settle: MSB settling, mid-scale step and tracking of one DAC side
+* ----------------------------------------------------------------------------
+* dac_settle.sp: MSB settling, mid-scale steps and input tracking
+* ----------------------------------------------------------------------------
+* One side of the core with its comparator in reset, in cycles of 1 us. The
+* side samples a 1.0 V input at 8 us and steps through codes 511, 1023, 512,
+* 511 and 1023 from 10 us, one a cycle. Code 511 to 1023 switches b9 alone and
+* gives the MSB tau and step, 512 to 511 the step across mid-scale. From 16 us
+* the side tracks a 0 V input for the 7 us of cycles 1 to 7, which kicks the
+* top plate about 0.5 V below vss, the worst start for the top-plate switch.
+
+.include $ROOT/spice/kabsar_ctlbuf.spice
+.include $ROOT/spice/kabsar_topsw.spice
+
+* ---- Supply, reference and mid-level
+vdd vdd 0 {vdd}
+vref refsrc 0 {vref}
+xrref refsrc vref 0 rsil w=1u l=13u
+vcm cmsrc 0 {vcm}
+xrcm cmsrc vcm 0 rsil w=1u l=13u
+cwref vref 0 300f
+cwcm  vcm  0 100f
+
+* ---- Input
+* vref until 15.5 us, then 0 V, through 1 kOhm
+vin insrc 0 pwl(0 {vref} 15.5u {vref} 15.501u 0)
+xrin insrc vin 0 rsil w=0.5u l=71u
+cwin vin 0 150f
+
+* ---- Controls from the logic
+* 1 ns edges, each through its own inverter pair as in the core
+vst st_l 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 16u 0 16.001u {vdd})
+vsi si_l 0 pwl(0 {vdd} 9u {vdd} 9.001u 0 16u 0 16.001u {vdd})
+vre re_l 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
+vb9 b9_l 0 pwl(0 0 11u 0 11.001u {vdd} 13u {vdd} 13.001u 0 14u 0 14.001u {vdd})
+vlo lo_l 0 pwl(0 0 9.5u 0 9.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
+xbst st_l st_b st vdd 0 kabsar_ctlbuf drive=1
+xbsi si_l si_b si vdd 0 kabsar_ctlbuf drive=2
+xbre re_l re_b re vdd 0 kabsar_ctlbuf drive=2
+xbd9 b9_l bn9 bp9 vdd 0 kabsar_ctlbuf drive=1
+xblo lo_l bnlo bplo vdd 0 kabsar_ctlbuf drive=1
+
+* ---- DAC side
+xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld kabsar_dac
+xtop top vcm st vdd 0 kabsar_topsw
+xin9 vin pl9 si vdd 0 kabsar_tgate
+xin8 vin pl8 si vdd 0 kabsar_tgate
+xin7 vin pl7 si vdd 0 kabsar_tgate
+xin6 vin pl6 si vdd 0 kabsar_tgate
+xin5 vin pl5 si vdd 0 kabsar_tgate
+xin4 vin pl4 si vdd 0 kabsar_tgate
+xin3 vin pl3 si vdd 0 kabsar_tgate
+xin2 vin pl2 si vdd 0 kabsar_tgate
+xin1 vin pl1 si vdd 0 kabsar_tgate
+xin0 vin pl0 si vdd 0 kabsar_tgate
+xind vin pld si vdd 0 kabsar_tgate
+xrs9 pl9 bp9  re vref vdd 0 kabsar_refsw
+xrs8 pl8 bplo re vref vdd 0 kabsar_refsw
+xrs7 pl7 bplo re vref vdd 0 kabsar_refsw
+xrs6 pl6 bplo re vref vdd 0 kabsar_refsw
+xrs5 pl5 bplo re vref vdd 0 kabsar_refsw
+xrs4 pl4 bplo re vref vdd 0 kabsar_refsw
+xrs3 pl3 bplo re vref vdd 0 kabsar_refsw
+xrs2 pl2 bplo re vref vdd 0 kabsar_refsw
+xrs1 pl1 bplo re vref vdd 0 kabsar_refsw
+xrs0 pl0 bplo re vref vdd 0 kabsar_refsw
+xrsd pld 0    re vref vdd 0 kabsar_refsw
+
+* ---- Comparator in reset
+* The P top plate drives inn as in the core. inp stands in for the N plate at vcm.
+vtz tz 0 0
+vck ck 0 0
+xcomp cmn top ck tz tz tz tz tz tz tz tz tz tz q vdd 0 kabsar_comp
+xrcmn cmsrc cmn 0 rsil w=1u l=13u
+
+.control
+set num_threads=1
+save v(top) v(pl9) v(vin) v(insrc) v(vcm)
+tran 1n 23u 0 2n
+
+* ---- Mid-scale step and settling
+let v0 = -1
+let vf = -1
+let v500 = -1
+meas tran v0 find v(top) at=10.99u
+meas tran vf find v(top) at=11.95u
+meas tran v500 find v(top) at=11.5u
+let vt1 = v0 + (vf - v0)*(1 - exp(-1))
+let vt3 = v0 + (vf - v0)*(1 - exp(-3))
+let t1 = -1
+let t3 = -1
+meas tran t1 when v(top)=vt1 rise=1 td=11u
+meas tran t3 when v(top)=vt3 rise=1 td=11u
+
+* ---- Step across mid-scale
+let v512 = -1
+let v511 = -1
+meas tran v512 find v(top) at=12.95u
+meas tran v511 find v(top) at=13.95u
+
+* ---- Tracking
+let topmin = 1
+let pl9end = -1
+let topend = -1
+let inend = -1
+meas tran topmin min v(top) from=16u to=17u
+meas tran pl9end find v(pl9) at=22.99u
+meas tran topend find v(top) at=22.99u
+meas tran inend find v(insrc) at=22.99u
+
+* ---- Figures
+* The settling error is in LSB of the differential input, so an error of one
+* top plate counts twice, as both sides move. A top plate left off vcm after
+* tracking shifts the input by its own error, since the other side's plate is
+* kicked up and settles fast.
+let lsb = 2*1.0/1024
+if v0 > -0.1 & v0 < 0.1 & vf > 0.4 & vf < 0.6 & t1 > 11u & t3 > t1 & pl9end > -0.5 & topend > 0
+  let msb_tau_ns = (t3 - t1)/2*1e9
+  let mid_step_mv = (vf - v0)*1e3
+  let settle_err_lsb = 2*abs(v500 - vf)/lsb
+  let track_err_lsb = abs(pl9end - inend)/lsb
+  let top_err_lsb = abs(topend - 0.5)/lsb
+  let mid_code_step_lsb = (v512 - v511)/((vf - v0)/512)
+  let top_kick_mv = topmin*1e3
+  print msb_tau_ns mid_step_mv settle_err_lsb mid_code_step_lsb
+  print top_kick_mv track_err_lsb top_err_lsb
+else
+  echo "dac_settle: a measure failed (v0 $&v0, vf $&vf, t1 $&t1, t3 $&t3)"
+endif
+.endc
+
+.end

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# conversion.py: codes, errors and power from whole-circuit waveforms
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+BITS = 10
+DATA = tuple(f"v(data{bit})" for bit in range(BITS - 1, -1, -1))
+
+
+class ConversionError(ValueError):
+    pass
+
+
+# ---- Waveform primitives
+def crossings(time, signal, threshold, rising=True):
+    """Times at which the signal crosses the threshold in one direction, interpolated linearly."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 2:
+        raise ConversionError("a waveform needs matching time and value vectors of two points or more")
+    above = signal > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def ideal_code(differential, vref):
+    """Ideal code of a differential input: mid-scale transition (511 to 512) at 0 V."""
+    code = np.floor((np.asarray(differential, float) + vref) * 2 ** (BITS - 1) / vref)
+    return np.clip(code, 0, 2 ** BITS - 1).astype(int)
+
+
+def code_centre(code, vref):
+    """Differential input at the centre of a code."""
+    return (np.asarray(code, float) + 0.5) * vref / 2 ** (BITS - 1) - vref
+
+
+# ---- Conversions
+def conversions(plot, vdd, vref, input_pair=("v(vinp_src)", "v(vinn_src)")):
+    """(sampling time, differential input, code) of every conversion after calibration.
+
+    The sampling instant is the fall of samp_top in a conversion, the input is read at the
+    bench's sources at that instant, and the code is read in the middle of the next valid pulse."""
+    time, half = plot[plot.scale], vdd / 2
+    done = crossings(time, plot["v(cal_done)"], half)
+    if done.size == 0:
+        raise ConversionError("cal_done never rose, so the calibration did not finish")
+    samples = crossings(time, plot["v(samp_top)"], half, rising=False)
+    samples = samples[samples > done[0]]
+    valid_rise = crossings(time, plot["v(valid)"], half)
+    valid_fall = crossings(time, plot["v(valid)"], half, rising=False)
+    differential = np.interp(samples, time, plot[input_pair[0]]) - np.interp(samples, time, plot[input_pair[1]])
+    found = []
+    for instant, vd in zip(samples, differential):
+        rise = valid_rise[valid_rise > instant]
+        if rise.size == 0:
+            break
+        fall = valid_fall[valid_fall > rise[0]]
+        if fall.size == 0:
+            break
+        middle = 0.5 * (rise[0] + fall[0])
+        levels = [np.interp(middle, time, plot[name]) for name in DATA]
+        if any(abs(level - half) < 0.25 * vdd for level in levels):
+            raise ConversionError(f"a data bit is between levels at {middle * 1e6:.3f} us")
+        code = int("".join("1" if level > half else "0" for level in levels), 2)
+        found.append((instant, vd, code))
+    if not found:
+        raise ConversionError("no conversion finished after the calibration")
+    return found
+
+
+def worst_error(found, vref):
+    """Largest |code - ideal| in LSB over a list of conversions."""
+    if not found:
+        raise ConversionError("no conversions to judge")
+    return max(abs(code - int(ideal_code(vd, vref))) for _, vd, code in found)
+
+
+# ---- Power
+def average_power(plot, supplies, start, stop):
+    """Mean power delivered into the macro's pins between start and stop.
+
+    supplies holds (pin voltage, source current) vector names; ngspice gives a source's current
+    flowing into its positive terminal, so a source that delivers power reads negative."""
+    time = plot[plot.scale]
+    if not time[0] <= start < stop <= time[-1]:
+        raise ConversionError(f"power window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    energy = 0.0
+    for voltage, current in supplies:
+        power = -np.interp(grid, time, plot[voltage]) * np.interp(grid, time, plot[current])
+        energy += np.trapezoid(power, grid)
+    return energy / (stop - start)

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# test_conversion.py: code decoding, ideal codes and power
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings,
+                               ideal_code, worst_error)
+from kabsar.rawfile import Plot
+
+VDD, VREF = 1.2, 1.0
+
+
+def test_ideal_code_transitions():
+    lsb = 2 * VREF / 1024
+    assert ideal_code(0.0, VREF) == 512
+    assert ideal_code(-1e-9, VREF) == 511
+    assert ideal_code(-VREF + 0.5 * lsb, VREF) == 0
+    assert ideal_code(VREF - 0.5 * lsb, VREF) == 1023
+    assert ideal_code(-2.0, VREF) == 0 and ideal_code(2.0, VREF) == 1023
+    assert ideal_code(code_centre(10, VREF), VREF) == 10
+    assert code_centre(10, VREF) == pytest.approx(-0.97949, abs=1e-5)
+
+
+def test_crossings_direction_and_place():
+    time = np.linspace(0, 4, 401)
+    wave = np.where((time % 2) < 1, 0.0, 1.0)
+    rising, falling = crossings(time, wave, 0.5), crossings(time, wave, 0.5, rising=False)
+    assert np.allclose(rising, [0.995, 2.995], atol=1e-9)
+    assert np.allclose(falling, [1.995, 3.995], atol=1e-9)
+
+
+def synthetic_run(codes, inputs, cal_done_at=14e-6, period=1e-6):
+    """Waveforms of a controller that samples at k = 8 and shows data at k = 0 of the next conversion."""
+    time = np.arange(0, cal_done_at + 20 * period * (len(codes) + 1), 10e-9)
+    cal_done = np.where(time > cal_done_at, VDD, 0.0)
+    samp_top, valid = np.zeros_like(time), np.zeros_like(time)
+    bits = {bit: np.zeros_like(time) for bit in range(10)}
+    source = np.zeros_like(time)
+    for index, (code, vd) in enumerate(zip(codes, inputs)):
+        start = cal_done_at + 20 * period * index
+        samp_top[(time > start + period) & (time < start + 8 * period)] = VDD
+        source[(time >= start) & (time < start + 20 * period)] = vd
+        shown = (time > start + 20 * period) & (time < start + 21 * period)
+        valid[shown] = VDD
+        for bit in range(10):
+            bits[bit][(time > start + 20 * period) & (time < start + 40 * period)] = VDD * ((code >> bit) & 1)
+    plot = Plot("synthetic", "Transient Analysis", "time")
+    plot.vectors = {"time": time, "v(cal_done)": cal_done, "v(samp_top)": samp_top, "v(valid)": valid,
+                    "v(vinp_src)": 0.5 + source / 2, "v(vinn_src)": 0.5 - source / 2}
+    plot.vectors |= {f"v(data{bit})": wave for bit, wave in bits.items()}
+    return plot
+
+
+def test_conversions_read_each_code():
+    codes = [10, 153, 296, 440, 583, 727, 870, 1013]
+    inputs = [code_centre(code, VREF) for code in codes]
+    found = conversions(synthetic_run(codes, inputs), VDD, VREF)
+    assert [code for _, _, code in found] == codes
+    assert np.allclose([vd for _, vd, _ in found], inputs, atol=1e-9)
+    assert worst_error(found, VREF) == 0
+
+
+def test_error_counts_both_signs():
+    codes = [12, 150]
+    inputs = [code_centre(10, VREF), code_centre(153, VREF)]
+    found = conversions(synthetic_run(codes, inputs), VDD, VREF)
+    assert worst_error(found, VREF) == 3
+    assert worst_error(list(reversed(found)), VREF) == 3
+
+
+def test_missing_calibration_fails():
+    plot = synthetic_run([512], [0.001])
+    plot.vectors["v(cal_done)"] = np.zeros_like(plot.vectors["time"])
+    with pytest.raises(ConversionError, match="cal_done"):
+        conversions(plot, VDD, VREF)
+
+
+def test_missing_vector_fails():
+    plot = synthetic_run([512], [0.001])
+    del plot.vectors["v(data3)"]
+    with pytest.raises(Exception):
+        conversions(plot, VDD, VREF)
+
+
+def test_power_of_known_load():
+    time = np.linspace(0, 10e-6, 1001)
+    plot = Plot("load", "Transient Analysis", "time")
+    current = np.where(time < 5e-6, -1e-6, -3e-6)
+    plot.vectors = {"time": time, "v(vdd)": np.full_like(time, 1.2), "i(vsup)": current}
+    assert average_power(plot, [("v(vdd)", "i(vsup)")], 0, 10e-6) == pytest.approx(2.4e-6, rel=1e-3)
+    assert average_power(plot, [("v(vdd)", "i(vsup)")], 6e-6, 9e-6) == pytest.approx(3.6e-6, rel=1e-3)
+    with pytest.raises(ConversionError):
+        average_power(plot, [("v(vdd)", "i(vsup)")], 0, 20e-6)
