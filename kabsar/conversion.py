@@ -39,14 +39,16 @@ def code_centre(code, vref):
 def conversions(plot, vdd, vref, input_pair=("v(vinp_src)", "v(vinn_src)")):
     """(sampling time, differential input, code) of every conversion after calibration.
 
-    The sampling instant is the fall of samp_top in a conversion, the input is read at the
-    bench's sources at that instant, and the code is read in the middle of the next valid pulse."""
+    The sampling instant is a fall of samp_top while samp_in is still high (k = 8), the input is
+    read at the bench's sources at that instant, and the code is read in the middle of the next
+    valid pulse. samp_top also falls at the end of a calibration, with samp_in low, which is why
+    samp_in is looked at."""
     time, half = plot[plot.scale], vdd / 2
     done = crossings(time, plot["v(cal_done)"], half)
     if done.size == 0:
         raise ConversionError("cal_done never rose, so the calibration did not finish")
     samples = crossings(time, plot["v(samp_top)"], half, rising=False)
-    samples = samples[samples > done[0]]
+    samples = samples[(samples > done[0]) & (np.interp(samples, time, plot["v(samp_in)"]) > half)]
     valid_rise = crossings(time, plot["v(valid)"], half)
     valid_fall = crossings(time, plot["v(valid)"], half, rising=False)
     differential = np.interp(samples, time, plot[input_pair[0]]) - np.interp(samples, time, plot[input_pair[1]])
@@ -67,6 +69,16 @@ def conversions(plot, vdd, vref, input_pair=("v(vinp_src)", "v(vinn_src)")):
     if not found:
         raise ConversionError("no conversion finished after the calibration")
     return found
+
+
+def trim_code(plot, instant, vdd):
+    """Signed trim code on the controller's outputs at an instant: trim_p counts up, trim_n down."""
+    time = plot[plot.scale]
+    bank = lambda side: sum(1 << bit for bit in range(5) if np.interp(instant, time, plot[f"v(trim_{side}{bit})"]) > vdd / 2)
+    positive, negative = bank("p"), bank("n")
+    if positive and negative:
+        raise ConversionError(f"both trim banks are set at {instant * 1e6:.3f} us")
+    return positive - negative
 
 
 def worst_error(found, vref):

@@ -17,10 +17,11 @@ xptl cs clkb vdd vdd sg13_lv_pmos w=0.50u l=1.00u ng=1 as=0.170p ad=0.170p ps=1.
 
 * ---- Input pair
 * W/L of 300 keeps the inversion coefficient under 0.1 at the fast corner's current.
-* Its own well is tied to cs, which gives back about 30 mV of headroom at 1.08 V.
+* The well goes to vdd, not cs. Tied to cs, the drain junctions couple the step on cs at
+* the start of each evaluation into both outputs, which inflated the trim step by 10 to 20%.
 * inp drives the outn side, so outp rises faster when inp is above inn.
-xpin outn inp cs cs sg13_lv_pmos w=45u l=0.15u ng=10 as=9.90p ad=8.55p ps=58.4u pd=48.8u
-xpip outp inn cs cs sg13_lv_pmos w=45u l=0.15u ng=10 as=9.90p ad=8.55p ps=58.4u pd=48.8u
+xpin outn inp cs vdd sg13_lv_pmos w=45u l=0.15u ng=10 as=9.90p ad=8.55p ps=58.4u pd=48.8u
+xpip outp inn cs vdd sg13_lv_pmos w=45u l=0.15u ng=10 as=9.90p ad=8.55p ps=58.4u pd=48.8u
 
 * ---- Output reset
 * small, as reset has all of the low clock phase to discharge 100 fF
@@ -28,10 +29,10 @@ xnrp outp clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=
 xnrn outn clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * ---- Integration capacitors
-* 6.45 um square, 63 fF; with the pair drain, latch input and trim banks the node
-* holds about 100 fF
-xcip outp vss cap_cmim w=6.45u l=6.45u
-xcin outn vss cap_cmim w=6.45u l=6.45u
+* 5.8 um square, 51 fF; with the pair drain, latch input and trim banks the node
+* holds about 88 fF, which sets a trim step of about 0.6 mV at slow
+xcip outp vss cap_cmim w=5.80u l=5.80u
+xcin outn vss cap_cmim w=5.80u l=5.80u
 
 * ---- Estimated wire load
 * common source across the split input pair, removed once drawn

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings,
-                               ideal_code, worst_error)
+                               ideal_code, trim_code, worst_error)
 from kabsar.rawfile import Plot
 
 VDD, VREF = 1.2, 1.0
@@ -35,19 +35,22 @@ def synthetic_run(codes, inputs, cal_done_at=14e-6, period=1e-6):
     """Waveforms of a controller that samples at k = 8 and shows data at k = 0 of the next conversion."""
     time = np.arange(0, cal_done_at + 20 * period * (len(codes) + 1), 10e-9)
     cal_done = np.where(time > cal_done_at, VDD, 0.0)
-    samp_top, valid = np.zeros_like(time), np.zeros_like(time)
+    samp_top, samp_in, valid = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    samp_top[(time > cal_done_at - 14 * period) & (time < cal_done_at)] = VDD
     bits = {bit: np.zeros_like(time) for bit in range(10)}
     source = np.zeros_like(time)
     for index, (code, vd) in enumerate(zip(codes, inputs)):
         start = cal_done_at + 20 * period * index
         samp_top[(time > start + period) & (time < start + 8 * period)] = VDD
+        samp_in[(time > start + period) & (time < start + 9 * period)] = VDD
         source[(time >= start) & (time < start + 20 * period)] = vd
         shown = (time > start + 20 * period) & (time < start + 21 * period)
         valid[shown] = VDD
         for bit in range(10):
             bits[bit][(time > start + 20 * period) & (time < start + 40 * period)] = VDD * ((code >> bit) & 1)
     plot = Plot("synthetic", "Transient Analysis", "time")
-    plot.vectors = {"time": time, "v(cal_done)": cal_done, "v(samp_top)": samp_top, "v(valid)": valid,
+    plot.vectors = {"time": time, "v(cal_done)": cal_done, "v(samp_top)": samp_top, "v(samp_in)": samp_in,
+                    "v(valid)": valid,
                     "v(vinp_src)": 0.5 + source / 2, "v(vinn_src)": 0.5 - source / 2}
     plot.vectors |= {f"v(data{bit})": wave for bit, wave in bits.items()}
     return plot
@@ -93,3 +96,22 @@ def test_power_of_known_load():
     assert average_power(plot, [("v(vdd)", "i(vsup)")], 6e-6, 9e-6) == pytest.approx(3.6e-6, rel=1e-3)
     with pytest.raises(ConversionError):
         average_power(plot, [("v(vdd)", "i(vsup)")], 0, 20e-6)
+
+
+def test_trim_code_sign_and_weight():
+    plot = synthetic_run([512], [0.001])
+    time = plot.vectors["time"]
+    for side in "pn":
+        for bit in range(5):
+            plot.vectors[f"v(trim_{side}{bit})"] = np.zeros_like(time)
+    plot.vectors["v(trim_p4)"] = np.full_like(time, VDD)
+    plot.vectors["v(trim_p1)"] = np.full_like(time, VDD)
+    assert trim_code(plot, 20e-6, VDD) == 18
+    plot.vectors["v(trim_p4)"][:] = 0
+    plot.vectors["v(trim_p1)"][:] = 0
+    plot.vectors["v(trim_n0)"][:] = VDD
+    plot.vectors["v(trim_n3)"][:] = VDD
+    assert trim_code(plot, 20e-6, VDD) == -9
+    plot.vectors["v(trim_p2)"][:] = VDD
+    with pytest.raises(ConversionError, match="both"):
+        trim_code(plot, 20e-6, VDD)

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* adc_fixture.spice: references, clock, macro and logic of every whole-circuit bench
+* ----------------------------------------------------------------------------
+* The including deck supplies vdd, rst_src and the inputs vinp_src and vinn_src.
+
+.include ../spice/kabsar_core.spice
+.include kabsar_logic.spice
+
+* ---- References
+* vref and vcm come from the bench through 100 Ohm, as from an off-macro buffer.
+vvref vref_src 0 {vref}
+vvcm  vcm_src  0 {vcm}
+rref  vref_src vref 100
+rcm   vcm_src  vcm  100
+
+* ---- Clock and reset
+* Rising edges at 0.5 us + n us.
+vclk  clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk  clk_src clk   100
+rrst  rst_src rst_n 100
+cclk  clk   0 5f
+crst  rst_n 0 5f
+
+* ---- Inputs
+rinp  vinp_src vinp 1k
+rinn  vinn_src vinn 1k
+
+* ---- Macro and controller
+xcore vinp vinn vref vcm samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 q vdd 0 kabsar_core
+xlogic clk rst_n q samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk
++ trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done sampling kabsar_logic
+
+* ---- Loads of the logic outputs
+* the data and status outputs drive about 5 fF of the chip's logic each
+cdata9 data9 0 5f
+cdata8 data8 0 5f
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+cvalid valid 0 5f
+ccal   cal_done 0 5f
+csamp  sampling 0 5f

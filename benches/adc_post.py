@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# adc_post.py: figures of the whole-circuit runs
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kabsar.conversion import (average_power, conversions, crossings, ideal_code,  # noqa: E402
+                               trim_code, worst_error)
+from kabsar.rawfile import read  # noqa: E402
+
+PERIOD = 1e-6
+
+
+def run(name):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    return read(folder / f"{name}.raw")[-1], vdd, vref
+
+
+def expect(found, count, bench):
+    if len(found) != count:
+        sys.exit(f"{bench}: {len(found)} conversions finished, {count} expected")
+
+
+def calibrations(plot, vdd):
+    """Instants at which a calibration finished, with the code it left."""
+    done = crossings(plot[plot.scale], plot["v(cal_done)"], vdd / 2)
+    return [(instant, trim_code(plot, instant + 0.5 * PERIOD, vdd)) for instant in done]
+
+
+# ---- adc_dc: eight DC inputs, error and power
+def dc():
+    plot, vdd, vref = run("adc_dc")
+    found = conversions(plot, vdd, vref)
+    expect(found, 8, "adc_dc")
+    for index, (_, _, code) in enumerate(found):
+        print(f"code_{index} = {code}")
+    print(f"max_err_lsb = {worst_error(found, vref)}")
+    start, code = calibrations(plot, vdd)[0]
+    supplies = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
+    print(f"p_uw = {average_power(plot, supplies, start, start + 8 * 20 * PERIOD) * 1e6:.4f}")
+    print(f"trim_code = {code}")
+
+
+# ---- adc_reset: code after a reset in mid-conversion, and a conversion after it
+def reset():
+    plot, vdd, vref = run("adc_reset")
+    held = calibrations(plot, vdd)
+    if len(held) != 2:
+        sys.exit(f"adc_reset: {len(held)} calibrations finished, 2 expected")
+    found = conversions(plot, vdd, vref)
+    after = [entry for entry in found if entry[0] > held[1][0]]
+    expect(after, 1, "adc_reset")
+    _, vd, code = after[0]
+    print(f"trim_code_first = {held[0][1]}")
+    print(f"trim_code_second = {held[1][1]}")
+    print(f"trim_code_change = {abs(held[1][1] - held[0][1])}")
+    print(f"code_after_reset = {code}")
+    print(f"conv_err_lsb = {abs(code - int(ideal_code(vd, vref)))}")
+
+
+# ---- adc_psrr: code movement under the supply wave
+def psrr():
+    plot, vdd, vref = run("adc_psrr")
+    found = conversions(plot, vdd, vref)
+    expect(found, 4, "adc_psrr")
+    codes = [code for _, _, code in found]
+    quiet = codes[0]
+    for index, code in enumerate(codes):
+        print(f"code_{index} = {code}")
+    print(f"trim_code_quiet = {calibrations(plot, vdd)[0][1]}")
+    print(f"trim_code_wave = {calibrations(plot, vdd)[-1][1]}")
+    print(f"code_shift_lsb = {max(abs(code - quiet) for code in codes[1:])}")
+
+
+if __name__ == "__main__":
+    {"dc": dc, "reset": reset, "psrr": psrr}[sys.argv[1]]()

@@ -1,0 +1,34 @@
+Kabsar whole circuit: reset in mid-conversion, calibrate again, convert
+* ----------------------------------------------------------------------------
+* adc_reset.sp: calibration after a reset at k = 12
+* ----------------------------------------------------------------------------
+
+.include adc_fixture.spice
+
+.param vdd=1.2 vref=1.0 vcm=0.5
+.param lsb={2*vref/1024}
+.param vd={1013.5*lsb-vref}
+
+* ---- Supply and reset
+* The first calibration runs from 2.5 us and the conversion of +0.98 V from
+* 16.5 us. Reset is asserted at 28.6 us, in the high half of k = 12, with the
+* top plates left away from vcm by the trials, and released at 29.2 us, so the
+* second calibration runs from 29.5 us and the next conversion from 43.5 us.
+vsup  vdd     0 {vdd}
+vrst  rst_src 0 pwl(0 0 2.2u 0 2.201u {vdd} 28.6u {vdd} 28.601u 0 29.2u 0 29.201u {vdd})
+
+* ---- Input
+* +0.98 V, the code centre of 1013, for every conversion
+vinp vinp_src 0 {vcm+vd/2}
+vinn vinn_src 0 {vcm-vd/2}
+
+.control
+set num_threads=1
+save vinp_src vinn_src samp_top samp_in valid cal_done
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
++ trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
+tran 10n 64.6u
+write adc_reset.raw
+.endc
+
+.end
