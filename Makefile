@@ -2,10 +2,16 @@
 # Makefile: build and run the Kabsar benches
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/kabsar.toml
-CORNER  ?= typ
-SIM     := signoff sim $(CONFIG)
+CONFIG   := signoff/kabsar.toml
+CORNER   ?= typ
+SIM      := signoff sim $(CONFIG)
 IVERILOG ?= iverilog
+PYTHON   ?= python3
+
+# ---- Main job
+# The whole circuit calibrates and converts eight DC inputs at the typical corner.
+.PHONY: all
+all: adc_dc
 
 # ---- Logic for d_cosim
 VVP      ?= vvp
@@ -34,8 +40,31 @@ build/bench/%.vvp: benches/%.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # ---- Benches at one corner (CORNER=typ|slow|fast)
-BENCHES := comp_speed comp_noise comp_cal topsw_leak
+BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_noise comp_speed topsw_leak
 
 .PHONY: $(BENCHES)
 $(BENCHES): rtl
 	$(SIM) $@ --corner $(CORNER)
+
+# ---- Leakage of the open top-plate switch at every corner
+.PHONY: topsw-leak
+topsw-leak:
+	for corner in typ slow fast; do $(SIM) topsw_leak --corner $$corner || exit 1; done
+
+# ---- DAC netlist
+spice/kabsar_dac.spice: spice/gen_dac.py
+	$(PYTHON) $< $@
+
+# ---- Tests and sign-off
+# signoff run ends with its verdict; only SIGNOFF PASS is signed off.
+.PHONY: test pytest signoff
+test: pytest rtl-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done

@@ -9,6 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from kabsar.conversion import (average_power, conversions, crossings, ideal_code,  # noqa: E402
                                trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
@@ -57,6 +59,10 @@ def reset():
     after = [entry for entry in found if entry[0] > held[1][0]]
     expect(after, 1, "adc_reset")
     _, vd, code = after[0]
+    # The first decision of a calibration comes 5.5 cycles before cal_done rises (c = 8, low half).
+    time, decision = plot[plot.scale], held[1][0] - 5.5 * PERIOD - 10e-9
+    residue = np.interp(decision, time, plot["v(xcore.topn)"]) - np.interp(decision, time, plot["v(xcore.topp)"])
+    print(f"top_residue_mv = {residue * 1e3:.4f}")
     print(f"trim_code_first = {held[0][1]}")
     print(f"trim_code_second = {held[1][1]}")
     print(f"trim_code_change = {abs(held[1][1] - held[0][1])}")

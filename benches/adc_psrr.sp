@@ -18,7 +18,8 @@ Kabsar whole circuit: code movement under a square wave on vdd
 * conversions follow it.
 * The wave is 30 mVpp about vdd with 2 ns edges: a step of -15 mV and a
 * 0 to 30 mV pulse that start together.
-.param wave_start={36.5u + ripple_phase_ns*1n}
+.param phase={ripple_phase_ns}
+.param wave_start={36.5u + phase*1n}
 vsup  vdd_dc  0 {vdd}
 vstep vdd_st  vdd_dc pwl(0 0 {wave_start} 0 {wave_start+2n} -15m)
 vrip  vdd     vdd_st pulse(0 30m {wave_start} 2n 2n 498n 1u)

@@ -12,9 +12,10 @@
 xntl tl clk vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.680p ad=0.380p ps=5.36u pd=2.76u
 
 * ---- Input pair
-* 0.75 um2 each, 6.4 mV sigma for the pair, under 0.5 mV through the preamp gain
-xnip dn inp tl vss sg13_lv_nmos w=2.50u l=0.30u ng=2 as=0.850p ad=0.475p ps=6.36u pd=3.26u
-xnin dp inn tl vss sg13_lv_nmos w=2.50u l=0.30u ng=2 as=0.850p ad=0.475p ps=6.36u pd=3.26u
+* 1.6 um2 each, 4.4 mV sigma for the pair. The preamp gain at firing is only about 5 at
+* fast, so this sets most of the comparator offset there.
+xnip dn inp tl vss sg13_lv_nmos w=4.00u l=0.40u ng=2 as=1.360p ad=0.760p ps=9.36u pd=4.76u
+xnin dp inn tl vss sg13_lv_nmos w=4.00u l=0.40u ng=2 as=1.360p ad=0.760p ps=9.36u pd=4.76u
 
 * ---- Cross-coupled pair
 * ln falls when inp wins, lp when inn wins

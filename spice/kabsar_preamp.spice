@@ -29,10 +29,10 @@ xnrp outp clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=
 xnrn outn clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * ---- Integration capacitors
-* 5.8 um square, 51 fF; with the pair drain, latch input and trim banks the node
+* 5.45 um square, 45 fF; with the pair drain, latch input and trim banks the node
 * holds about 88 fF, which sets a trim step of about 0.6 mV at slow
-xcip outp vss cap_cmim w=5.80u l=5.80u
-xcin outn vss cap_cmim w=5.80u l=5.80u
+xcip outp vss cap_cmim w=5.45u l=5.45u
+xcin outn vss cap_cmim w=5.45u l=5.45u
 
 * ---- Estimated wire load
 * common source across the split input pair, removed once drawn
