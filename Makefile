@@ -40,7 +40,7 @@ build/bench/%.vvp: benches/%.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # ---- Benches at one corner (CORNER=typ|slow|fast)
-BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_noise comp_speed topsw_leak
+BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_noise comp_speed dac_settle topsw_leak
 
 .PHONY: $(BENCHES)
 $(BENCHES): rtl

@@ -9,8 +9,6 @@ dac_settle: MSB settling, mid-scale step and tracking of one DAC side
 * the side tracks a 0 V input for the 7 us of cycles 1 to 7, which kicks the
 * top plate about 0.5 V below vss, the worst start for the top-plate switch.
 
-.include $ROOT/spice/kabsar_ctlbuf.spice
-.include $ROOT/spice/kabsar_topsw.spice
 
 * ---- Supply, reference and mid-level
 vdd vdd 0 {vdd}
@@ -72,6 +70,10 @@ vtz tz 0 0
 vck ck 0 0
 xcomp cmn top ck tz tz tz tz tz tz tz tz tz tz q vdd 0 kabsar_comp
 xrcmn cmsrc cmn 0 rsil w=1u l=13u
+
+* A tight charge tolerance keeps the step past the 9 plates switching at once
+* at 12 us, where the default stops with a timestep too small at fast.
+.options chgtol=1e-16
 
 .control
 set num_threads=1

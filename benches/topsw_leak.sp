@@ -8,7 +8,6 @@ topsw_leak: leakage of the open top-plate switch with 0.49 V across it
 * leakage is taken over the 10 us from 3 us. A third switch closes at 3 us on
 * a plate 20 mV below vcm, where the pMOS conducts least, and gives its tau.
 
-.include $ROOT/spice/kabsar_topsw.spice
 
 * ---- Supply and mid-level
 vdd vdd 0 {vdd}

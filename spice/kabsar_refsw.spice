@@ -37,8 +37,10 @@ xpgn gn  nonb vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3
 xngn gn  nonb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- Plate switches
-* sized for the 5 pF MSB plate at slow; the pMOS sees vref as its source
-xmsp plate gp vref vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsn plate gn vss  vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* One size for every plate, set by the 5 pF MSB plate: about 6 ns of tau at
+* slow against the 40 ns that leaves 12 tau in the half cycle. The pMOS has
+* vref, 80 mV under vdd at slow, as its source.
+xmsp plate gp vref vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn plate gn vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends kabsar_refsw

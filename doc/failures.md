@@ -22,3 +22,34 @@ When build/rtl/kabsar_ctrl_cosim.vvp is missing, d_cosim prints "Unable to open 
 and ngspice still exits 0 (and hangs where the deck calls quit). Every deck that runs the
 controller therefore prints a figure that only a running controller can produce, such as the
 time at which cal_done rises, so a missing image fails the run.
+
+## 4. A long nMOS top-plate switch leaks more, not less
+
+The plan made the top-plate switch long and narrow to cut its leakage. In this PDK an lv nMOS
+with its gate at vss and 0.49 V across it at the fast corner leaks 1.6 to 3 nA (0.3 um wide)
+for L = 0.5 to 4 um, and 0.23 nA at minimum length, because of the reverse short-channel
+effect. The switch is now a pMOS (12 um, L = 0.3 um) with a stack of two minimum-length nMOS in
+series, which leaks 0.08 nA.
+
+## 5. A pMOS-only top-plate switch did not recover after tracking
+
+When tracking starts, the bottom plates jump to the input and kick the top plate far below
+vcm. A pMOS alone, with 0.5 V of source-gate voltage, carries under 1 uA there at slow, and the
+plate was still 5.8 LSB off after the 7 us of tracking (dac_settle at slow). The series nMOS
+stack of failure 4 gives about 30 uA into a plate at vss and fixes it.
+
+## 6. Well leakage of the top-plate pMOS at fast
+
+With the plate near vss at the fast corner, the pMOS leaks about 16 pA per micrometre to its
+well along the gate edge, and a 16 um device leaked 0.26 nA. The width was cut to 12 um, which
+leaves tau at 0.36 us at slow against the 0.5 us target.
+
+## 7. Timestep too small in dac_settle at fast
+
+ngspice stopped at 12.0007 us at the fast corner when nine plates switched at once. The deck
+sets `.options chgtol=1e-16`, which lets it pass. reltol = 1e-4 also passed, but ran too slowly.
+
+## 8. A subcircuit parameter named ln
+
+kabsar_tgate first had a parameter ln, which clashes with ngspice's ln() function and breaks
+the netlist. The parameters are now nw, nl, pw and pl.
