@@ -13,6 +13,13 @@ PYTHON   ?= python3
 .PHONY: all
 all: adc_dc
 
+# ---- Python packages of the measurement code
+PYREADY := build/python.ready
+$(PYREADY): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $<
+	@touch $@
+
 # ---- Logic for d_cosim
 VVP      ?= vvp
 IVFLAGS  := -g2012 -Wall
@@ -43,7 +50,7 @@ build/bench/%.vvp: benches/%.sv
 BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_noise comp_speed dac_settle topsw_leak
 
 .PHONY: $(BENCHES)
-$(BENCHES): rtl
+$(BENCHES): rtl $(PYREADY)
 	$(SIM) $@ --corner $(CORNER)
 
 # ---- Leakage of the open top-plate switch at every corner
@@ -60,10 +67,10 @@ spice/kabsar_dac.spice: spice/gen_dac.py
 .PHONY: test pytest signoff
 test: pytest rtl-test signoff
 
-pytest:
+pytest: $(PYREADY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(PYREADY)
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

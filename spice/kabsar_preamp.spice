@@ -10,13 +10,14 @@ xpck clkb clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xnck clkb clk vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- Tail
-* Long and narrow, so it works as a resistor of about 25 kOhm in triode. It sets about
-* 2.5 uA a side at slow and 3.4 times that at fast, where the pair must still be in weak
-* inversion.
+* Long and narrow, so it works as a resistor of about 40 kOhm in triode. It sets 2.2 uA
+* a side at slow and 6.2 uA at fast, where the pair must still be in weak inversion.
 xptl cs clkb vdd vdd sg13_lv_pmos w=0.50u l=1.30u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * ---- Input pair
-* W/L of 300 keeps the inversion coefficient under 0.1 at the fast corner's current.
+* W/L of 240 keeps the inversion coefficient under 0.08 at the fast corner's current.
+* L = 0.25 um sits where the kit's threshold is flat in length, so the 2 nm length
+* mismatch of each device adds little offset. At 0.13 to 0.15 um it doubled the offset.
 * The well goes to vdd, not cs. Tied to cs, the drain junctions couple the step on cs at
 * the start of each evaluation into both outputs, which inflated the trim step by 10 to 20%.
 * inp drives the outn side, so outp rises faster when inp is above inn.
@@ -24,13 +25,13 @@ xpin outn inp cs vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.2u
 xpip outp inn cs vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
 
 * ---- Output reset
-* small, as reset has all of the low clock phase to discharge 100 fF
+* small, as reset has all of the low clock phase to discharge the outputs
 xnrp outp clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 xnrn outn clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * ---- Integration capacitors
-* 5.45 um square, 45 fF; with the pair drain, latch input and trim banks the node
-* holds about 88 fF, which sets a trim step of about 0.6 mV at slow
+* 4.9 um square, 37 fF. The pair drain (31 fF), latch input (8 fF), trim banks and wire
+* bring each output to about 90 fF, which sets a trim step of 0.6 to 0.8 mV.
 xcip outp vss cap_cmim w=4.90u l=4.90u
 xcin outn vss cap_cmim w=4.90u l=4.90u
 

@@ -1,0 +1,78 @@
+# Kabsar
+
+Kabsar is a 10-bit, 50 kS/s fully differential SAR ADC hard macro on IHP SG13G2. It runs from
+1.2 V (1.08 to 1.32 V) at -20 to 85 C and serves an eight-channel ECG and EEG sensor interface,
+whose front ends share the converter through a multiplexer. Each time it leaves reset it trims
+its own comparator offset by a successive-approximation search over two 5-bit banks of switched
+MIM capacitors on the preamplifier outputs, then holds the code and converts in 20 cycles of a
+1 MHz clock. Full scale is ±1.0 V differential with a 1.0 V reference, so one LSB is 1.95 mV.
+
+## 1. Block diagram
+
+The diagram shows one side of the signal path and the shared comparator. The N side mirrors
+the P side, and the controller drives every switch and reads the comparator.
+
+```
+ vinp --[tgate x11]--+-- bottom plates --[kabsar_dac P]-- top_p --+--[preamp]--[latch]--> q
+                     |                                            |   trim_p   trim_n
+ vref, vss --[refsw x11]--+                     vcm --[topsw]-----+     |        |
+                                                                     [trim]   [trim]
+ clk, rst_n --> kabsar_ctrl (SystemVerilog) --> samp_top samp_in ref_en dac[9:0]
+                                                comp_clk trim_p[4:0] trim_n[4:0]
+```
+
+The blocks are listed below. Each analog block is one hand-written SPICE subcircuit, except the
+DAC array, which spice/gen_dac.py types out because each of its 1024 units is its own instance.
+
+| Cell | File | Contents |
+|---|---|---|
+| kabsar_tgate | spice/kabsar_tgate.spice | CMOS transmission gate, input switch of each bottom plate |
+| kabsar_topsw | spice/kabsar_topsw.spice | top-plate switch to vcm: pMOS with a stack of two short nMOS |
+| kabsar_refsw | spice/kabsar_refsw.spice | break-before-make drive of one bottom plate to vref or vss |
+| kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim (generated) |
+| kabsar_preamp | spice/kabsar_preamp.spice | pMOS-input integrating preamplifier in weak inversion |
+| kabsar_latch | spice/kabsar_latch.spice | StrongARM latch with an SR latch |
+| kabsar_trim | spice/kabsar_trim.spice | 16, 8, 4, 2, 1 units of 1.14 x 1.15 um cap_cmim, nMOS switched |
+| kabsar_comp | spice/kabsar_comp.spice | preamplifier, latch and both trim banks |
+| kabsar_ctlbuf | spice/kabsar_ctlbuf.spice | inverter pair through which each control enters the core |
+| kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 22 refsw, two topsw, comparator |
+| kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands set up and check a fresh machine that has the tools of section 5:
+
+```
+make          # the main job: the whole circuit calibrates and converts at typical
+make test     # measurement tests, controller testbench and signoff run on every configuration
+```
+
+CI runs `bash .ci/run`, which installs the Python packages and any missing Debian tools, runs
+`make test`, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL or ERROR.
+One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, adc_reset,
+comp_cal, comp_noise, comp_speed, dac_settle, topsw_leak), and `make topsw-leak` prints the
+leakage of the open top-plate switch at every corner.
+
+## 4. Sign-off
+
+signoff is a tool that the project needs: it runs the benches at the typical, slow and fast
+corners with fixed mismatch seeds and holds each figure to the specification. The limits are in
+signoff/kabsar.limits.toml, a locked copy, and signoff/kabsar.toml adds the cells, the benches
+and the project's own rows. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
+fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
+and the run then ends SIGNOFF OPEN.
+
+## 5. Tools
+
+The project uses ngspice 45 with the PDK's PSP models, Icarus Verilog 13 through ngspice's
+d_cosim, signoff, GNU make and Python 3.11 with numpy, scipy, pytest and matplotlib
+(requirements.txt). The IHP SG13G2 PDK is expected under $PDK_ROOT.
+
+## 6. Documents
+
+doc/design_review.rst holds the findings of the design reviews and the run that shows each
+closed. doc/failures.md keeps each design failure met so far with its cause and fix.
