@@ -42,15 +42,17 @@ $(RTL_TB): tests/rtl/kabsar_ctrl_tb.sv rtl/kabsar_ctrl.sv
 rtl-test: $(RTL_TB)
 	$(VVP) -N $<
 
-build/bench/%.vvp: benches/%.sv
+# The comparator bench's search holds the controller, so both are one d_cosim instance.
+SEARCH_VVP := build/bench/offset_search.vvp
+$(SEARCH_VVP): benches/offset_search.sv rtl/kabsar_ctrl_cosim.sv rtl/kabsar_ctrl.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) $(IVFLAGS) -s offset_search -o $@ $^
 
 # ---- Benches at one corner (CORNER=typ|slow|fast)
-BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_noise comp_speed dac_settle topsw_leak
+BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak
 
 .PHONY: $(BENCHES)
-$(BENCHES): rtl $(PYREADY)
+$(BENCHES): rtl $(SEARCH_VVP) $(PYREADY)
 	$(SIM) $@ --corner $(CORNER)
 
 # ---- Leakage of the open top-plate switch at every corner
@@ -70,7 +72,7 @@ test: pytest rtl-test signoff
 pytest: $(PYREADY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(PYREADY)
+signoff: rtl $(SEARCH_VVP) $(PYREADY)
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

@@ -66,6 +66,9 @@ def reset():
     print(f"trim_code_first = {held[0][1]}")
     print(f"trim_code_second = {held[1][1]}")
     print(f"trim_code_change = {abs(held[1][1] - held[0][1])}")
+    # A search that ends on the end of its range (31) has not trimmed the offset out:
+    # the offset lies outside the range, or a trim bus does not reach its bank.
+    print(f"trim_code_abs = {max(abs(held[0][1]), abs(held[1][1]))}")
     print(f"code_after_reset = {code}")
     print(f"conv_err_lsb = {abs(code - int(ideal_code(vd, vref)))}")
 

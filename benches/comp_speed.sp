@@ -3,7 +3,7 @@ comp_speed: comparator decision time and energy for a 1 mV input
 * comp_speed.sp: comparator decision time and energy
 * ----------------------------------------------------------------------------
 * Three decisions of 1 us each with the clock high for 500 ns, as in a trial:
-* -1 mV to set q low, +1 mV (q rises), -1 mV (q falls). The input flips 300 ns
+* -1 mV to set q low, +1 mV (q rises), -1 mV (q falls). The input flips 200 ns
 * into each reset phase.
 
 * ---- Supply

@@ -54,7 +54,7 @@ make test     # measurement tests, controller testbench and signoff run on every
 CI runs `bash .ci/run`, which installs the Python packages and any missing Debian tools, runs
 `make test`, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL or ERROR.
 One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, adc_reset,
-comp_cal, comp_noise, comp_speed, dac_settle, topsw_leak), and `make topsw-leak` prints the
+comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak), and `make topsw-leak` prints the
 leakage of the open top-plate switch at every corner.
 
 ## 4. Sign-off
