@@ -53,3 +53,22 @@ sets `.options chgtol=1e-16`, which lets it pass. reltol = 1e-4 also passed, but
 
 kabsar_tgate first had a parameter ln, which clashes with ngspice's ln() function and breaks
 the netlist. The parameters are now nw, nl, pw and pl.
+
+## 9. Supply ripple with mismatch moves the mid-scale code by 2 LSB at fast
+
+The row psrr_mismatch (adc_psrr with mismatch samples 1 to 6 at fast, ripple phases 495 and
+995 ns) gave 0 or 1 LSB in eleven runs and 2 LSB in sample 2 at 995 ns: the quiet conversion
+gave 511, the conversion under the wave with the quiet trim code 512, and after the calibration
+under the wave, which ended at trim code 1 instead of 2, both conversions gave 513. What was
+found so far, with the internal nodes saved in a rerun of that sample:
+
+- At the first decision the top plates held 0.861 mV (quiet) and 0.870 mV (under the wave), and
+  the decisions differed, so this part's own mid-scale transition lies within 10 uV of the
+  bench's input. Its residual offset of about 0.44 LSB moves the transition by that much from
+  the ideal one, against which the bench places the input half an LSB away.
+- The comparator alone, with its trim code held and edges of 30 mV on vdd 5 ns before each
+  evaluation, moved its trip point by 0.03 mV or less in the first five mismatch samples at fast
+  (a hand run of the comp_drift deck with a pulse on vdd).
+- Why the calibration under the wave ends one step lower is not found yet.
+
+Fix: not made yet. The row stays in signoff/pending with its figure.
