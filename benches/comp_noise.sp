@@ -47,7 +47,7 @@ xrn0 tz tn0 0 rsil w=0.5u l=71u
 * ============================================================================
 * Noise: preamplifier alone at the operating point of the firing moment
 * ============================================================================
-xnz ninp ninn vdd noutp noutn vdd 0 kabsar_preamp
+xnz ninp ninn vdd noutp noutn nclkb vdd 0 kabsar_preamp
 
 * ---- Inputs
 * vdiff carries the AC input, so .noise refers the output to it

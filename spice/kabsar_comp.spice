@@ -9,13 +9,13 @@
 .subckt kabsar_comp inp inn clk tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q vdd vss
 
 * ---- Preamplifier and latch
-xpre inp inn clk outp outn vdd vss kabsar_preamp
+xpre inp inn clk outp outn clkb vdd vss kabsar_preamp
 xlat outp outn clk q qb vdd vss kabsar_latch
 
 * ---- Trim banks
 * Cap on outp slows the side that wins for a positive input, so trim_p raises the trip point.
-xtrp outp tp4 tp3 tp2 tp1 tp0 vdd vss kabsar_trim
-xtrn outn tn4 tn3 tn2 tn1 tn0 vdd vss kabsar_trim
+xtrp outp tp4 tp3 tp2 tp1 tp0 clkb vdd vss kabsar_trim
+xtrn outn tn4 tn3 tn2 tn1 tn0 clkb vdd vss kabsar_trim
 
 * ---- Estimated wire loads
 * preamp outputs to the banks and latch, and the clock spine, removed once drawn

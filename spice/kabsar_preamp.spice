@@ -2,10 +2,11 @@
 * kabsar_preamp.spice: pMOS-input integrating comparator preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt kabsar_preamp inp inn clk outp outn vdd vss
+.subckt kabsar_preamp inp inn clk outp outn clkb vdd vss
 
 * ---- Clock inverter
-* clkb low turns the tail on and the output resets off
+* clkb low turns the tail on and the output resets off; it also drives the trim banks'
+* bottom-plate resets, so they release at the same instant as the output resets
 xpck clkb clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnck clkb clk vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

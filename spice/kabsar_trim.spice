@@ -2,7 +2,7 @@
 * kabsar_trim.spice: 5-bit bank of switched trim capacitors
 * ----------------------------------------------------------------------------
 
-.subckt kabsar_trim node t4 t3 t2 t1 t0 vdd vss
+.subckt kabsar_trim node t4 t3 t2 t1 t0 rst vdd vss
 
 * ---- Units
 * 1.14 x 1.15 um, 2.15 fF, the smallest cap_cmim the area rule allows
@@ -55,6 +55,19 @@ xns3 b3 t3 vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 xns2 b2 t2 vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xns1 b1 t1 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xns0 b0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ---- Bottom-plate resets
+* rst is high while the comparator resets. An off unit's bottom plate floats, and without
+* these it kept whatever charge it held when its bit turned off, which could be mid-decision,
+* so its loading on node depended on the search before it (a second calibration after a
+* reset ended one code away from the first). Grounding every plate in each reset phase lets
+* the off units start each decision from 0 V. Minimum width: the plates are tiny, reset has
+* all of the low clock phase, and each adds only about 0.05 fF of junction to its plate.
+xnr4 b4 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnr3 b3 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnr2 b2 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnr1 b1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnr0 b0 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- Estimated wire loads
 * bottom plates of the two largest bits run across the bank, removed once drawn

@@ -64,7 +64,9 @@ corners with fixed mismatch seeds and holds each figure to the specification. Th
 signoff/kabsar.limits.toml, a locked copy, and signoff/kabsar.toml adds the cells, the benches
 and the project's own rows. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
-and the run then ends SIGNOFF OPEN.
+and the run then ends SIGNOFF OPEN. The stretch rows gate nothing, so they have no pending row:
+offset_cal_stretch is measured by comp_cal, and sndr_stretch is not built yet, as it needs the
+real-number model and its bench model_sndr (signoff prints it as not measured).
 
 ## 5. Tools
 

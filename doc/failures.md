@@ -72,3 +72,32 @@ found so far, with the internal nodes saved in a rerun of that sample:
 - Why the calibration under the wave ends one step lower is not found yet.
 
 Fix: not made yet. The row stays in signoff/pending with its figure.
+
+## 10. A second calibration after a reset ended one trim code away from the first
+
+The row cal_after_reset (adc_reset, three mismatch samples at every corner) gave a change of 1
+at typ sample 3: the first calibration ended at trim code -2 and the one after the reset at
+k = 12 at -1, although the top plates were back within 0.1 uV of vcm.
+
+Attempt 1. With the internal nodes of that run saved, the decisions of the two searches
+matched at the preamplifier outputs except the one that tries code 2, where the latch went
+opposite ways on an equal preamplifier output. The trim banks held a real memory: an off
+unit's bottom plate floated and kept the charge it held when its bit turned off, which for the
+reset in mid-conversion was during a decision. Each bottom plate now has a minimum-size nMOS
+to vss, driven by the preamplifier's clkb, so every plate is grounded in each reset phase and
+the off units start each decision from 0 V. The trim step at typ moved from 0.72 to 0.70 mV
+(comp_cal, schematic). adc_reset at typ then gave a change of 0 in all three samples, but at
+fast sample 2 the calibrations ended at 0 and 1.
+
+Attempt 2. With the comparator nodes saved in a rerun of fast sample 2, the decision that
+differed (the fifth of the search) left both latch nodes near mid-rail (0.66 and 0.65 V) for
+the whole 500 ns evaluation, and the SR latch took its value from the clock's return. The same
+stall showed in both calibrations of fast sample 1, at preamplifier outputs 3 mV apart. The
+whole-circuit decks let ngspice lengthen its steps to several hundred picoseconds while the
+latch nodes were still balanced, and Gear then damps the regeneration; with the steps held to
+10 ps around that decision the latch resolved within 1 ns, as it did in the first
+calibration. comp_cal already held its steps for this reason, but the whole-circuit decks did
+not. The shared fixture of adc_dc, adc_psrr and adc_reset now has breakpoints every 0.4 ns from
+6 to 30 ns after each microsecond. In hand reruns of fast sample 2 and of the same sample at
+slow, every decision of both calibrations resolved within 6.3 ns (fast) and 23 ns (slow), and
+the two calibrations made the same decisions; a run takes about twice as long.
