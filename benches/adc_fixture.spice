@@ -21,6 +21,12 @@ rrst  rst_src rst_n 100
 cclk  clk   0 5f
 crst  rst_n 0 5f
 
+* ---- Integration
+* With the steps held short while the comparator fires, ngspice stopped with a time step too
+* small at fast, 3 ns after a rising clock edge when the bottom plates switch (node vref), in
+* three supply-rejection runs. A lower charge tolerance lets it pass, as in dac_settle.
+.options chgtol=1e-16
+
 * ---- Time-step guard
 * The comparator fires about 9 ns after a falling clock edge at fast, 12 ns at typ and 23 ns
 * at slow. Left to itself ngspice lengthens its steps while the latch nodes are still balanced,
