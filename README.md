@@ -70,9 +70,10 @@ reruns with the new charge tolerance gave 0 LSB in both.
 
 Other figures of the same run: trim step 0.69 to 0.70 mV at typ, 0.60 mV at slow and 0.76 to
 0.77 mV at fast; raw comparator offset 0.93, 0.93 and 1.15 mV rms (comp_cal, 20 samples);
-0.52, 0.36 and 0.79 pJ a decision (comp_speed). The open top-plate switch leaks 0.013, 0.002
-and 0.28 nA with 0.49 V across it, 0.16 LSB of droop at fast over the ten trials (make
-topsw-leak). The whole circuit simulates about 9 us a minute on one thread (adc_dc at typ:
+0.52, 0.36 and 0.79 pJ a decision (comp_speed). No row uses topsw_leak, so signoff does not run
+it; `make topsw-leak`, run by hand on the same circuits, gave a leakage of the open top-plate
+switch of 0.013, 0.002 and 0.28 nA at typ, slow and fast with 0.49 V across it, which is 0.16
+LSB of droop at fast over the ten trials (schematic). The whole circuit simulates about 9 us a minute on one thread (adc_dc at typ:
 178 us in 1191 s), and that CI run took 4062 s on 8 cores.
 
 ## 3. Use
