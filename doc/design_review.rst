@@ -33,7 +33,7 @@ The table lists each finding with its failing case, severity and fix.
        The top-plate switch has tau under 0.5 us at vcm on the slow corner.
      - adc_reset (rows cal_after_reset and conv_after_reset, three seeds at every corner); the
        controller's testbench resets at every cycle
-     - closed on the schematic: in the signoff run of .ci/run on a clean clone of d43b38c the top
+     - closed on the schematic: in the signoff run of .ci/run on a clean clone of b786b2d the top
        plates were within 0.3 uV of vcm at the first decision, both calibrations ended at the same
        code in all nine runs, and the conversion after them was within 1 LSB
    * - 2
@@ -62,15 +62,15 @@ The table lists each finding with its failing case, severity and fix.
      - closed on the schematic: the open switch leaks 0.28 nA at fast with 0.49 V across it, 0.16 LSB
        of droop over the ten trials (make topsw-leak; 0.013 nA at typ, 0.002 nA at slow), and
        tau at vcm is 0.36 us at slow; adc_dc at fast, with ±0.98 V among its inputs, was within
-       1 LSB in the signoff run of .ci/run on a clean clone of d43b38c
+       1 LSB in the signoff run of .ci/run on a clean clone of b786b2d
    * - 5
      - One supply-rejection deck with a quiet run and four phases takes 15 to 20 minutes a
        corner.
      - medium
      - One phase a run, taken from the row's ripple_phase_ns.
      - row psrr at every corner and phase; .ci/run prints its wall time
-     - closed: each run takes its phase from ripple_phase_ns; the whole signoff run of .ci/run on a clean clone of d43b38c took
-       4062 s on 8 cores
+     - closed: each run takes its phase from ripple_phase_ns; the whole of .ci/run on a clean
+       clone of b786b2d took 5364 s on 8 cores
    * - 6
      - The DC budget left out droop, and the model's agreement had no budget.
      - medium
@@ -100,10 +100,9 @@ The table lists each finding with its failing case, severity and fix.
      - Run adc_psrr with a mismatch seed, so that the trim banks are unbalanced.
      - row psrr_mismatch: adc_psrr with mismatch samples 1 to 6 at fast, ripple phases 495 and
        995 ns
-     - fixed on the schematic: all twelve runs gave 0 LSB (ten in the signoff run of .ci/run on a
-       clean clone of d43b38c, two in hand reruns after failure 11 of the failure notes); the trim
-       codes of these samples are -2 to 1, so the banks differ by at most 2 units; a part near
-       three sigma of raw offset is not among them
+     - fixed on the schematic: all twelve runs gave 0 LSB in the signoff run of .ci/run on a
+       clean clone of b786b2d; the trim codes of these samples are -2 to 1, so the banks differ
+       by at most 2 units; a part near three sigma of raw offset is not among them
    * - R2-3
      - The trim correction scales with absolute temperature and the raw offset does not, so a
        code found at -20 C leaves 3.7 mV at 85 C for a 9 mV raw offset.

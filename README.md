@@ -41,15 +41,15 @@ DAC array, which spice/gen_dac.py types out because each of its 1024 units is it
 ## 2. Results
 
 Each figure below comes from the schematic (no layout is extracted yet), in the signoff run of
-`.ci/run` on a clean clone of commit d43b38c, unless its row says otherwise. Rows marked
+`.ci/run` on a clean clone of commit b786b2d. Rows marked
 *project* are the project's own rows in signoff/kabsar.toml; the others are the specification's.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
 | conv_dc: worst code error of eight inputs up to ±0.98 V (adc_dc) | ≤ 2 LSB | 0 | 0 | 1 | met |
 | conv_dc_typ: the same at typ alone (adc_dc) | ≤ 2 LSB | 0 | | | met |
-| power over the conversions (adc_dc) | ≤ 4 uW at typ | 1.07 | 1.01 | 1.89 | met |
-| psrr: code shift under a 30 mV square wave, four phases (adc_psrr) | ≤ 1 LSB | 0 | 0 | 0 (1) | met (1) |
+| power over the conversions (adc_dc) | ≤ 4 uW at typ | 1.07 | 1.02 | 1.90 | met |
+| psrr: code shift under a 30 mV square wave, four phases (adc_psrr) | ≤ 1 LSB | 0 | 0 | 0 | met |
 | offset_cal: offset after calibration, 20 samples (comp_cal) | ±2.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
 | offset_cal_stretch: the same (stretch) | ±1.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
 | noise: comparator input-referred noise (comp_noise) | ≤ 0.5 mV rms | 0.168 | 0.110 | 0.265 | met |
@@ -58,23 +58,18 @@ Each figure below comes from the schematic (no layout is extracted yet), in the 
 | *project* conv_after_reset: +0.98 V after the second calibration, 3 samples (adc_reset) | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
 | *project* cal_in_range: largest trim code of both calibrations, 3 samples (adc_reset) | ≤ 30 | 2 | 2 | 2 | met |
 | *project* offset_drift: offset at the other temperature extreme with the held code, 5 samples (comp_drift) | ±2.5 mV | -0.87 .. 0.55 | -0.88 .. 0.51 | -0.49 .. 0.49 | met |
-| *project* psrr_mismatch: psrr with mismatch, 6 samples at 495 and 995 ns (adc_psrr) | ≤ 1 LSB | | | 0 (2) | met |
+| *project* psrr_mismatch: psrr with mismatch, 6 samples at 495 and 995 ns (adc_psrr) | ≤ 1 LSB | | | 0 | met |
 | model_agree, sndr, sndr_stretch | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
 | logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | not built yet (pending) |
-
-(1) In that run the nominal adc_psrr run at fast and 995 ns stopped with a time step too small
-(doc/failures.md, failure 11); the fast figure at that phase, 0 LSB, is from a hand rerun of the
-same deck with the charge tolerance that the fixture now sets. (2) Ten of the twelve runs gave
-0 LSB in that run; samples 2 and 3 at 495 ns stopped with a time step too small, and hand
-reruns with the new charge tolerance gave 0 LSB in both.
 
 Other figures of the same run: trim step 0.69 to 0.70 mV at typ, 0.60 mV at slow and 0.76 to
 0.77 mV at fast; raw comparator offset 0.93, 0.93 and 1.15 mV rms (comp_cal, 20 samples);
 0.52, 0.36 and 0.79 pJ a decision (comp_speed). No row uses topsw_leak, so signoff does not run
 it; `make topsw-leak`, run by hand on the same circuits, gave a leakage of the open top-plate
 switch of 0.013, 0.002 and 0.28 nA at typ, slow and fast with 0.49 V across it, which is 0.16
-LSB of droop at fast over the ten trials (schematic). The whole circuit simulates about 9 us a minute on one thread (adc_dc at typ:
-178 us in 1191 s), and that CI run took 4062 s on 8 cores.
+LSB of droop at fast over the ten trials (schematic). The whole circuit simulates about 6 us
+a minute on one thread with the other seven cores busy (adc_dc at typ: 178 us in 1722 s), and
+that CI run took 5364 s on 8 cores.
 
 ## 3. Use
 

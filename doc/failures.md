@@ -71,14 +71,13 @@ found so far, with the internal nodes saved in a rerun of that sample:
   (a hand run of the comp_drift deck with a pulse on vdd).
 - Why the calibration under the wave ends one step lower is not found yet.
 
-Cause and fix: the comparator stall of failure 10. The decisions near the part's own
-transition and the last decisions of the calibration under the wave left the latch at
-mid-rail under long time steps, so their outcome did not follow the input. With the step guard
-of failure 10 and the charge tolerance of failure 11 in the shared fixture, the twelve runs of
-psrr_mismatch gave 0 LSB: ten in the signoff run of .ci/run on a clean clone of d43b38c, and
-samples 2 and 3 at 495 ns, which stopped there with a time step too small, in hand reruns of
-the same decks with the new tolerance. The mismatch samples are not the same parts as before,
-since the trim banks' new devices change the order of the random draws.
+Cause and fix: most likely the comparator stall of failure 10, under which the outcome of a
+decision of a few millivolts at the preamplifier outputs follows the time steps rather than the
+input; the old sample 2 was not rerun with its nodes saved to show it. With the step guard of
+failure 10 and the charge tolerance of failure 11 in the shared fixture, the twelve runs of
+psrr_mismatch gave 0 LSB in the signoff run of .ci/run on a clean clone of b786b2d. The
+mismatch samples are not the same parts as before, since the trim banks' new devices change the
+order of the random draws.
 
 ## 10. A second calibration after a reset ended one trim code away from the first
 
@@ -108,7 +107,8 @@ not. The shared fixture of adc_dc, adc_psrr and adc_reset now has breakpoints ev
 6 to 30 ns after each microsecond. In hand reruns of fast sample 2 and of the same sample at
 slow, every decision of both calibrations resolved within 6.3 ns (fast) and 23 ns (slow), and
 the two calibrations made the same decisions; a run takes about twice as long. In the signoff
-run of .ci/run on a clean clone of d43b38c, cal_after_reset gave 0 in all nine runs.
+run of .ci/run on a clean clone of d43b38c, and again in that of b786b2d, cal_after_reset
+gave 0 in all nine runs.
 
 ## 11. Time step too small in the whole-circuit decks at fast
 
@@ -116,4 +116,5 @@ After the step guard of failure 10, three adc_psrr runs at fast (the nominal run
 and mismatch samples 2 and 3 at 495 ns) stopped with "Timestep too small" 3 ns after a rising
 clock edge, when the bottom plates switch, at node vref. The shared fixture now sets
 `.options chgtol=1e-16`, as dac_settle does (failure 7); a hand rerun of the nominal run at
-995 ns then finished and gave a code shift of 0 LSB.
+995 ns then finished and gave a code shift of 0 LSB, and in the signoff run of .ci/run on a
+clean clone of b786b2d all runs of adc_dc, adc_psrr and adc_reset finished.
