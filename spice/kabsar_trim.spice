@@ -59,9 +59,8 @@ xns0 b0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 * ---- Bottom-plate resets
 * rst is high while the comparator resets. An off unit's bottom plate floats, and without
 * these it kept whatever charge it held when its bit turned off, which could be mid-decision,
-* so its loading on node depended on the search before it (a second calibration after a
-* reset ended one code away from the first). Grounding every plate in each reset phase lets
-* the off units start each decision from 0 V. Minimum width: the plates are tiny, reset has
+* so its loading on node depended on the search before it. Grounding every plate in each
+* reset phase lets the off units start each decision from 0 V. Minimum width: the plates are tiny, reset has
 * all of the low clock phase, and each adds only about 0.05 fF of junction to its plate.
 xnr4 b4 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnr3 b3 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

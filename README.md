@@ -41,8 +41,8 @@ DAC array, which spice/gen_dac.py types out because each of its 1024 units is it
 ## 2. Results
 
 Each figure below comes from the schematic (no layout is extracted yet), in the signoff run of
-`.ci/run` on a clean clone of commit b786b2d. Rows marked
-*project* are the project's own rows in signoff/kabsar.toml; the others are the specification's.
+`.ci/run` on a clean clone of commit b786b2d. Rows marked *project* are the project's own rows
+in signoff/kabsar.toml; the others are the specification's.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|

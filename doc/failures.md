@@ -87,13 +87,14 @@ k = 12 at -1, although the top plates were back within 0.1 uV of vcm.
 
 Attempt 1. With the internal nodes of that run saved, the decisions of the two searches
 matched at the preamplifier outputs except the one that tries code 2, where the latch went
-opposite ways on an equal preamplifier output. The trim banks held a real memory: an off
-unit's bottom plate floated and kept the charge it held when its bit turned off, which for the
+opposite ways on an equal preamplifier output. This attempt took the trim banks' one real
+memory for the cause: an off unit's bottom plate floated and kept the charge it held when its bit turned off, which for the
 reset in mid-conversion was during a decision. Each bottom plate now has a minimum-size nMOS
 to vss, driven by the preamplifier's clkb, so every plate is grounded in each reset phase and
 the off units start each decision from 0 V. The trim step at typ moved from 0.72 to 0.70 mV
 (comp_cal, schematic). adc_reset at typ then gave a change of 0 in all three samples, but at
-fast sample 2 the calibrations ended at 0 and 1.
+fast sample 2 the calibrations ended at 0 and 1, so the plates were not the cause; their
+resets stay, as they remove the memory.
 
 Attempt 2. With the comparator nodes saved in a rerun of fast sample 2, the decision that
 differed (the fifth of the search) left both latch nodes near mid-rail (0.66 and 0.65 V) for
