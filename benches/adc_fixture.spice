@@ -22,26 +22,12 @@ cclk  clk   0 5f
 crst  rst_n 0 5f
 
 * ---- Integration
-* With the steps held short while the comparator fires, ngspice stopped with a time step too
-* small at fast, 3 ns after a rising clock edge when the bottom plates switch (node vref), in
-* three supply-rejection runs. A lower charge tolerance lets it pass, as in dac_settle.
-.options chgtol=1e-16
-
-* ---- Time-step guard
-* The comparator fires about 9 ns after a falling clock edge at fast, 12 ns at typ and 23 ns
-* at slow. Left to itself ngspice lengthens its steps while the latch nodes are still balanced,
-* and Gear then damps the latch's regeneration: at fast a decision of a few millivolts at the
-* preamplifier outputs stayed at mid-rail for the whole evaluation, and the SR latch took
-* whichever value the clock's return gave it. Corners every 0.4 ns from 6 to 30 ns after
-* each microsecond keep the steps short there. The source drives nothing.
-vguard guard 0 pwl(
-+ 0 0 1u 0 1006.0n 0 1006.4n 0 1006.8n 0 1007.2n 0 1007.6n 0 1008.0n 0 1008.4n 0 1008.8n 0 1009.2n 0
-+ 1009.6n 0 1010.0n 0 1010.4n 0 1010.8n 0 1011.2n 0 1011.6n 0 1012.0n 0 1012.4n 0 1012.8n 0 1013.2n 0 1013.6n 0
-+ 1014.0n 0 1014.4n 0 1014.8n 0 1015.2n 0 1015.6n 0 1016.0n 0 1016.4n 0 1016.8n 0 1017.2n 0 1017.6n 0 1018.0n 0
-+ 1018.4n 0 1018.8n 0 1019.2n 0 1019.6n 0 1020.0n 0 1020.4n 0 1020.8n 0 1021.2n 0 1021.6n 0 1022.0n 0 1022.4n 0
-+ 1022.8n 0 1023.2n 0 1023.6n 0 1024.0n 0 1024.4n 0 1024.8n 0 1025.2n 0 1025.6n 0 1026.0n 0 1026.4n 0 1026.8n 0
-+ 1027.2n 0 1027.6n 0 1028.0n 0 1028.4n 0 1028.8n 0 1029.2n 0 1029.6n 0 1030.0n 0 2u 0
-+ ) r=1u
+* Trapezoidal integration with no step guard. Gear with long steps damped the latch's
+* regeneration while its nodes were balanced and left decisions unresolved; each whole-circuit
+* bench prints unresolved_decisions from the saved latch nodes, so such a decision cannot pass
+* unseen. The low charge tolerance cured time steps too small at fast when the bottom plates
+* switch.
+.options method=trap chgtol=1e-16
 
 * ---- Inputs
 rinp  vinp_src vinp 1k
