@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from kabsar.conversion import (average_power, conversions, crossings, ideal_code,  # noqa: E402
+from kabsar.conversion import (average_power, conversions, crossings, decisions, ideal_code,  # noqa: E402
                                trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
+from kabsar.simcost import evaluations_per_us, mos_count, statistics  # noqa: E402
 
 PERIOD = 1e-6
 
@@ -21,7 +22,30 @@ PERIOD = 1e-6
 def run(name):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    return read(folder / f"{name}.raw")[-1], vdd, vref
+    plot = read(folder / f"{name}.raw")[-1]
+    report_cost(folder, name, plot)
+    report_decisions(plot, vdd)
+    return plot, vdd, vref
+
+
+def report_cost(folder, name, plot):
+    """Simulation cost in counts: MOS count times Newton iterations a simulated microsecond."""
+    stats = statistics(folder / f"{name}.stats")
+    mos = mos_count(folder / f"{name}.listing")
+    simulated = plot[plot.scale][-1]
+    print(f"mos_count = {mos}")
+    print(f"newton_per_us = {stats['iterations'] / (simulated * 1e6):.1f}")
+    print(f"mos_mevals_per_us = {evaluations_per_us(stats, mos, simulated) / 1e6:.4f}")
+
+
+def report_decisions(plot, vdd):
+    """Comparator decisions still balanced 60 ns after their clock, and the slowest firing."""
+    found = decisions(plot, vdd)
+    fired = [fire - rise for rise, fire, _ in found if fire is not None]
+    print(f"decisions = {len(found)}")
+    print(f"unresolved_decisions = {sum(1 for _, _, resolved in found if not resolved)}")
+    if fired:
+        print(f"slowest_fire_ns = {max(fired) * 1e9:.3f}")
 
 
 def expect(found, count, bench):
@@ -77,7 +101,7 @@ def reset():
 def psrr():
     plot, vdd, vref = run("adc_psrr")
     found = conversions(plot, vdd, vref)
-    expect(found, 4, "adc_psrr")
+    expect(found, 8, "adc_psrr")
     codes = [code for _, _, code in found]
     quiet = codes[0]
     for index, code in enumerate(codes):
@@ -85,6 +109,25 @@ def psrr():
     print(f"trim_code_quiet = {calibrations(plot, vdd)[0][1]}")
     print(f"trim_code_wave = {calibrations(plot, vdd)[-1][1]}")
     print(f"code_shift_lsb = {max(abs(code - quiet) for code in codes[1:])}")
+
+    # Where the wave's edges landed on the two trials that lie closest to their
+    # thresholds, the most and the least significant. The wave swings about vdd.
+    time, supply = plot[plot.scale], plot["v(vdd)"]
+    rising, falling = crossings(time, supply, vdd), crossings(time, supply, vdd, rising=False)
+    edges = sorted([(instant, 1) for instant in rising] + [(instant, 0) for instant in falling])
+    if not edges:
+        sys.exit("adc_psrr: the supply wave has no edge")
+    moves = decisions(plot, vdd)
+    for index, (instant, _, _) in enumerate(found[1:], 1):
+        trials = [move for move in moves if instant + 1.5 * PERIOD < move[0] < instant + 12 * PERIOD]
+        if len(trials) != 10:
+            sys.exit(f"adc_psrr: conversion {index} has {len(trials)} trials, 10 expected")
+        for label, (rise, fire, _) in (("msb", trials[0]), ("lsb", trials[-1])):
+            edge, up = min(edges, key=lambda entry: abs(entry[0] - rise))
+            print(f"edge_{index}_{label}_rising = {up}")
+            print(f"edge_{index}_{label}_clock_ns = {(edge - rise) * 1e9:.2f}")
+            if fire is not None:
+                print(f"edge_{index}_{label}_fire_ns = {(edge - fire) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,10 @@ set num_threads=1
 save vinp_src vinn_src samp_top samp_in valid cal_done xcore.topp xcore.topn
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-tran 10n 64.6u
++ xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
+tran 10n 64.6u 0 100n
+rusage all > adc_reset.stats
+listing e > adc_reset.listing
 write adc_reset.raw
 .endc
 

@@ -104,3 +104,27 @@ def average_power(plot, supplies, start, stop):
         power = -np.interp(grid, time, plot[voltage]) * np.interp(grid, time, plot[current])
         energy += np.trapezoid(power, grid)
     return energy / (stop - start)
+
+
+# ---- Comparator decisions
+def decisions(plot, vdd, clock="v(xcore.cc)", latch=("v(xcore.xcomp.xlat.ln)", "v(xcore.xcomp.xlat.lp)"),
+              wait=60e-9, margin=0.3):
+    """(clock rise, firing time or None, resolved) of every comparator decision.
+
+    The latch fires when its two nodes have split by half the supply. A decision is resolved when
+    they are more than margin * vdd apart `wait` after the clock rise."""
+    time = plot[plot.scale]
+    split = np.abs(plot[latch[0]] - plot[latch[1]])
+    rises = crossings(time, plot[clock], vdd / 2)
+    if rises.size == 0:
+        raise ConversionError("the comparator clock never rose")
+    fired = crossings(time, split, vdd / 2)
+    found = []
+    for index, rise in enumerate(rises):
+        end = rises[index + 1] if index + 1 < rises.size else time[-1]
+        if rise + wait > time[-1]:
+            raise ConversionError(f"the run ends {wait * 1e9:g} ns after the decision at {rise * 1e6:.3f} us")
+        inside = fired[(fired > rise) & (fired < end)]
+        resolved = np.interp(rise + wait, time, split) > margin * vdd
+        found.append((rise, inside[0] if inside.size else None, bool(resolved)))
+    return found

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings,
+from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings, decisions,
                                ideal_code, trim_code, worst_error)
 from kabsar.rawfile import Plot
 
@@ -115,3 +115,43 @@ def test_trim_code_sign_and_weight():
     plot.vectors["v(trim_p2)"][:] = VDD
     with pytest.raises(ConversionError, match="both"):
         trim_code(plot, 20e-6, VDD)
+
+
+def latch_run(splits, period=1e-6, step=0.2e-9):
+    """Comparator clock rising at 0.5 us + n us; the latch nodes split after the given delays (None stays balanced)."""
+    time = np.arange(0, period * (len(splits) - 0.4), step)
+    clock = np.where((time % period) >= 0.5 * period, VDD, 0.0)
+    ln, lp = np.full_like(time, VDD), np.full_like(time, VDD)
+    for index, delay in enumerate(splits):
+        rise = (index + 0.5) * period
+        if delay is None:
+            window = (time > rise) & (time < rise + 0.5 * period)
+            ln[window] = lp[window] = 0.6
+            continue
+        fall = np.clip((time - rise - delay) / 1e-9 + 0.5, 0, 1)
+        window = (time > rise) & (time < rise + 0.5 * period)
+        (ln if index % 2 else lp)[window] = VDD * (1 - fall[window])
+    plot = Plot("synthetic", "Transient Analysis", "time")
+    plot.vectors = {"time": time, "v(xcore.cc)": clock, "v(xcore.xcomp.xlat.ln)": ln, "v(xcore.xcomp.xlat.lp)": lp}
+    return plot
+
+
+def test_decisions_find_firing_times_and_balanced_latches():
+    found = decisions(latch_run([9e-9, 23e-9, None, 70e-9]), VDD)
+    assert len(found) == 4
+    fired = [None if fire is None else fire - rise for rise, fire, _ in found]
+    assert fired[0] == pytest.approx(9e-9, abs=0.3e-9) and fired[1] == pytest.approx(23e-9, abs=0.3e-9)
+    assert fired[2] is None and fired[3] == pytest.approx(70e-9, abs=0.3e-9)
+    assert [resolved for _, _, resolved in found] == [True, True, False, False]
+
+
+def test_decisions_refuse_a_run_without_clock_or_cut_short():
+    plot = latch_run([9e-9])
+    plot.vectors["v(xcore.cc)"] = np.zeros_like(plot["time"])
+    with pytest.raises(ConversionError):
+        decisions(plot, VDD)
+    plot = latch_run([9e-9])
+    keep = plot["time"] < 0.53e-6
+    plot.vectors = {name: vector[keep] for name, vector in plot.vectors.items()}
+    with pytest.raises(ConversionError):
+        decisions(plot, VDD)
