@@ -33,7 +33,14 @@ save vinp_src vinn_src vdd vref vcm samp_top samp_in valid cal_done
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
 + i(vsup) i(vvref) i(vvcm)
+* Every clock, control and input edge is a breakpoint, so the 100 ns step bound
+* only acts where nothing switches.
 tran 10n 178u 0 100n
+
+* ---- Cost
+* CPU time of this ngspice process, from its own process status
+set dollar = "$"
+shell sh -c "cat /proc/$dollar{PPID}/stat > adc_dc.procstat"
 rusage all > adc_dc.stats
 listing e > adc_dc.listing
 write adc_dc.raw

@@ -45,6 +45,8 @@ save vinp_src vinn_src vdd samp_top samp_in valid cal_done
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
+* Every clock, control and input edge is a breakpoint, so the 100 ns step bound
+* only acts where nothing switches. The run stops once to place the wave.
 stop when time = 36.45u
 tran 10n 192.6u 0 100n
 
@@ -81,6 +83,11 @@ alter @vw6[pulse] = [ 0 0.03 $&start6 2e-9 2e-9 4.98e-7 1e-6 20 ]
 alter @vw7[pulse] = [ 0 0.03 $&start7 2e-9 2e-9 4.98e-7 1e-6 36 ]
 resume
 
+
+* ---- Cost
+* CPU time of this ngspice process, from its own process status
+set dollar = "$"
+shell sh -c "cat /proc/$dollar{PPID}/stat > adc_psrr.procstat"
 rusage all > adc_psrr.stats
 listing e > adc_psrr.listing
 write adc_psrr.raw

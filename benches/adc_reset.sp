@@ -28,7 +28,14 @@ save vinp_src vinn_src samp_top samp_in valid cal_done xcore.topp xcore.topn
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
+* Every clock, control and input edge is a breakpoint, so the 100 ns step bound
+* only acts where nothing switches.
 tran 10n 64.6u 0 100n
+
+* ---- Cost
+* CPU time of this ngspice process, from its own process status
+set dollar = "$"
+shell sh -c "cat /proc/$dollar{PPID}/stat > adc_reset.procstat"
 rusage all > adc_reset.stats
 listing e > adc_reset.listing
 write adc_reset.raw

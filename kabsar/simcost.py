@@ -2,6 +2,7 @@
 # simcost.py: simulation cost from ngspice's own statistics
 # ----------------------------------------------------------------------------
 
+import os
 import re
 from pathlib import Path
 
@@ -49,3 +50,17 @@ def evaluations_per_us(stats, mos, simulated):
     if simulated <= 0:
         raise CostError("the simulated time must be positive")
     return mos * stats["iterations"] / (simulated * 1e6)
+
+
+def cpu_seconds(path):
+    """User plus system CPU time of a process from a copy of its /proc/PID/stat."""
+    text = Path(path).read_text()
+    close = text.rfind(")")
+    fields = text[close + 2:].split() if close > 0 else []
+    if len(fields) < 13:
+        raise CostError(f"{path}: not a process status line")
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except ValueError:
+        raise CostError(f"{path}: garbled CPU times {fields[11:13]}") from None
+    return ticks / os.sysconf("SC_CLK_TCK")

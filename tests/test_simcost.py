@@ -4,7 +4,7 @@
 
 import pytest
 
-from kabsar.simcost import CostError, evaluations_per_us, mos_count, statistics
+from kabsar.simcost import CostError, cpu_seconds, evaluations_per_us, mos_count, statistics
 
 STATS = """Total iterations = 30000
 Transient iterations = 29700
@@ -60,3 +60,16 @@ def test_evaluations_are_mos_times_iterations_a_microsecond():
     assert evaluations_per_us(stats, 728, 74e-6) == pytest.approx(728 * 29700 / 74)
     with pytest.raises(CostError):
         evaluations_per_us(stats, 728, 0)
+
+
+def test_cpu_seconds_add_user_and_system_ticks(tmp_path):
+    import os
+    tick = os.sysconf("SC_CLK_TCK")
+    path = tmp_path / "run.procstat"
+    path.write_text(f"14262 (ngspice) S 14260 14257 5484 0 -1 4194304 3509 0 0 0 {160 * tick} {42 * tick} 0 0 20 0 1\n")
+    assert cpu_seconds(path) == pytest.approx(202)
+    path.write_text(f"14262 (ng spice) R 1 1 1 0 -1 0 0 0 0 0 {42 * tick} {160 * tick} 0 0 20 0 1\n")
+    assert cpu_seconds(path) == pytest.approx(202)
+    path.write_text("14262 (ngspice) S 14260\n")
+    with pytest.raises(CostError):
+        cpu_seconds(path)
