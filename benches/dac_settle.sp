@@ -2,12 +2,14 @@ dac_settle: MSB settling, mid-scale step and tracking of one DAC side
 * ----------------------------------------------------------------------------
 * dac_settle.sp: MSB settling, mid-scale steps and input tracking
 * ----------------------------------------------------------------------------
-* One side of the core with its comparator in reset, in cycles of 1 us. The
-* side samples a 1.0 V input at 8 us and steps through codes 511, 1023, 512,
-* 511 and 1023 from 10 us, one a cycle. Code 511 to 1023 switches b9 alone and
-* gives the MSB tau and step, 512 to 511 the step across mid-scale. From 16 us
-* the side tracks a 0 V input for the 7 us of cycles 1 to 7, which kicks the
-* top plate about 0.5 V below vss, the worst start for the top-plate switch.
+* Both DAC sides of the core with the comparator in reset, in cycles of 1 us.
+* The P side samples a 1.0 V input at 8 us and steps through codes 511, 1023,
+* 512, 511 and 1023 from 10 us, one a cycle, while the N side samples 0 V and
+* takes the complement codes. The figures are those of the P side. Code 511
+* to 1023 switches b9 alone and gives the MSB tau and step, 512 to 511 the
+* step across mid-scale. From 16 us the P side tracks a 0 V input for the 7 us
+* of cycles 1 to 7, which kicks the top plate about 0.5 V below vss, the worst
+* start for the top-plate switch.
 
 
 * ---- Supply, reference and mid-level
@@ -19,11 +21,14 @@ xrcm cmsrc vcm 0 rsil w=1u l=13u
 cwref vref 0 300f
 cwcm  vcm  0 100f
 
-* ---- Input
-* vref until 15.5 us, then 0 V, through 1 kOhm
+* ---- Inputs
+* vref until 15.5 us, then 0 V, through 1 kOhm, and its complement
 vin insrc 0 pwl(0 {vref} 15.5u {vref} 15.501u 0)
 xrin insrc vin 0 rsil w=0.5u l=71u
 cwin vin 0 150f
+vinn innsrc 0 pwl(0 0 15.5u 0 15.501u {vref})
+xrinn innsrc vinn 0 rsil w=0.5u l=71u
+cwinn vinn 0 150f
 
 * ---- Controls from the logic
 * 1 ns edges, each through its own inverter pair as in the core
@@ -38,7 +43,7 @@ xbre re_l re_b re vdd 0 kabsar_ctlbuf drive=2
 xbd9 b9_l bn9 bp9 vdd 0 kabsar_ctlbuf drive=1
 xblo lo_l bnlo bplo vdd 0 kabsar_ctlbuf drive=1
 
-* ---- DAC side
+* ---- P side
 xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld kabsar_dac
 xtop top vcm st vdd 0 kabsar_topsw
 xin9 vin pl9 si vdd 0 kabsar_tgate
@@ -52,24 +57,40 @@ xin2 vin pl2 si vdd 0 kabsar_tgate
 xin1 vin pl1 si vdd 0 kabsar_tgate
 xin0 vin pl0 si vdd 0 kabsar_tgate
 xind vin pld si vdd 0 kabsar_tgate
-xrs9 pl9 bp9  re vref vdd 0 kabsar_refsw
-xrs8 pl8 bplo re vref vdd 0 kabsar_refsw
-xrs7 pl7 bplo re vref vdd 0 kabsar_refsw
-xrs6 pl6 bplo re vref vdd 0 kabsar_refsw
-xrs5 pl5 bplo re vref vdd 0 kabsar_refsw
-xrs4 pl4 bplo re vref vdd 0 kabsar_refsw
-xrs3 pl3 bplo re vref vdd 0 kabsar_refsw
-xrs2 pl2 bplo re vref vdd 0 kabsar_refsw
-xrs1 pl1 bplo re vref vdd 0 kabsar_refsw
-xrs0 pl0 bplo re vref vdd 0 kabsar_refsw
-xrsd pld 0    re vref vdd 0 kabsar_refsw
+
+* ---- N side
+xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
+xtopn topn vcm st vdd 0 kabsar_topsw
+xinn9 vinn pln9 si vdd 0 kabsar_tgate
+xinn8 vinn pln8 si vdd 0 kabsar_tgate
+xinn7 vinn pln7 si vdd 0 kabsar_tgate
+xinn6 vinn pln6 si vdd 0 kabsar_tgate
+xinn5 vinn pln5 si vdd 0 kabsar_tgate
+xinn4 vinn pln4 si vdd 0 kabsar_tgate
+xinn3 vinn pln3 si vdd 0 kabsar_tgate
+xinn2 vinn pln2 si vdd 0 kabsar_tgate
+xinn1 vinn pln1 si vdd 0 kabsar_tgate
+xinn0 vinn pln0 si vdd 0 kabsar_tgate
+xinnd vinn plnd si vdd 0 kabsar_tgate
+
+* ---- Reference switches
+xrs9 pl9 pln9 bp9  re re_b vref vdd 0 kabsar_refsw
+xrs8 pl8 pln8 bplo re re_b vref vdd 0 kabsar_refsw
+xrs7 pl7 pln7 bplo re re_b vref vdd 0 kabsar_refsw
+xrs6 pl6 pln6 bplo re re_b vref vdd 0 kabsar_refsw
+xrs5 pl5 pln5 bplo re re_b vref vdd 0 kabsar_refsw
+xrs4 pl4 pln4 bplo re re_b vref vdd 0 kabsar_refsw
+xrs3 pl3 pln3 bplo re re_b vref vdd 0 kabsar_refsw
+xrs2 pl2 pln2 bplo re re_b vref vdd 0 kabsar_refsw
+xrs1 pl1 pln1 bplo re re_b vref vdd 0 kabsar_refsw
+xrs0 pl0 pln0 bplo re re_b vref vdd 0 kabsar_refsw
+xrsd pld plnd re re_b vref vdd 0 kabsar_refdum
 
 * ---- Comparator in reset
-* The P top plate drives inn as in the core. inp stands in for the N plate at vcm.
+* Its inputs are the two top plates, as in the core.
 vtz tz 0 0
 vck ck 0 0
-xcomp cmn top ck tz tz tz tz tz tz tz tz tz tz q vdd 0 kabsar_comp
-xrcmn cmsrc cmn 0 rsil w=1u l=13u
+xcomp topn top ck tz tz tz tz tz tz tz tz tz tz q vdd 0 kabsar_comp
 
 * A tight charge tolerance keeps the step past the 9 plates switching at once
 * at 12 us, where the default stops with a timestep too small at fast.

@@ -6,6 +6,7 @@
 .include kabsar_tgate.spice
 .include kabsar_topsw.spice
 .include kabsar_refsw.spice
+.include kabsar_refdum.spice
 .include kabsar_dac.spice
 .include kabsar_comp.spice
 
@@ -52,17 +53,6 @@ xinp2 vinp plp2 si vdd vss kabsar_tgate
 xinp1 vinp plp1 si vdd vss kabsar_tgate
 xinp0 vinp plp0 si vdd vss kabsar_tgate
 xinpd vinp plpd si vdd vss kabsar_tgate
-xrsp9 plp9 bp9 re vref vdd vss kabsar_refsw
-xrsp8 plp8 bp8 re vref vdd vss kabsar_refsw
-xrsp7 plp7 bp7 re vref vdd vss kabsar_refsw
-xrsp6 plp6 bp6 re vref vdd vss kabsar_refsw
-xrsp5 plp5 bp5 re vref vdd vss kabsar_refsw
-xrsp4 plp4 bp4 re vref vdd vss kabsar_refsw
-xrsp3 plp3 bp3 re vref vdd vss kabsar_refsw
-xrsp2 plp2 bp2 re vref vdd vss kabsar_refsw
-xrsp1 plp1 bp1 re vref vdd vss kabsar_refsw
-xrsp0 plp0 bp0 re vref vdd vss kabsar_refsw
-xrspd plpd vss re vref vdd vss kabsar_refsw
 
 * ---- N side
 xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
@@ -78,17 +68,20 @@ xinn2 vinn pln2 si vdd vss kabsar_tgate
 xinn1 vinn pln1 si vdd vss kabsar_tgate
 xinn0 vinn pln0 si vdd vss kabsar_tgate
 xinnd vinn plnd si vdd vss kabsar_tgate
-xrsn9 pln9 bn9 re vref vdd vss kabsar_refsw
-xrsn8 pln8 bn8 re vref vdd vss kabsar_refsw
-xrsn7 pln7 bn7 re vref vdd vss kabsar_refsw
-xrsn6 pln6 bn6 re vref vdd vss kabsar_refsw
-xrsn5 pln5 bn5 re vref vdd vss kabsar_refsw
-xrsn4 pln4 bn4 re vref vdd vss kabsar_refsw
-xrsn3 pln3 bn3 re vref vdd vss kabsar_refsw
-xrsn2 pln2 bn2 re vref vdd vss kabsar_refsw
-xrsn1 pln1 bn1 re vref vdd vss kabsar_refsw
-xrsn0 pln0 bn0 re vref vdd vss kabsar_refsw
-xrsnd plnd vdd re vref vdd vss kabsar_refsw
+
+* ---- Reference switches
+* Each bit drives its plates on both sides, P to vref and N to vss when set.
+xrs9 plp9 pln9 bp9 re re_b vref vdd vss kabsar_refsw
+xrs8 plp8 pln8 bp8 re re_b vref vdd vss kabsar_refsw
+xrs7 plp7 pln7 bp7 re re_b vref vdd vss kabsar_refsw
+xrs6 plp6 pln6 bp6 re re_b vref vdd vss kabsar_refsw
+xrs5 plp5 pln5 bp5 re re_b vref vdd vss kabsar_refsw
+xrs4 plp4 pln4 bp4 re re_b vref vdd vss kabsar_refsw
+xrs3 plp3 pln3 bp3 re re_b vref vdd vss kabsar_refsw
+xrs2 plp2 pln2 bp2 re re_b vref vdd vss kabsar_refsw
+xrs1 plp1 pln1 bp1 re re_b vref vdd vss kabsar_refsw
+xrs0 plp0 pln0 bp0 re re_b vref vdd vss kabsar_refsw
+xrsd plpd plnd re re_b vref vdd vss kabsar_refdum
 
 * ---- Comparator
 * inp takes the N top plate, so q high means the input lies above the trial level

@@ -1,46 +1,56 @@
 * ----------------------------------------------------------------------------
-* kabsar_refsw.spice: bottom-plate reference switch and its drive
+* kabsar_refsw.spice: reference switches of one bit on both DAC sides
 * ----------------------------------------------------------------------------
-* Each switch gate is fed back into the gate of the other side, so the pMOS
-* to vref can only turn on once the nMOS gate is low, and the nMOS to vss only
-* once the pMOS gate is high. That keeps the two from conducting at once when
-* bit changes while en is high.
+* plp and pln are the P-side and N-side plates of one bit. With en high, plp
+* goes to vref and pln to vss when bit is high, and the other way round when
+* it is low.
+*
+* Each switch pair is turned on by a NAND3 or NOR3 whose third input is the
+* last gate of the other pair's chain, so neither plate's pMOS and nMOS
+* conduct at once when bit changes while en is high. Both gates take bit
+* itself, which leaves no complement skew to cover.
 
-.subckt kabsar_refsw plate bit en vref vdd vss
+.subckt kabsar_refsw plp pln bit en enb vref vdd vss
 
-* ---- Input inverters
-xpie enb  en  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnie enb  en  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpib bitb bit vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnib bitb bit vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- Up chain: plp to vref, pln to vss
+* upb = nand(en, bit, dnb) drives the plp pMOS directly. The wide pull-up
+* turns that switch off in one fast edge, and the three-high nMOS stack at
+* three times the width makes its turn-on the slower edge.
+xpu1 upb  en   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpu2 upb  bit  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpu3 upb  dnb  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnu1 upb  en   nu1 vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xnu2 nu1  bit  nu2 vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xnu3 nu2  dnb  vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* ---- pMOS side: pon = nor(enb, bitb, gn)
-* three-high pMOS stack at twice the width
-xpa1 pa1 enb  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpa2 pa2 bitb pa1 vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpa3 pon gn   pa2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xna1 pon enb  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xna2 pon bitb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xna3 pon gn   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpgp gp  pon  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xngp gp  pon  vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* up drives the pln nMOS and closes the down chain
+* 2:1 for equal edges into one 1.0 um gate
+xpui up   upb  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnui up   upb  vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* ---- nMOS side: nonb = nand(en, bitb, gp)
-* three-high nMOS stack at three times the width
-xpb1 nonb en   vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb2 nonb bitb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb3 nonb gp   vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnb1 nonb en   nb1 vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xnb2 nb1  bitb nb2 vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xnb3 nb2  gp   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xpgn gn  nonb vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xngn gn  nonb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* ---- Down chain: plp to vss, pln to vref
+* dn = nor(enb, bit, up) drives the plp nMOS directly. The three-high pMOS
+* stack at twice the width is its slow turn-on edge, and the 0.6 um pull-downs
+* turn the switch off fast.
+xpd1 pd1  enb  vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpd2 pd2  bit  pd1 vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpd3 dn   up   pd2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnd1 dn   enb  vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnd2 dn   bit  vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnd3 dn   up   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* dnb drives the pln pMOS and closes the up chain
+* 2:1 for equal edges into one 2.0 um gate
+xpdi dnb  dn   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xndi dnb  dn   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- Plate switches
 * One size for every plate, set by the 5 pF MSB plate: about 6 ns of tau at
 * slow against the 40 ns that leaves 12 tau in the half cycle. The pMOS has
 * vref, 80 mV under vdd at slow, as its source.
-xmsp plate gp vref vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsn plate gn vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpu plp  upb  vref vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd plp  dn   vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnu pln  dnb  vref vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnd pln  up   vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends kabsar_refsw
