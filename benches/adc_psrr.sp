@@ -47,6 +47,9 @@ save vinp_src vinn_src vdd samp_top samp_in valid cal_done
 + xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
 * Every clock, control and input edge is a breakpoint, so the 100 ns step bound
 * only acts where nothing switches. The run stops once to place the wave.
+* At the stop ngspice prints "Too many iterations without convergence", the
+* message left by the first operating-point attempt that gmin stepping then
+* solved. The run goes on from there.
 stop when time = 36.45u
 tran 10n 192.6u 0 100n
 
