@@ -15,27 +15,28 @@ the P side, and the controller drives every switch and reads the comparator.
 ```
  vinp --[tgate x11]--+-- bottom plates --[kabsar_dac P]-- top_p --+--[preamp]--[latch]--> q
                      |                                            |   trim_p   trim_n
- vref, vss --[refsw x11]--+                     vcm --[topsw]-----+     |        |
+ vref, vss --[refsw x10]--+                     vcm --[topsw]-----+     |        |
                                                                      [trim]   [trim]
  clk, rst_n --> kabsar_ctrl (SystemVerilog) --> samp_top samp_in ref_en dac[9:0]
                                                 comp_clk trim_p[4:0] trim_n[4:0]
 ```
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit, except the
-DAC array, which spice/gen_dac.py types out because each of its 1024 units is its own instance.
+DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 
 | Cell | File | Contents |
 |---|---|---|
 | kabsar_tgate | spice/kabsar_tgate.spice | CMOS transmission gate, input switch of each bottom plate |
 | kabsar_topsw | spice/kabsar_topsw.spice | top-plate switch to vcm: pMOS with a stack of two short nMOS |
-| kabsar_refsw | spice/kabsar_refsw.spice | break-before-make drive of one bottom plate to vref or vss |
-| kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim (generated) |
+| kabsar_refsw | spice/kabsar_refsw.spice | break-before-make drive of one bit's P and N bottom plates to vref or vss |
+| kabsar_refdum | spice/kabsar_refdum.spice | one switch for each dummy plate (P to vss, N to vref) |
+| kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim, one capacitor a bit with their area and edge (generated) |
 | kabsar_preamp | spice/kabsar_preamp.spice | pMOS-input integrating preamplifier in weak inversion |
 | kabsar_latch | spice/kabsar_latch.spice | StrongARM latch with an SR latch |
 | kabsar_trim | spice/kabsar_trim.spice | 16, 8, 4, 2, 1 units of 1.14 x 1.15 um cap_cmim, nMOS switched |
 | kabsar_comp | spice/kabsar_comp.spice | preamplifier, latch and both trim banks |
 | kabsar_ctlbuf | spice/kabsar_ctlbuf.spice | inverter pair through which each control enters the core |
-| kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 22 refsw, two topsw, comparator |
+| kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 10 refsw and a refdum, two topsw, comparator |
 | kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer |
 
 ## 2. Results

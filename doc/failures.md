@@ -119,3 +119,84 @@ clock edge, when the bottom plates switch, at node vref. The shared fixture now 
 `.options chgtol=1e-16`, as dac_settle does (failure 7); a hand rerun of the nominal run at
 995 ns then finished and gave a code shift of 0 LSB, and in the signoff run of .ci/run on a
 clean clone of b786b2d all runs of adc_dc, adc_psrr and adc_reset finished.
+
+## 12. Whole-circuit runs at the time limit of signoff
+
+One adc_dc run took 28.7 of the 30 minutes that signoff allows a run, and on a machine shared
+with two other jobs every adc_dc run and most adc_psrr runs were stopped at that limit. A run of
+the first 37 us of adc_dc at typ (calibration and one conversion) on a checkout of b0c538e,
+with ngspice's own statistics (`rusage all`) and its listing, gave 728 MOS, of which 484 were
+in the 22 reference drivers, 1655 Newton iterations per simulated microsecond, so 1.21 million
+MOS evaluations per microsecond, and 288 s of CPU. The whole adc_dc run at typ took 27.4
+minutes of CPU. Three causes were found. Every DAC unit was its own capacitor, the Gear
+integration needed a breakpoint every 0.4 ns through each decision to keep it from damping the
+latch (failure 10), and each bottom plate had its own break-before-make driver with two input
+inverters.
+
+The fix came in three steps, each run on the same 37 us at typ:
+
+| Step | MOS | Newton / us | M evals / us | CPU s |
+|---|---|---|---|---|
+| b0c538e (Gear, step guard, one capacitor a unit) | 728 | 1655 | 1.21 | 288 |
+| one cap_cmim a bit, trapezoidal, no guard, 10 ns step bound | 728 | 957 | 0.70 | 145 |
+| the same with a 100 ns step bound | 728 | 803 | 0.58 | 120 |
+| one reference driver a bit for both sides | 446 | 796 | 0.36 | 56 |
+
+Each bit's capacitor has exactly the area and the edge length of its N units (w, l = 2.5 (N ±
+sqrt(N^2 - N)) um), so it has their capacitance and, with mismatch, their statistics. The
+latch firing times of the trapezoidal run matched those of the 10 ns bound within 3 ps. The
+reference driver of one bit now drives the P plate and the N plate at once from one NAND3 and
+one NOR3 whose third inputs cross the two chains, which keeps break-before-make with 20 MOS a
+bit, and the two dummy plates have one switch each. The full adc_dc run then took 305, 297
+and 290 s of CPU at typ, slow and fast, with the same eight codes and trim code as b0c538e at
+every corner (signoff sim at each corner on 8a5a443). Power at typ fell from 1.07 to 1.04 uW.
+
+## 13. A latch left balanced by trapezoidal steps without a charge tolerance
+
+With trapezoidal integration and the default charge tolerance, the first decision of the
+calibration at fast (a nominal run of adc_dc) held both latch nodes within 0.3 vdd of each
+other for the whole 497 ns evaluation, and the SR latch took its value from the clock's
+return. That decision has exactly zero input in a run without mismatch, so only the
+simulator's own numerical noise can resolve it, and the default tolerance let the steps grow
+while the latch sat balanced. With `.options chgtol=1e-16` kept in the shared fixture the same
+decision fired 5.88 ns after the comparator clock. Every whole-circuit bench now counts the
+decisions whose latch nodes are still within 0.3 vdd of each other 60 ns after the comparator
+clock rises (unresolved_decisions), and the rows dc_resolved, psrr_resolved and reset_resolved
+hold that count at 0 in every run.
+
+## 14. A supply-rejection row that could not fail
+
+The psrr row converted under the 1 MHz wave at one phase a run taken from ripple_phase_ns, and
+no phase put a supply edge inside a decision. At typ the edge of the 495 ns phase landed 3 to
+5 ns before the comparator clock, the preamplifier tail conducts 3.5 ns after it and the latch
+fires about 10 ns after it (adc_psrr at typ on 8a5a443), so vdd was flat through every decision, and the row measured a held
+±15 mV step. The binding runs also had no mismatch, in which the two halves and the two trim
+banks match and a ripple cancels. adc_psrr now converts under the wave with the quiet trim
+code at phases that the run places after measuring the comparator clock delay and firing time
+of its own quiet conversion, with edges of either polarity 5 ns before the comparator clock,
+5 ns after it and at the firing time, and the row runs two mismatch samples at every corner.
+
+The planted one-sided supply path in tests/faults/psrr_supply_path.patch, which takes the P
+plates' pull-up source from vdd instead of vref, was applied to a copy of 8a5a443 and run with
+signoff sim at typ. Both mismatch samples moved by 4 LSB under the wave (row psrr
+missed, at most 1 LSB), while the unpatched circuit gave 0 LSB in both samples.
+
+## 15. A noise figure set by the testbench
+
+comp_noise drove the input pair through the 100 Ohm and 10 pF of its source, a pole near
+160 MHz, and integrated the output noise on a logarithmic grid to 100 GHz. The review of the
+first circuit (Kabsar design review, section 8) found 47% of the variance above 100 MHz, so the
+figure (0.168 mV rms at typ) depended on the bench and on where the sweep stopped. The AC input is now applied at the pair's gates, the integration time T runs
+from the tail turning on to the latch threshold (taken from a replica nMOS), and the noise is
+integrated on a linear grid to 5/T. The bench prints the white-level estimate beside it as a
+cross-check, and the two agree within 5% at every corner.
+
+## 16. A decision time taken at trim code 0 alone
+
+comp_speed timed its 1 mV decisions with both trim banks off. A full bank adds about 67 fF to
+one preamplifier output and moves the trip point by about 17 mV, so a 1 mV input at code +31
+or -31 is only 1 mV from the trip point if the bench first finds it. The bench now bisects the
+trip point at codes 0, +31 and -31 to 0.05 mV and times decisions 1 mV either side of each.
+In hand runs with signoff sim on the schematic, the full banks took 11.2 ns at typ, 24.5 ns at
+slow and 6.4 ns at fast, against 9.3, 19.3 and 5.6 ns at code 0, so tdec_ns is the worst of
+the three codes.
