@@ -6,9 +6,11 @@ Kabsar design review
 ====================
 
 The plan was read against the specification before design work began, and the findings below
-were fixed in the plan. A second reading of the plan gave the cases R2-1 to R2-4. Each row names
-the test or run that shows the finding closed and its state in the current tree. No limit was
-eased for any of them.
+were fixed in the plan. A second reading of the plan gave the cases R2-1 to R2-4, and a
+reading of the first circuit (b0c538e) with short runs gave R3-1 to R3-5. Each row names the
+test or run that shows the finding closed and its state in the current tree. Unless a row says
+otherwise, its figures come from the schematic in the signoff run of .ci/run on a clean clone of
+ae44a7b. No limit was eased for any of them.
 
 1. Findings
 -----------
@@ -68,9 +70,10 @@ The table lists each finding with its failing case, severity and fix.
        corner.
      - medium
      - One phase a run, taken from the row's ripple_phase_ns.
-     - row psrr at every corner and phase; .ci/run prints its wall time
-     - closed: each run takes its phase from ripple_phase_ns; the whole of .ci/run on a clean
-       clone of b786b2d took 5364 s on 8 cores
+     - row psrr; .ci/run prints the CPU time of each whole-circuit run and its own wall time
+     - closed: the phases of that fix put no edge inside a decision (R3-1), so adc_psrr is now one
+       run a mismatch sample that places all its edges itself. Each run took 406 to 468 s of CPU
+       and the whole of .ci/run took 1129 s on 8 cores
    * - 6
      - The DC budget left out droop, and the model's agreement had no budget.
      - medium
@@ -92,17 +95,15 @@ The table lists each finding with its failing case, severity and fix.
      - The second conversion runs under the wave with the quiet calibration's code, before the
        reset and the calibration under the wave.
      - adc_psrr (row psrr), sequence in the deck
-     - fixed: adc_psrr starts the wave after the first quiet conversion and converts under it with
-       the quiet trim code, then resets, calibrates under the wave and converts twice
+     - fixed: adc_psrr starts the wave after the first quiet conversion and converts six times
+       under it with the quiet trim code, then resets, calibrates under the wave and converts
    * - R2-2
      - adc_psrr has no mismatch, so ripple couples equally to both halves and cancels.
      - high
      - Run adc_psrr with a mismatch seed, so that the trim banks are unbalanced.
-     - row psrr_mismatch: adc_psrr with mismatch samples 1 to 6 at fast, ripple phases 495 and
-       995 ns
-     - fixed on the schematic: all twelve runs gave 0 LSB in the signoff run of .ci/run on a
-       clean clone of b786b2d; the trim codes of these samples are -2 to 1, so the banks differ
-       by at most 2 units; a part near three sigma of raw offset is not among them
+     - row psrr, two mismatch samples at every corner (psrr_mismatch is gone, see R3-2)
+     - fixed on the schematic: all six runs gave 0 LSB, with quiet trim codes of -1 to 2, so the
+       banks differ by at most 2 units; a part near three sigma of raw offset is not among them
    * - R2-3
      - The trim correction scales with absolute temperature and the raw offset does not, so a
        code found at -20 C leaves 3.7 mV at 85 C for a 9 mV raw offset.
@@ -123,3 +124,65 @@ The table lists each finding with its failing case, severity and fix.
        1 LSB in the same run), row cal_in_range holds both codes inside the range, and
        test_trim_buses_reach_their_banks in tests/test_core_netlist.py checks each trim pin of the
        comparator in kabsar_core against its buffered control
+   * - R3-1
+     - No psrr phase put a supply edge inside a decision. At typ the edge of the 495 ns phase
+       landed 3 to 5 ns before the comparator clock, so vdd was flat through every decision and
+       the row measured a held ±15 mV step.
+     - high
+     - One run a sample. It measures the comparator clock delay and the latch firing time of its
+       own quiet conversion, then converts with the quiet trim code under edges of either polarity
+       5 ns before the comparator clock, 5 ns after it and at the firing time, and ends with a
+       calibration under the wave and one conversion.
+     - row psrr (adc_psrr, two mismatch samples at every corner); each run prints where every
+       edge landed against the clock and the firing (edge_N_msb and edge_N_lsb)
+     - closed on the schematic: the edges landed 4.8 to 5.2 ns before the clock, 4.9 to 5.0 ns
+       after it and -1.3 to +2.9 ns from the firing, which was 9.6 to 9.7 ns (typ), 19.9 to 20.2
+       ns (slow) and 5.7 ns (fast) after the clock; the code moved 0 LSB in all six runs
+   * - R3-2
+     - The binding psrr row ran without mismatch, in which both halves and both trim banks match
+       and a ripple cancels.
+     - high
+     - psrr relocked with two mismatch samples at every corner. A planted one-sided supply path,
+       applied by hand to a copy, must fail it.
+     - row psrr; tests/faults/psrr_supply_path.patch (the P plates' pull-up source on vdd
+       instead of vref), run by hand with signoff sim at typ on a copy of 8a5a443
+     - closed on the schematic: with the patch both samples moved by 4 LSB under the wave and
+       the row was missed; without it both gave 0 LSB in the same hand run. The patch is not a
+       signoff fault, because it would rerun six long runs
+   * - R3-3
+     - comp_noise drove the pair through 100 Ohm into 10 pF and integrated on a log grid to
+       100 GHz. The reading found 47% of the variance above 100 MHz, from the bench's source.
+     - medium
+     - AC input at the pair's gates, T from the tail turning on to the latch threshold, a linear
+       grid to 5/T, and the white-level estimate beside the figure.
+     - row noise (comp_noise prints vn_rms_mv, vn_white_mv and tint_ns)
+     - closed on the schematic: 0.179, 0.122 and 0.288 mV rms at typ, slow and fast, against a
+       white-level estimate of 0.182, 0.123 and 0.301 mV, over 4.6, 13.1 and 1.7 ns; in hand
+       runs of comp_noise the figure moved by 0.1 to 0.5% between 3/T and 5/T and by less than
+       0.15% with half the grid step
+   * - R3-4
+     - comp_speed timed decisions at trim code 0 only, and comp_cal searched with a 200 ns clock
+       while the ADC decides once a microsecond.
+     - medium
+     - tdec_ns as the worst of codes -31, 0 and +31, each timed 1 mV from its own trip point.
+       The offset after calibration shown equal at both search clocks.
+     - row decision (comp_speed); hand runs of comp_cal at typ, five mismatch samples, with the
+       search at 200 ns and at 1 us
+     - closed on the schematic: tdec_ns 11.2, 24.5 and 6.4 ns, set by the full banks (9.3, 19.3
+       and 5.6 ns at code 0); vos_cal_mv and vos_raw_mv were equal to 0.1 uV at both search
+       clocks in all five samples (hand runs on 8a5a443 and on a copy with a 1 us search period),
+       so the search keeps its 200 ns clock. A step-halving run of comp_speed moved tdec_ns by
+       less than 0.01%, and the planted long tail still failed the row at slow (169.8 ns)
+   * - R3-5
+     - adc_dc took 28.7 of signoff's 30 minutes a run and was stopped at the limit on a busy
+       machine, as was most of adc_psrr.
+     - high
+     - One cap_cmim a bit with the area and edge of its units, trapezoidal integration without
+       the step guard, chgtol=1e-16, a 100 ns step bound, one reference driver a bit for both
+       sides. Every whole-circuit bench prints unresolved_decisions, held at 0.
+     - rows dc_resolved, psrr_resolved and reset_resolved; .ci/run prints the CPU time, MOS count
+       and Newton iterations of each whole-circuit run and its own wall time
+     - closed on the schematic: on the first 37 us of adc_dc at typ, 0.36 million MOS evaluations
+       a simulated microsecond against 1.21 on b0c538e (hand runs), with the eight codes and the
+       trim code unchanged at every corner; every whole-circuit run took 99 to 468 s of CPU, no
+       decision was left balanced, and .ci/run took 1129 s on 8 cores

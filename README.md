@@ -42,35 +42,67 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 ## 2. Results
 
 Each figure below comes from the schematic (no layout is extracted yet), in the signoff run of
-`.ci/run` on a clean clone of commit b786b2d. Rows marked *project* are the project's own rows
-in signoff/kabsar.toml; the others are the specification's.
+`.ci/run` on a clean clone of commit ae44a7b with an empty HOME. The Bench column names the
+run behind each figure, with its number of mismatch samples a corner where it has any. Rows
+marked *project* are the project's own rows in signoff/kabsar.toml, and the others are the
+specification's.
 
-| Row | Limit | typ | slow | fast | State |
+| Row | Bench (runs a corner) | Limit | typ | slow | fast | State |
+|---|---|---|---|---|---|---|
+| conv_dc: worst code error of eight inputs up to ±0.98 V | adc_dc (1) | ≤ 2 LSB | 0 | 0 | 1 | met |
+| conv_dc_typ: the same at typ alone | adc_dc (1) | ≤ 2 LSB | 0 | | | met |
+| power over the conversions | adc_dc (1) | ≤ 4 uW at typ | 1.04 | 0.99 | 1.59 | met |
+| psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | ≤ 1 LSB | 0 | 0 | 0 | met |
+| offset_cal: offset after calibration | comp_cal (20 samples) | ±2.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
+| offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | ±1.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
+| noise: preamplifier input-referred noise at decision time | comp_noise (1) | ≤ 0.5 mV rms | 0.179 | 0.122 | 0.288 | met |
+| decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | ≤ 50 ns | 11.2 | 24.5 | 6.4 | met |
+| *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | 0 | 0 | 0 | 0 | met |
+| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
+| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | ≤ 30 | 1 | 2 | 2 | met |
+| *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | ±2.5 mV | -0.87 .. 0.55 | -0.88 .. 0.51 | -0.49 .. 0.49 | met |
+| *project* dc_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc (1) | 0 | 0 | 0 | 0 | met |
+| *project* psrr_resolved: the same | adc_psrr (2 samples) | 0 | 0 | 0 | 0 | met |
+| *project* reset_resolved: the same | adc_reset (3 samples) | 0 | 0 | 0 | 0 | met |
+| model_agree, sndr, sndr_stretch | | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
+| logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | | not built yet (pending) |
+
+Other figures of the same run are listed below. The eight codes of adc_dc were 10, 153, 296,
+440, 583, 727, 870 and 1013 at typ and slow, and 11 and 1012 at the ends at fast, with trim
+code 0 at every corner. comp_cal gave a trim step of 0.69 to 0.70 mV at typ, 0.60 mV at slow
+and 0.76 to 0.77 mV at fast, and a raw comparator offset of 0.93, 0.93 and 1.17 mV rms (20
+samples). comp_speed found the trip points of the full banks at ±17.95, ±15.35 and ±19.90 mV,
+decided in 9.3, 19.3 and 5.6 ns at code 0, and took 0.52, 0.36 and 0.79 pJ a decision.
+comp_noise integrated over 4.6, 13.1 and 1.7 ns, and its white-level estimate was 0.182, 0.123
+and 0.301 mV rms. adc_psrr measured the latch firing 9.6 to 9.7 ns (typ), 19.9 to 20.2 ns
+(slow) and 5.7 ns (fast) after the comparator clock in its quiet conversion, and its edges
+under the wave landed 4.8 to 5.2 ns before the clock, 4.9 to 5.0 ns after it and between -1.3
+and +2.9 ns of the firing. In slow sample 1 the calibration under the wave ended at trim code 1
+against 0 in quiet, and the conversion after it did not move.
+
+No row uses topsw_leak or dac_settle, so signoff does not run them. `make topsw-leak`, run by
+hand on b786b2d, gave a leakage of the open top-plate switch of 0.013, 0.002 and 0.28 nA at
+typ, slow and fast with 0.49 V across it, which is 0.16 LSB of droop at fast over the ten
+trials (schematic). dac_settle, run by hand with signoff sim at slow on ae44a7b, gave an MSB
+time constant of 6.07 ns and a settling error of 0.0001 LSB.
+
+### 2.1 Simulation cost
+
+Every whole-circuit bench prints its MOS count, Newton iterations and CPU time from ngspice's
+own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the same
+CI run, one thread a run. The whole of `.ci/run` took 1129 s on 8 cores.
+
+| Bench | Simulated | typ | slow | fast | M MOS evaluations / us |
 |---|---|---|---|---|---|
-| conv_dc: worst code error of eight inputs up to ±0.98 V (adc_dc) | ≤ 2 LSB | 0 | 0 | 1 | met |
-| conv_dc_typ: the same at typ alone (adc_dc) | ≤ 2 LSB | 0 | | | met |
-| power over the conversions (adc_dc) | ≤ 4 uW at typ | 1.07 | 1.02 | 1.90 | met |
-| psrr: code shift under a 30 mV square wave, four phases (adc_psrr) | ≤ 1 LSB | 0 | 0 | 0 | met |
-| offset_cal: offset after calibration, 20 samples (comp_cal) | ±2.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
-| offset_cal_stretch: the same (stretch) | ±1.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
-| noise: comparator input-referred noise (comp_noise) | ≤ 0.5 mV rms | 0.168 | 0.110 | 0.265 | met |
-| decision: comparator decision time (comp_speed) | ≤ 50 ns | 9.26 | 19.30 | 5.60 | met |
-| *project* cal_after_reset: trim code change after a reset at k = 12, 3 samples (adc_reset) | 0 | 0 | 0 | 0 | met |
-| *project* conv_after_reset: +0.98 V after the second calibration, 3 samples (adc_reset) | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
-| *project* cal_in_range: largest trim code of both calibrations, 3 samples (adc_reset) | ≤ 30 | 2 | 2 | 2 | met |
-| *project* offset_drift: offset at the other temperature extreme with the held code, 5 samples (comp_drift) | ±2.5 mV | -0.87 .. 0.55 | -0.88 .. 0.51 | -0.49 .. 0.49 | met |
-| *project* psrr_mismatch: psrr with mismatch, 6 samples at 495 and 995 ns (adc_psrr) | ≤ 1 LSB | | | 0 | met |
-| model_agree, sndr, sndr_stretch | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
-| logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | not built yet (pending) |
+| adc_dc | 178 us | 389 s | 384 s | 368 s | 0.38 .. 0.40 |
+| adc_psrr, two samples | 192.6 us | 452, 453 s | 468, 456 s | 432, 406 s | 0.41 .. 0.44 |
+| adc_reset, three samples | 64.6 us | 114 .. 121 s | 110 .. 115 s | 99 .. 108 s | 0.31 .. 0.33 |
 
-Other figures of the same run: trim step 0.69 to 0.70 mV at typ, 0.60 mV at slow and 0.76 to
-0.77 mV at fast; raw comparator offset 0.93, 0.93 and 1.15 mV rms (comp_cal, 20 samples);
-0.52, 0.36 and 0.79 pJ a decision (comp_speed). No row uses topsw_leak, so signoff does not run
-it; `make topsw-leak`, run by hand on the same circuits, gave a leakage of the open top-plate
-switch of 0.013, 0.002 and 0.28 nA at typ, slow and fast with 0.49 V across it, which is 0.16
-LSB of droop at fast over the ten trials (schematic). The whole circuit simulates about 6 us
-a minute on one thread with the other seven cores busy (adc_dc at typ: 178 us in 1722 s), and
-that CI run took 5364 s on 8 cores.
+On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
+took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
+a microsecond) and 288 s of CPU. The present circuit takes 0.36 million (446 MOS at 796) and
+56 s, in hand runs with signoff sim on this machine. The steps between the two are in
+doc/failures.md, failure 12.
 
 ## 3. Use
 
@@ -81,8 +113,12 @@ make          # the main job: the whole circuit calibrates and converts at typic
 make test     # measurement tests, controller testbench and signoff run on every configuration
 ```
 
-CI runs `bash .ci/run`, which installs the Python packages and any missing Debian tools, runs
-`make test`, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL or ERROR.
+The main job takes about 6.5 minutes of CPU. It still ends with exit status 1, because adc_dc
+cannot print model_diff_lsb until the real-number model is built, and signoff sim counts the row
+model_agree as not measured (it stands in signoff/pending). CI runs `bash .ci/run`, which
+installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
+of each whole-circuit run, signoff/pending and its own wall time, and fails on SIGNOFF FAIL or
+ERROR.
 One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, adc_reset,
 comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak), and `make topsw-leak` prints the
 leakage of the open top-plate switch at every corner.
