@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from kabsar.conversion import (average_power, conversions, crossings, decisions, ideal_code,  # noqa: E402
                                trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
-from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, statistics  # noqa: E402
+from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics  # noqa: E402
 
 PERIOD = 1e-6
 
@@ -34,7 +34,7 @@ def report_cost(folder, name, plot):
     mos = mos_count(folder / f"{name}.listing")
     simulated = plot[plot.scale][-1]
     print(f"mos_count = {mos}")
-    print(f"newton_per_us = {stats['iterations'] / (simulated * 1e6):.1f}")
+    print(f"newton_per_us = {newton_per_us(stats, simulated):.1f}")
     print(f"mos_mevals_per_us = {evaluations_per_us(stats, mos, simulated) / 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds(folder / f'{name}.procstat'):.1f}")
 

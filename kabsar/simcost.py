@@ -45,11 +45,16 @@ def mos_count(path):
     return count
 
 
-def evaluations_per_us(stats, mos, simulated):
-    """MOS evaluations a simulated microsecond: MOS count times Newton iterations a microsecond."""
+def newton_per_us(stats, simulated):
+    """Newton iterations a simulated microsecond."""
     if simulated <= 0:
         raise CostError("the simulated time must be positive")
-    return mos * stats["iterations"] / (simulated * 1e6)
+    return stats["iterations"] / (simulated * 1e6)
+
+
+def evaluations_per_us(stats, mos, simulated):
+    """MOS evaluations a simulated microsecond: MOS count times Newton iterations a microsecond."""
+    return mos * newton_per_us(stats, simulated)
 
 
 def cpu_seconds(path):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from kabsar.simcost import CostError, cpu_seconds, evaluations_per_us, mos_count, statistics
+from kabsar.simcost import CostError, cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics
 
 STATS = """Total iterations = 30000
 Transient iterations = 29700
@@ -58,6 +58,7 @@ def test_evaluations_are_mos_times_iterations_a_microsecond():
     stats = {"iterations": 29700, "timepoints": 9861, "seconds": 119.874}
     assert evaluations_per_us(stats, 728, 37e-6) == pytest.approx(728 * 29700 / 37)
     assert evaluations_per_us(stats, 728, 74e-6) == pytest.approx(728 * 29700 / 74)
+    assert newton_per_us(stats, 37e-6) == pytest.approx(29700 / 37)
     with pytest.raises(CostError):
         evaluations_per_us(stats, 728, 0)
 
