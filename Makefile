@@ -7,6 +7,7 @@ CORNER   ?= typ
 SIM      := signoff sim $(CONFIG)
 IVERILOG ?= iverilog
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 # ---- Main job
 # The whole circuit calibrates and converts eight DC inputs at the typical corner.
@@ -48,11 +49,33 @@ $(SEARCH_VVP): benches/offset_search.sv rtl/kabsar_ctrl_cosim.sv rtl/kabsar_ctrl
 	@mkdir -p $(dir $@)
 	$(IVERILOG) $(IVFLAGS) -s offset_search -o $@ $^
 
+# ---- Comparator layout
+# layout/kabsar_comp.tcl places the kit's Magic device generators; the top cell and
+# the generated device cells go to build/layout. Magic exits 0 even when a script
+# stops on an error, so the log must end with the script's own last line.
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout/kabsar_comp.mag
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/kabsar_comp.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -q '^kabsar_comp: layout written' build/layout.log || { cat build/layout.log; echo "layout: the script did not finish"; exit 1; }
+	@! grep -q 'Error' build/layout.log || { cat build/layout.log; echo "layout: Magic reported an error"; exit 1; }
+
+# The datasheet's picture of the layout, from the GDS that signoff extract writes
+layout-png: $(LAYOUT)
+	signoff extract signoff/kabsar_comp.toml kabsar_comp
+	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_comp.gds doc/kabsar_comp_layout.png
+
 # ---- Benches at one corner (CORNER=typ|slow|fast)
 BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak
 
 .PHONY: $(BENCHES)
-$(BENCHES): rtl $(SEARCH_VVP) $(PYREADY)
+$(BENCHES): rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
 	$(SIM) $@ --corner $(CORNER)
 
 # ---- Leakage of the open top-plate switch at every corner
@@ -72,7 +95,7 @@ test: pytest rtl-test signoff
 pytest: $(PYREADY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(SEARCH_VVP) $(PYREADY)
+signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

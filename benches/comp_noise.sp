@@ -16,7 +16,19 @@ vdd vdd 0 {vdd}
 * ============================================================================
 * Transient: comparator at trim code 0
 * ============================================================================
-xdut inp inn clk tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q vdd 0 kabsar_comp
+* The noise row is judged on the schematic. kabsar_comp is drawn, and a deck
+* that names it gets the extracted netlist, whose devices have no schematic
+* names for the gm probes below. So the comparator is put together here from
+* its schematic parts, as spice/kabsar_comp.spice connects them.
+.include ../spice/kabsar_latch.spice
+.include ../spice/kabsar_trim.spice
+.subckt comp_schematic inp inn clk tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q vdd vss
+xpre inp inn clk outp outn clkb vdd vss kabsar_preamp
+xlat outp outn clk q qb vdd vss kabsar_latch
+xtrp outp tp4 tp3 tp2 tp1 tp0 clkb vdd vss kabsar_trim
+xtrn outn tn4 tn3 tn2 tn1 tn0 clkb vdd vss kabsar_trim
+.ends comp_schematic
+xdut inp inn clk tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q vdd 0 comp_schematic
 
 * ---- Top plates, vcm + 0.5 mV and vcm - 0.5 mV
 vsp srcp 0 {vcm+0.5m}

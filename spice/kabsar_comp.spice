@@ -17,10 +17,4 @@ xlat outp outn clk q qb vdd vss kabsar_latch
 xtrp outp tp4 tp3 tp2 tp1 tp0 clkb vdd vss kabsar_trim
 xtrn outn tn4 tn3 tn2 tn1 tn0 clkb vdd vss kabsar_trim
 
-* ---- Estimated wire loads
-* preamp outputs to the banks and latch, and the clock spine, removed once drawn
-cwop outp vss 3f
-cwon outn vss 3f
-cwck clk  vss 4f
-
 .ends kabsar_comp

@@ -36,8 +36,4 @@ xnrn outn clkb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=
 xcip outp vss cap_cmim w=4.90u l=4.90u
 xcin outn vss cap_cmim w=4.90u l=4.90u
 
-* ---- Estimated wire load
-* common source across the split input pair, removed once drawn
-cwcs cs vss 3f
-
 .ends kabsar_preamp

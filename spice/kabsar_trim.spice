@@ -68,9 +68,4 @@ xnr2 b2 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 xnr1 b1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnr0 b0 rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ---- Estimated wire loads
-* bottom plates of the two largest bits run across the bank, removed once drawn
-cwb4 b4 vss 0.8f
-cwb3 b3 vss 0.4f
-
 .ends kabsar_trim
