@@ -41,10 +41,12 @@ vinn vinn_src 0 {vcm-vd/2}
 
 .control
 set num_threads=1
+* The comparator runs extracted: its netlist is flat and keeps the schematic's
+* net names, so the latch node xlat/ln is xcore.xcomp.xlat_ln.
 save vinp_src vinn_src vdd samp_top samp_in valid cal_done
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+ xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
++ xcore.cc xcore.xcomp.xlat_ln xcore.xcomp.xlat_lp
 * Every clock, control and input edge is a breakpoint, so the 100 ns step bound
 * only acts where nothing switches. The run stops once to place the wave.
 * At the stop ngspice prints "Too many iterations without convergence", the
@@ -56,7 +58,7 @@ tran 10n 192.6u 0 100n
 * ---- Clock delay and firing time of the quiet conversion
 * taken on its most significant trial, whose comparator clock rises just after 27 us
 let vhalf = 0.5*v(vdd)[0]
-let split = abs(v(xcore.xcomp.xlat.ln) - v(xcore.xcomp.xlat.lp))
+let split = abs(v(xcore.xcomp.xlat_ln) - v(xcore.xcomp.xlat_lp))
 meas tran tclock when v(xcore.cc)=$&vhalf rise=1 td=26.9u
 meas tran tfired when split=$&vhalf rise=1 td=26.9u
 let delay = tclock - 27u

@@ -24,10 +24,12 @@ vinn vinn_src 0 {vcm-vd/2}
 
 .control
 set num_threads=1
+* The comparator runs extracted: its netlist is flat and keeps the schematic's
+* net names, so the latch node xlat/ln is xcore.xcomp.xlat_ln.
 save vinp_src vinn_src samp_top samp_in valid cal_done xcore.topp xcore.topn
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
-+ xcore.cc xcore.xcomp.xlat.ln xcore.xcomp.xlat.lp
++ xcore.cc xcore.xcomp.xlat_ln xcore.xcomp.xlat_lp
 * Every clock, control and input edge is a breakpoint, so the 100 ns step bound
 * only acts where nothing switches.
 tran 10n 64.6u 0 100n

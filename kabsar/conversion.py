@@ -107,7 +107,7 @@ def average_power(plot, supplies, start, stop):
 
 
 # ---- Comparator decisions
-def decisions(plot, vdd, clock="v(xcore.cc)", latch=("v(xcore.xcomp.xlat.ln)", "v(xcore.xcomp.xlat.lp)"),
+def decisions(plot, vdd, clock="v(xcore.cc)", latch=("v(xcore.xcomp.xlat_ln)", "v(xcore.xcomp.xlat_lp)"),
               wait=60e-9, margin=0.3):
     """(clock rise, firing time or None, resolved) of every comparator decision.
 

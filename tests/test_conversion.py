@@ -132,7 +132,7 @@ def latch_run(splits, period=1e-6, step=0.2e-9):
         window = (time > rise) & (time < rise + 0.5 * period)
         (ln if index % 2 else lp)[window] = VDD * (1 - fall[window])
     plot = Plot("synthetic", "Transient Analysis", "time")
-    plot.vectors = {"time": time, "v(xcore.cc)": clock, "v(xcore.xcomp.xlat.ln)": ln, "v(xcore.xcomp.xlat.lp)": lp}
+    plot.vectors = {"time": time, "v(xcore.cc)": clock, "v(xcore.xcomp.xlat_ln)": ln, "v(xcore.xcomp.xlat_lp)": lp}
     return plot
 
 

@@ -200,3 +200,49 @@ trip point at codes 0, +31 and -31 to 0.05 mV and times decisions 1 mV either si
 In hand runs with signoff sim on the schematic, the full banks took 11.2 ns at typ, 24.5 ns at
 slow and 6.4 ns at fast, against 9.3, 19.3 and 5.6 ns at code 0, so tdec_ns is the worst of
 the three codes.
+
+## 17. Trim units drawn without their top-plate via
+
+The kit's Magic generator insets the MIM contact area by 0.2 um. Magic's GDS output places the
+0.42 um TopVia1 0.36 um inside that area, so the area must be at least 1.14 um wide. The
+1.14 x 1.15 um trim unit got a 0.74 um area and no via at all. The kit's KLayout deck found
+all 88 unit sites without one (MIM.h, 'TopVia1 must be over MIM'). The units are now generated
+with cap_surround 0, so the contact area is the whole MIM, and each gets one via with 0.36 um
+of enclosure (MIM.d). The same generator drew the 4.9 um integration capacitor with no
+TopMetal1 over its contact. The layout script paints it there and fills it to the bank's
+TopMetal1 spine, since a gap narrower than 1.64 um between the two was a notch (TM1.b).
+
+## 18. TopVia1 beside a trim unit
+
+Each bank's dummy units have both plates on the preamplifier output. Their bottom plates reach
+TopMetal1 through a TopVia1, whose TopMetal1 pad is 1.64 um wide. The first placement of the
+inner dummies' via, between two rows of units, left that pad 0.3 um from two MIMs, and the
+rule is 0.6 um (MIM.e). The via now sits below the bottom row, and its TopMetal1 is filled to
+the spine and to the bottom row's strip.
+
+## 19. Dummy gates left floating by a rail that stopped short
+
+The dummy devices at both ends of the input pair row take every terminal to vdd. Their gates
+reach the n-well rail through a Metal1 tie outside the row. When the rail was shortened to
+keep its n+ tap 0.24 um inside the n-well (NW.e), its Metal1 ended 0.07 um short of the ties.
+LVS then found 18 pMOS against 16, with two gates on nets of their own, and DRC found the gap
+(M1.b). The rail's Metal1 now runs on past the tap to the ties.
+
+## 20. Latch nodes loaded unequally by the gate channel
+
+In the latch's gate channel the track of ln lay beside the track of outp and outn, and the
+track of lp beside the pMOS gates. Extracted, ln carried 7.40 fF of wiring and lp 6.24 fF,
+with 1.39 fF of it from ln to outp and outn against 0.21 fF from lp. comp_speed put the
+trip point at code 0 at +0.93 mV on a part without mismatch (extracted, typ). A schematic
+that is balanced by construction has no such term. The channel now has the outp/outn track
+at the bottom, then clk, ln, lp and a second clk track, so ln and lp each lie between a clk
+track and the other node. Both then carried 8.15 fF, and the trip point at code 0 moved to
+-0.13 mV (comp_speed with signoff sim at typ, extracted).
+
+## 21. A layout script that stopped and left the old layout in place
+
+Magic run without the kit's rc file has no device generators, and the script stopped at its
+first device with "invalid command name sg13g2::cap_cmim_defaults". Magic still exited 0, and
+the layout of the run before was left in build/layout, so the checks after it read a stale
+layout. make layout now clears build/layout first, and fails unless the log ends with the
+script's own last line and holds no error.
