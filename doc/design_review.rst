@@ -7,10 +7,14 @@ Kabsar design review
 
 The plan was read against the specification before design work began, and the findings below
 were fixed in the plan. A second reading of the plan gave the cases R2-1 to R2-4, and a
-reading of the first circuit (b0c538e) with short runs gave R3-1 to R3-5. Each row names the
-test or run that shows the finding closed and its state in the current tree. Unless a row says
-otherwise, its figures come from the schematic in the signoff run of .ci/run on a clean clone of
-ae44a7b. No limit was eased for any of them.
+reading of the first circuit (b0c538e) with short runs gave R3-1 to R3-5, and a reading of the
+extracted comparator (its wiring capacitance summed by node and side) gave R4-1 and R4-2. Each
+row names the test or run that shows the finding closed and its state in the current tree. The comparator is
+now drawn and extracted. Unless a row says otherwise, its figures come from the signoff run of
+.ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
+whole-circuit benches simulate the extracted comparator (capacitance only; the other blocks of
+the whole circuit are schematics) and comp_noise the schematic. The figures of that run against
+the schematic ones before it are in the README, section 2. No limit was eased for any of them.
 
 1. Findings
 -----------
@@ -45,16 +49,18 @@ The table lists each finding with its failing case, severity and fix.
      - Current-limited tail, wide pair in weak inversion at every corner, a fixed cap_cmim of
        about 100 fF on each preamp output. Step 0.5 to 1.0 mV and range of ±15 mV or more.
      - comp_cal prints trim_step_mv and vos_raw_mv at every corner and seed
-     - closed on the schematic: trim step 0.69 to 0.70 mV at typ, 0.60 at slow and 0.76 to 0.77 at
-       fast, with a raw offset of 0.93, 0.93 and 1.15 mV rms (comp_cal, 20 samples a corner, same
-       run); the range of 31 steps is ±18.6 mV or more
+     - closed on the extracted comparator: trim step 0.63 mV at typ, 0.54 at slow and 0.72 to
+       0.73 at fast, with a raw offset of 0.75, 0.64 and 1.12 mV rms (comp_cal, 20 samples a
+       corner); the full banks move the trip point by 13.95 to 19.2 mV (comp_speed). On the
+       schematic (ae44a7b) the step was 0.69 to 0.70, 0.60 and 0.76 to 0.77 mV
    * - 3
      - 100 fF at each preamp output alone takes more than the planned 0.2 pJ a decision.
      - medium
      - 0.5 pJ a decision, 1.4 uW power target against 4 uW.
      - adc_dc prints p_uw (row power); comp_speed prints energy_pj
-     - closed on the schematic: 0.52 pJ a decision at typ (comp_speed; 0.36 at slow, 0.79 at fast),
-       1.07 uW at typ from adc_dc (same run)
+     - closed on the extracted comparator: 0.59 pJ a decision at typ (comp_speed; 0.43 at slow,
+       0.87 at fast), 1.08 uW at typ from adc_dc (whole circuit); 0.52 pJ and 1.04 uW on the
+       schematic (ae44a7b)
    * - 4
      - The worst droop is the first trial of a near full-scale input, with 0.49 V across the
        open top-plate switch at fast and 85 C, about 0.46 LSB for each micrometre of nMOS.
@@ -72,22 +78,23 @@ The table lists each finding with its failing case, severity and fix.
      - One phase a run, taken from the row's ripple_phase_ns.
      - row psrr; .ci/run prints the CPU time of each whole-circuit run and its own wall time
      - closed: the phases of that fix put no edge inside a decision (R3-1), so adc_psrr is now one
-       run a mismatch sample that places all its edges itself. Each run took 406 to 468 s of CPU
-       and the whole of .ci/run took 1129 s on 8 cores
+       run a mismatch sample that places all its edges itself. With the extracted comparator each
+       run took 467 to 517 s of CPU and the whole of .ci/run took 1477 s on 8 cores
    * - 6
      - The DC budget left out droop, and the model's agreement had no budget.
      - medium
      - DC target 1.25 LSB; the model carries droop, injection and the residual offset.
      - adc_dc prints max_err_lsb (rows conv_dc, conv_dc_typ); model_diff_lsb (row model_agree)
-     - conv_dc met on the schematic (0, 0 and 1 LSB at typ, slow and fast in the same run); the
+     - conv_dc met with the extracted comparator (0, 0 and 1 LSB at typ, slow and fast); the
        model is not built yet, so model_agree is pending
    * - 7
      - A 1.14 x 1.14 um cap_cmim fails the kit's minimum area.
      - low
      - Trim unit of 1.14 x 1.15 um.
-     - DRC of the drawn comparator
-     - open: the comparator is not drawn yet (pending comp-layout), so the trim unit's area is judged
-       on the schematic only
+     - DRC of the drawn comparator (drc in signoff/kabsar_comp.toml)
+     - closed on the layout: the 88 unit sites of both banks are drawn 1.14 x 1.15 um and the kit's
+       KLayout DRC finds no error in the cell (CI run on d089d03); the units needed a contact area
+       over the whole MIM to get their TopVia1 (doc/failures.md, failure 17)
    * - R2-1
      - adc_psrr recalibrates under the wave before converting, so a shift of the offset that the
        wave causes at each decision is trimmed out and never counted.
@@ -102,8 +109,9 @@ The table lists each finding with its failing case, severity and fix.
      - high
      - Run adc_psrr with a mismatch seed, so that the trim banks are unbalanced.
      - row psrr, two mismatch samples at every corner (psrr_mismatch is gone, see R3-2)
-     - fixed on the schematic: all six runs gave 0 LSB, with quiet trim codes of -1 to 2, so the
-       banks differ by at most 2 units; a part near three sigma of raw offset is not among them
+     - fixed with the extracted comparator: all six runs gave 0 LSB, with quiet trim codes of 0
+       to 3, so the banks differ by at most 3 units; a part near three sigma of raw offset is not
+       among them
    * - R2-3
      - The trim correction scales with absolute temperature and the raw offset does not, so a
        code found at -20 C leaves 3.7 mV at 85 C for a 9 mV raw offset.
@@ -112,16 +120,17 @@ The table lists each finding with its failing case, severity and fix.
        offset target if it misses.
      - row offset_drift: comp_drift, five mismatch samples at every corner, calibrated at the
        corner's temperature and measured at the other extreme
-     - met on the schematic: the held code left -0.87 to 0.55 mV at typ, -0.88 to 0.51 mV at slow
-       and -0.49 to 0.49 mV at fast, against ±2.5 mV (same run), so the raw offset target was not
-       lowered
+     - met on the extracted comparator: the held code left -0.01 to 0.60 mV at typ, -0.05 to
+       0.52 mV at slow and -0.15 to 0.48 mV at fast, against ±2.5 mV, so the raw offset target was
+       not lowered (schematic, ae44a7b: -0.87 to 0.55, -0.88 to 0.51 and -0.49 to 0.49 mV)
    * - R2-4
      - No bench shows that the trim buses reach the comparator inside the whole circuit.
      - high
      - adc_reset ends with a full conversion after the second calibration, held to 2 LSB.
      - adc_reset (row conv_after_reset)
      - fixed: adc_reset converts +0.98 V after the second calibration (row conv_after_reset, at most
-       1 LSB in the same run), row cal_in_range holds both codes inside the range, and
+       1 LSB with the extracted comparator), row cal_in_range holds both codes inside the range
+       (at most 3), and
        test_trim_buses_reach_their_banks in tests/test_core_netlist.py checks each trim pin of the
        comparator in kabsar_core against its buffered control
    * - R3-1
@@ -135,9 +144,10 @@ The table lists each finding with its failing case, severity and fix.
        calibration under the wave and one conversion.
      - row psrr (adc_psrr, two mismatch samples at every corner); each run prints where every
        edge landed against the clock and the firing (edge_N_msb and edge_N_lsb)
-     - closed on the schematic: the edges landed 4.8 to 5.2 ns before the clock, 4.9 to 5.0 ns
-       after it and -1.3 to +2.9 ns from the firing, which was 9.6 to 9.7 ns (typ), 19.9 to 20.2
-       ns (slow) and 5.7 ns (fast) after the clock; the code moved 0 LSB in all six runs
+     - closed with the extracted comparator: the edges landed 4.96 to 5.20 ns before the clock,
+       4.70 to 5.05 ns after it and -1.96 to +2.76 ns from the firing, which was 11.9 ns (typ),
+       24.2 to 24.7 ns (slow) and 7.1 to 7.2 ns (fast) after the clock; the code moved 0 LSB in
+       all six runs (schematic, ae44a7b: firing at 9.6 to 9.7, 19.9 to 20.2 and 5.7 ns)
    * - R3-2
      - The binding psrr row ran without mismatch, in which both halves and both trim banks match
        and a ripple cancels.
@@ -156,8 +166,9 @@ The table lists each finding with its failing case, severity and fix.
      - AC input at the pair's gates, T from the tail turning on to the latch threshold, a linear
        grid to 5/T, and the white-level estimate beside the figure.
      - row noise (comp_noise prints vn_rms_mv, vn_white_mv and tint_ns)
-     - closed on the schematic: 0.179, 0.122 and 0.288 mV rms at typ, slow and fast, against a
-       white-level estimate of 0.182, 0.123 and 0.301 mV, over 4.6, 13.1 and 1.7 ns; in hand
+     - closed on the schematic: 0.183, 0.125 and 0.294 mV rms at typ, slow and fast, against a
+       white-level estimate of 0.187, 0.126 and 0.308 mV, over 4.4, 12.5 and 1.6 ns (the
+       schematic without its estimated wire loads; 0.179, 0.122 and 0.288 mV with them); in hand
        runs of comp_noise the figure moved by 0.1 to 0.5% between 3/T and 5/T and by less than
        0.15% with half the grid step
    * - R3-4
@@ -168,11 +179,13 @@ The table lists each finding with its failing case, severity and fix.
        The offset after calibration shown equal at both search clocks.
      - row decision (comp_speed); hand runs of comp_cal at typ, five mismatch samples, with the
        search at 200 ns and at 1 us
-     - closed on the schematic: tdec_ns 11.2, 24.5 and 6.4 ns, set by the full banks (9.3, 19.3
-       and 5.6 ns at code 0); vos_cal_mv and vos_raw_mv were equal to 0.1 uV at both search
+     - closed on the extracted comparator: tdec_ns 13.9, 29.7 and 8.0 ns, set by the full banks
+       (11.5, 23.8 and 7.0 ns at code 0), in both configurations; on the schematic (ae44a7b)
+       11.2, 24.5 and 6.4 ns. vos_cal_mv and vos_raw_mv were equal to 0.1 uV at both search
        clocks in all five samples (hand runs on 8a5a443 and on a copy with a 1 us search period),
        so the search keeps its 200 ns clock. A step-halving run of comp_speed moved tdec_ns by
-       less than 0.01%, and the planted long tail still failed the row at slow (169.8 ns)
+       less than 0.01% (schematic). The planted long tail, now typed in the layout script too,
+       failed the row at every corner in signoff's faults check (58.2 to 203.8 ns)
    * - R3-5
      - adc_dc took 28.7 of signoff's 30 minutes a run and was stopped at the limit on a busy
        machine, as was most of adc_psrr.
@@ -182,7 +195,32 @@ The table lists each finding with its failing case, severity and fix.
        sides. Every whole-circuit bench prints unresolved_decisions, held at 0.
      - rows dc_resolved, psrr_resolved and reset_resolved; .ci/run prints the CPU time, MOS count
        and Newton iterations of each whole-circuit run and its own wall time
-     - closed on the schematic: on the first 37 us of adc_dc at typ, 0.36 million MOS evaluations
-       a simulated microsecond against 1.21 on b0c538e (hand runs), with the eight codes and the
-       trim code unchanged at every corner; every whole-circuit run took 99 to 468 s of CPU, no
-       decision was left balanced, and .ci/run took 1129 s on 8 cores
+     - closed: on the first 37 us of adc_dc at typ, 0.36 million MOS evaluations a simulated
+       microsecond against 1.21 on b0c538e (hand runs on the schematic), with the eight codes and
+       the trim code unchanged at every corner. With the extracted comparator (477 MOS, one a
+       finger) every whole-circuit run took 124 to 517 s of CPU, no decision was left balanced,
+       and .ci/run took 1477 s on 8 cores
+   * - R4-1
+     - In the latch's gate channel the ln track lay beside the outp/outn track. Extracted, ln
+       carried 7.40 fF of wiring and lp 6.24 fF, and a part without mismatch tripped at +0.93 mV
+       at trim code 0 (comp_speed at typ), where the schematic is balanced by construction.
+     - medium
+     - Channel tracks from the bottom: outp/outn, clk, ln, lp, clk, so ln and lp each lie between
+       a clk track and the other node.
+     - comp_speed's trip_zero_mv; the wiring of each node in the netlist that signoff extract
+       writes, summed by node
+     - fixed on the layout: ln and lp carry 8.15 fF each, and the trip point at code 0 is -0.13,
+       -0.08 and -0.28 mV at typ, slow and fast (doc/failures.md, failure 20)
+   * - R4-2
+     - The TopMetal1 strips over each bank are 1.70 um wide, the least that TopMetal1 allows over
+       a 1.14 um unit, and overhang the Metal5 bottom plates. Extracted, each output has 0.49,
+       0.80, 1.40, 2.35 and 5.47 fF to the plates of bits 0 to 4, on top of 2.15, 4.3, 8.6, 17.2
+       and 34.4 fF of MIM, so bit 4 weighs about 1.2 units more than bits 0 to 3 together.
+     - low
+     - None: the extra capacitance is the same on both sides and grows with each bit, so the
+       bank stays monotonic. The trim step is measured at codes ±8, and the gap at the bit-4
+       transition lies 16 steps (9 to 12 mV) out, more than ten sigma of raw offset at every
+       corner.
+     - comp_cal (trim_step_mv, vos_raw_mv); row offset_cal
+     - accepted: the 60 calibrations of comp_cal ended at codes -3 to 3 (raw offset 0.64 to
+       1.12 mV rms), and the offset after calibration stayed within -0.73 to 0.73 mV

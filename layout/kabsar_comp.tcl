@@ -40,10 +40,11 @@ proc r {layer x1 y1 x2 y2} {
 proc wv {layer x y1 y2 {w 0.26}} { set h [expr {$w / 2.0}]; r $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
 proc wh {layer y x1 x2 {w 0.30}} { set h [expr {$w / 2.0}]; r $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
 
-# Vias: a 0.26 um cut area (one cut in the GDS) with pads on both metals, each
-# at least the minimum area of 0.144 um2
-# Metal1 pads run vertically (0.26 x 0.40), as the contact columns do; Metal2 and
-# Metal4 pads horizontally (0.50 x 0.30), as their tracks do; Metal3 vertically.
+# Vias: a cut area of 0.26 um (0.22 um for Via1, so that a 0.26 um Metal1 column
+# encloses it on both sides) that gives one cut in the GDS, with pads on both
+# metals of at least the minimum area of 0.144 um2. Metal1 pads run vertically
+# (0.26 x 0.40), as the contact columns do; Metal2 and Metal4 pads horizontally
+# (0.50 x 0.30), as their tracks do; Metal3 pads vertically.
 proc padh {layer x y} { r $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}] }
 proc padv {layer x y} { r $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] }
 proc cut {layer x y {h 0.13}} { r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
@@ -76,7 +77,13 @@ proc dev {name type w l nf x y {flip 0}} {
     identify $name
     set ::dev($name) [list $w $l $nf $x $y $flip]
 }
-# Geometry of a generated device (topc 0, botc 1), in unmirrored coordinates.
+# Geometry of a generated device (topc 0, botc 1), in unmirrored coordinates, as
+# the generator draws it about the cell's origin: contacts at a pitch of l + 0.38 um
+# (0.19 um from each gate edge to a contact's centre); the diffusion 0.095 um
+# above the origin's centre line, its contacts' Metal1 0.07 um inside it at the
+# far end and 0.165 um in at the gate side; the gate contacts' Metal1 0.045 to
+# 0.205 um beyond the diffusion. A device under 0.3 um wide gets wider diffusion
+# at its contacts, which then sit 0.285 um from the gate.
 # x of source/drain contact k (0 at the left) for nf fingers
 proc cx {name k} {
     lassign $::dev($name) w l nf x y flip
@@ -111,7 +118,6 @@ proc gto {name yt} {
     lassign [gy $name] lo hi
     if {$yt > $hi} { wv metal1 $x $lo $yt } else { wv metal1 $x $yt $hi }
 }
-proc gx {name} { return [lindex $::dev($name) 3] }
 
 # Substrate tie rail (p+ with contacts) and n-well tie rail, Metal1 over each
 proc ptap {x1 x2 y} {

@@ -35,52 +35,84 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 | kabsar_latch | spice/kabsar_latch.spice | StrongARM latch with an SR latch |
 | kabsar_trim | spice/kabsar_trim.spice | 16, 8, 4, 2, 1 units of 1.14 x 1.15 um cap_cmim, nMOS switched |
 | kabsar_comp | spice/kabsar_comp.spice | preamplifier, latch and both trim banks |
+| kabsar_comp layout | layout/kabsar_comp.tcl | Magic script that places the kit's device generators for the comparator and wires them (section 2.2) |
 | kabsar_ctlbuf | spice/kabsar_ctlbuf.spice | inverter pair through which each control enters the core |
 | kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 10 refsw and a refdum, two topsw, comparator |
 | kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer |
 
 ## 2. Results
 
-Each figure below comes from the schematic (no layout is extracted yet), in the signoff run of
-`.ci/run` on a clean clone of commit ae44a7b with an empty HOME. The Bench column names the
-run behind each figure, with its number of mismatch samples a corner where it has any. Rows
-marked *project* are the project's own rows in signoff/kabsar.toml, and the others are the
-specification's.
+Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit d089d03
+with an empty HOME. The comparator is drawn (section 2.2), and every bench that holds it
+simulates its extracted netlist (capacitance only): comp_cal, comp_drift, comp_speed and the
+whole-circuit benches adc_dc, adc_psrr and adc_reset. In the whole-circuit runs the other
+blocks (DAC, switches, buffers) are still schematics, which is why signoff reports those rows
+as met on the schematic. comp_noise stays on the schematic, as its row says. The Netlist column
+says which it is. The Bench column names the run behind each figure, with its number of
+mismatch samples a corner where it has any. Rows marked *project* are the project's own rows in
+signoff/kabsar.toml, and the others are the specification's.
 
-| Row | Bench (runs a corner) | Limit | typ | slow | fast | State |
-|---|---|---|---|---|---|---|
-| conv_dc: worst code error of eight inputs up to ±0.98 V | adc_dc (1) | ≤ 2 LSB | 0 | 0 | 1 | met |
-| conv_dc_typ: the same at typ alone | adc_dc (1) | ≤ 2 LSB | 0 | | | met |
-| power over the conversions | adc_dc (1) | ≤ 4 uW at typ | 1.04 | 0.99 | 1.59 | met |
-| psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | ≤ 1 LSB | 0 | 0 | 0 | met |
-| offset_cal: offset after calibration | comp_cal (20 samples) | ±2.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
-| offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | ±1.5 mV | -0.60 .. 0.70 | -0.60 .. 0.54 | -0.62 .. 0.74 | met |
-| noise: preamplifier input-referred noise at decision time | comp_noise (1) | ≤ 0.5 mV rms | 0.179 | 0.122 | 0.288 | met |
-| decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | ≤ 50 ns | 11.2 | 24.5 | 6.4 | met |
-| *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | 0 | 0 | 0 | 0 | met |
-| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
-| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | ≤ 30 | 1 | 2 | 2 | met |
-| *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | ±2.5 mV | -0.87 .. 0.55 | -0.88 .. 0.51 | -0.49 .. 0.49 | met |
-| *project* dc_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc (1) | 0 | 0 | 0 | 0 | met |
-| *project* psrr_resolved: the same | adc_psrr (2 samples) | 0 | 0 | 0 | 0 | met |
-| *project* reset_resolved: the same | adc_reset (3 samples) | 0 | 0 | 0 | 0 | met |
-| model_agree, sndr, sndr_stretch | | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
-| logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | | not built yet (pending) |
+| Row | Bench (runs a corner) | Netlist | Limit | typ | slow | fast | State |
+|---|---|---|---|---|---|---|---|
+| conv_dc: worst code error of eight inputs up to ±0.98 V | adc_dc (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 1 | met |
+| conv_dc_typ: the same at typ alone | adc_dc (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | | | met |
+| power over the conversions | adc_dc (1) | whole circuit, comparator extracted | ≤ 4 uW at typ | 1.08 | 1.03 | 1.64 | met |
+| psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | whole circuit, comparator extracted | ≤ 1 LSB | 0 | 0 | 0 | met |
+| offset_cal: offset after calibration | comp_cal (20 samples) | comparator extracted | ±2.5 mV | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | met |
+| offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | comparator extracted | ±1.5 mV | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | met |
+| noise: preamplifier input-referred noise at decision time | comp_noise (1) | comparator schematic | ≤ 0.5 mV rms | 0.183 | 0.125 | 0.294 | met |
+| decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | comparator extracted | ≤ 50 ns | 13.9 | 29.7 | 8.0 | met |
+| *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
+| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 30 | 1 | 1 | 3 | met |
+| *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | comparator extracted | ±2.5 mV | -0.01 .. 0.60 | -0.05 .. 0.52 | -0.15 .. 0.48 | met |
+| *project* dc_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc (1) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* psrr_resolved: the same | adc_psrr (2 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* reset_resolved: the same | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 13.9 | 29.7 | 8.0 | met, SIGNOFF PASS |
+| model_agree, sndr, sndr_stretch | | | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
+| logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | | | not built yet (pending) |
 
-Other figures of the same run are listed below. The eight codes of adc_dc were 10, 153, 296,
-440, 583, 727, 870 and 1013 at typ and slow, and 11 and 1012 at the ends at fast, with trim
-code 0 at every corner. comp_cal gave a trim step of 0.69 to 0.70 mV at typ, 0.60 mV at slow
-and 0.76 to 0.77 mV at fast, and a raw comparator offset of 0.93, 0.93 and 1.17 mV rms (20
-samples). comp_speed found the trip points of the full banks at ±17.95, ±15.35 and ±19.90 mV,
-decided in 9.3, 19.3 and 5.6 ns at code 0, and took 0.52, 0.36 and 0.79 pJ a decision.
-comp_noise integrated over 4.6, 13.1 and 1.7 ns, and its white-level estimate was 0.182, 0.123
-and 0.301 mV rms. adc_psrr measured the latch firing 9.6 to 9.7 ns (typ), 19.9 to 20.2 ns
-(slow) and 5.7 ns (fast) after the comparator clock in its quiet conversion, and its edges
-under the wave landed 4.8 to 5.2 ns before the clock, 4.9 to 5.0 ns after it and between -1.3
-and +2.9 ns of the firing. In slow sample 1 the calibration under the wave ended at trim code 1
-against 0 in quiet, and the conversion after it did not move.
+The table below sets the figures that the drawn comparator moved against the schematic figures
+of the last runs before it (.ci/run on clean clones of ae44a7b and 791c2e0, which gave the same
+values: the same benches on the comparator's schematic with its estimated wire loads).
 
-No row uses topsw_leak or dac_settle, so signoff does not run them. `make topsw-leak`, run by
+| Row or figure | typ: extracted / schematic | slow | fast |
+|---|---|---|---|
+| decision (tdec_ns) | 13.9 / 11.2 ns | 29.7 / 24.5 ns | 8.0 / 6.4 ns |
+| decision at code 0 (tdec_zero_ns) | 11.5 / 9.3 ns | 23.8 / 19.3 ns | 7.0 / 5.6 ns |
+| offset_cal (20 samples) | -0.73 .. 0.48 / -0.60 .. 0.70 mV | -0.32 .. 0.57 / -0.60 .. 0.54 mV | -0.63 .. 0.73 / -0.62 .. 0.74 mV |
+| trim step (comp_cal) | 0.63 / 0.69 .. 0.70 mV | 0.54 / 0.60 mV | 0.72 .. 0.73 / 0.76 .. 0.77 mV |
+| raw offset (comp_cal, rms of 20) | 0.75 / 0.93 mV | 0.64 / 0.93 mV | 1.12 / 1.17 mV |
+| trip points of the full banks (comp_speed) | +16.5, -16.75 / ±17.95 mV | +13.95, -14.1 / ±15.35 mV | +18.65, -19.2 / ±19.90 mV |
+| energy a decision (comp_speed) | 0.59 / 0.52 pJ | 0.43 / 0.36 pJ | 0.87 / 0.79 pJ |
+| offset_drift (5 samples) | -0.01 .. 0.60 / -0.87 .. 0.55 mV | -0.05 .. 0.52 / -0.88 .. 0.51 mV | -0.15 .. 0.48 / -0.49 .. 0.49 mV |
+| power (adc_dc) | 1.08 / 1.04 uW | 1.03 / 0.99 uW | 1.64 / 1.59 uW |
+| latch firing after the clock (adc_psrr, quiet) | 11.9 / 9.6 .. 9.7 ns | 24.2 .. 24.7 / 19.9 .. 20.2 ns | 7.1 .. 7.2 / 5.7 ns |
+| noise (comp_noise, schematic both times) | 0.183 / 0.179 mV rms | 0.125 / 0.122 | 0.294 / 0.288 |
+
+The layout adds about 33 fF of wiring to each preamplifier output, where the schematic
+estimated 3 fF, so the outputs integrate more slowly: the decision takes about 20% longer and
+the trim step is 8 to 10% smaller. The raw offset comes from a different set of draws, because the
+extracted netlist has one device a finger, each with its own mismatch draw, so its change is
+not a property of the layout. The comparator's trip point at trim
+code 0 without mismatch, which the schematic puts at 0 by symmetry, is -0.13, -0.08 and
+-0.28 mV extracted (comp_speed's trip_zero_mv at typ, slow and fast): that is what the drawn
+asymmetries leave (doc/failures.md, failure 20). The noise moved only because the schematic
+lost its estimated wire loads.
+
+Other figures of the same run (d089d03) are listed below. The eight codes of adc_dc were 10,
+153, 296, 440, 583, 727, 870 and 1013 at typ and slow, and 11, 154, 296, 440, 583, 727, 870 and
+1013 at fast, with trim code 0 at every corner. comp_cal found trim codes of -2 to 1 at typ and
+slow and -3 to 3 at fast. comp_noise integrated over 4.4, 12.5 and 1.6 ns, and its white-level
+estimate was 0.187, 0.126 and 0.308 mV rms. In its quiet conversion adc_psrr measured the
+comparator clock 3.5 to 3.7 ns after the controller's edge, and its edges under the wave
+landed 4.96 to 5.20 ns before the comparator clock, 4.70 to 5.05 ns after it and between -1.96
+and +2.76 ns of the firing. The quiet and wave calibrations ended at the same trim code in all
+six runs.
+
+No row uses topsw_leak or dac_settle, so signoff does not run them; their figures below are
+from the schematic comparator of those commits. `make topsw-leak`, run by
 hand on b786b2d, gave a leakage of the open top-plate switch of 0.013, 0.002 and 0.28 nA at
 typ, slow and fast with 0.49 V across it, which is 0.16 LSB of droop at fast over the ten
 trials (schematic). dac_settle, run by hand with signoff sim at slow on ae44a7b, gave an MSB
@@ -89,20 +121,62 @@ time constant of 6.07 ns and a settling error of 0.0001 LSB.
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its MOS count, Newton iterations and CPU time from ngspice's
-own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the same
-CI run, one thread a run. The whole of `.ci/run` took 1129 s on 8 cores.
+own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the CI run
+on d089d03, one thread a run. The whole of `.ci/run` took 1477 s on 8 cores (978 s on 791c2e0
+with the comparator's schematic).
 
 | Bench | Simulated | typ | slow | fast | M MOS evaluations / us |
 |---|---|---|---|---|---|
-| adc_dc | 178 us | 389 s | 384 s | 368 s | 0.38 .. 0.40 |
-| adc_psrr, two samples | 192.6 us | 452, 453 s | 468, 456 s | 432, 406 s | 0.41 .. 0.44 |
-| adc_reset, three samples | 64.6 us | 114 .. 121 s | 110 .. 115 s | 99 .. 108 s | 0.31 .. 0.33 |
+| adc_dc | 178 us | 439 s | 446 s | 420 s | 0.42 .. 0.44 |
+| adc_psrr, two samples | 192.6 us | 502, 502 s | 513, 517 s | 467, 481 s | 0.45 .. 0.48 |
+| adc_reset, three samples | 64.6 us | 128 .. 130 s | 124 .. 130 s | 124 .. 126 s | 0.34 .. 0.36 |
+
+The extracted comparator has one device a finger, so the circuit counts 477 MOS against 446
+with the schematic's multi-finger devices, and its 148 fF of coupling capacitance adds Newton
+iterations: each whole-circuit run took 10 to 15% more CPU than on 791c2e0. The slowest run,
+517 s, is under a third of signoff's 30-minute limit.
 
 On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
 took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
-a microsecond) and 288 s of CPU. The present circuit takes 0.36 million (446 MOS at 796) and
-56 s, in hand runs with signoff sim on this machine. The steps between the two are in
+a microsecond) and 288 s of CPU. The schematic circuit of 791c2e0 took 0.36 million (446 MOS at
+796) and 56 s, in hand runs with signoff sim on this machine. The steps between the two are in
 doc/failures.md, failure 12.
+
+### 2.2 Comparator layout
+
+![Layout of kabsar_comp](doc/kabsar_comp_layout.png)
+
+layout/kabsar_comp.tcl is one Magic script that places the kit's own device generators
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim) and wires them with painted rectangles; it has no
+router. `make layout` runs it into build/layout, and `make layout-png` draws the picture above
+from the GDS that `signoff extract` writes (doc/plot_layout.py). Both halves are drawn by the
+same code, mirrored about the vertical axis: the outp side on the left, the outn side on the
+right. From the bottom up:
+
+- the trim banks and the integration capacitors: each bank is four rows of eleven unit sites
+  of 1.14 x 1.15 um at a pitch of 3.39 um, with bits by column (16, 8, 4, 2 and 1 units) and
+  dummies at both ends of every row and on the spare sites. The dummies have both plates on
+  the preamplifier output. Top plates are TopMetal1 strips, bottom plates Metal5 islands, one a
+  bit, each leaving the bank at its top row to its switch;
+- the banks' switches and bottom-plate resets, the output resets and the clock inverter's
+  nMOS, on one substrate rail;
+- the input pair as dummy, A, B, B, A, dummy in one n-well: each of A (inp, drain outn) and B
+  (inn, drain outp) is half of one input device, six fingers of 5 x 0.25 um, so both devices
+  have their centroid on the axis. The common source is one Metal1 strap, and each drain
+  strap crosses the whole row;
+- the preamplifier tail and the clock inverter's pMOS;
+- the StrongARM latch: input devices, cross-coupled pairs and output inverters mirrored about
+  the same axis, with the tail on it. In its gate channel ln and lp each lie between a clk
+  track and the other node, so both carry the same wiring load;
+- the SR hold latch.
+
+Every port is labelled on metal in the top cell. In signoff/kabsar_comp.toml (kind analog) the
+cell passes the kit's KLayout DRC, LVS against spice/kabsar_comp.spice and extraction, and its
+decision row is met at every corner: SIGNOFF PASS in the CI run on d089d03. It measures
+4148 um2 (kabsar_comp.area_um2) and carries 148 fF of wiring capacitance
+(kabsar_comp.wiring_fF), 33.3 fF of it on each preamplifier output and 8.15 fF on each latch
+node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
+the script, and signoff's lvs check fails on it.
 
 ## 3. Use
 
@@ -113,7 +187,8 @@ make          # the main job: the whole circuit calibrates and converts at typic
 make test     # measurement tests, controller testbench and signoff run on every configuration
 ```
 
-The main job takes about 6.5 minutes of CPU. It still ends with exit status 1, because adc_dc
+`make layout` draws the comparator into build/layout; the benches and `make test` do it first.
+The main job takes about 7.5 minutes of CPU. It still ends with exit status 1, because adc_dc
 cannot print model_diff_lsb until the real-number model is built, and signoff sim counts the row
 model_agree as not measured (it stands in signoff/pending). CI runs `bash .ci/run`, which
 installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
@@ -128,7 +203,10 @@ leakage of the open top-plate switch at every corner.
 signoff is a tool that the project needs: it runs the benches at the typical, slow and fast
 corners with fixed mismatch seeds and holds each figure to the specification. The limits are in
 signoff/kabsar.limits.toml, a locked copy, and signoff/kabsar.toml adds the cells, the benches
-and the project's own rows. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
+and the project's own rows. The drawn comparator has its own configuration,
+signoff/kabsar_comp.toml (kind analog), which includes the locked
+signoff/kabsar_comp.limits.toml and runs DRC, LVS, extraction and the decision row on that cell
+alone. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
 and the run then ends SIGNOFF OPEN. The stretch rows gate nothing, so they have no pending row:
 offset_cal_stretch is measured by comp_cal, and sndr_stretch is not built yet, as it needs the
@@ -137,10 +215,12 @@ real-number model and its bench model_sndr (signoff prints it as not measured).
 ## 5. Tools
 
 The project uses ngspice 45 with the PDK's PSP models, Icarus Verilog 13 through ngspice's
-d_cosim, signoff, GNU make and Python 3.11 with numpy, scipy, pytest and matplotlib
-(requirements.txt). The IHP SG13G2 PDK is expected under $PDK_ROOT.
+d_cosim, Magic 8.3.629 for the layout, signoff (which runs Magic, Netgen 1.5.321 and KLayout
+0.30.8 for its layout checks), GNU make and Python 3.11 with numpy, scipy, pytest and
+matplotlib (requirements.txt). doc/plot_layout.py needs the klayout Python module. The IHP SG13G2 PDK is expected under $PDK_ROOT.
 
 ## 6. Documents
 
 doc/design_review.rst holds the findings of the design reviews and the run that shows each
 closed. doc/failures.md keeps each design failure met so far with its cause and fix.
+doc/kabsar_comp_layout.png is the picture of the comparator's layout in section 2.2.
