@@ -155,6 +155,15 @@ set Ysp  38.75   ;# SR latch pMOS row (flipped: gates up)
 set Ysn  41.7    ;# SR latch nMOS row (gates down)
 set Yrt  42.65   ;# its substrate rail (vss)
 
+# Straps and tracks of the input pair row
+set ycs  [expr {$Yp + 3.15}]   ;# common source (Metal1)
+set yop  [expr {$Yp - 0.8}]    ;# outp drain strap (Metal2)
+set yon  [expr {$Yp + 0.8}]    ;# outn drain strap
+set yinp [expr {$Yp - 3.4}]    ;# inp gate track, to the A devices
+set yinn [expr {$Yp - 4.0}]    ;# inn gate track, to the B devices
+# Drain level of the latch's pMOS row, between the row and its rail
+set Ydz  [expr {$Yq + 1.0}]
+
 # Tracks of the latch's gate channel (Metal2). ln and lp lie between two clk
 # tracks, so that each has the same neighbours and the same load.
 set T2 32.35   ;# outp (left), outn (right)
@@ -175,10 +184,21 @@ set Ttp [expr {$Ys - 2.10}]   ;# trim bit pads
 set Tbr [expr {$Ys + 0.23}]   ;# drain bridges of each bit's switch and reset
 
 # ============================================================================
+# Capacitor cells and the unit grid of the trim banks
+# ============================================================================
+# cap_surround 0: the contact area is the whole MIM, so Magic's output puts the
+# 0.42 um TopVia1 in it with the 0.36 um enclosure (a 1.14 um MIM holds one)
+set cunit [magic::gencell_makecell sg13g2::cap_cmim w 1.14 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0]
+set cint [magic::gencell_makecell sg13g2::cap_cmim w 4.9 l 4.9]
+load kabsar_comp
+# centre of unit site c (0 at the inner end) in row rw, left side
+proc ux {c} { return [expr {-9.27 - 3.39 * $c}] }
+proc uy {rw} { return [expr {1.17 + 3.39 * $rw}] }
+
+# ============================================================================
 # Both halves
 # ============================================================================
 foreach S {1 -1} {
-    set ::S $S
     set sd [expr {$S > 0 ? "p" : "n"}]      ;# p side (outp) or n side (outn)
 
     # ------------------------------------------------------------------------
@@ -201,12 +221,6 @@ foreach S {1 -1} {
             dict set site $c,$rw $b
         }
     }
-    # cap_surround 0: the contact area is the whole MIM, so Magic's output puts the
-    # 0.42 um TopVia1 in it with the 0.36 um enclosure (a 1.14 um MIM holds one)
-    set cunit [magic::gencell_makecell sg13g2::cap_cmim w 1.14 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0]
-    load kabsar_comp
-    proc ux {c} { return [expr {-9.27 - 3.39 * $c}] }
-    proc uy {rw} { return [expr {1.17 + 3.39 * $rw}] }
     for {set rw 0} {$rw < 4} {incr rw} {
         for {set c 0} {$c <= 10} {incr c} {
             getcell $cunit child 0 0 parent [X [ux $c]]um [uy $rw]um
@@ -246,8 +260,6 @@ foreach S {1 -1} {
     v5 [expr {[ux 10] - 2.08}] [uy 0]
 
     # Integration capacitor: 4.9 um square beside the bank, bottom plate to vss
-    set cint [magic::gencell_makecell sg13g2::cap_cmim w 4.9 l 4.9]
-    load kabsar_comp
     getcell $cint child 0 0 parent [X -4.0]um 6.255um
     identify xci$sd
     # its top plate: TopMetal1 over the whole MIM (the generator draws none at
@@ -274,11 +286,10 @@ foreach S {1 -1} {
               1 {0.3 1 -36.0 -37.3 -36.39} 0 {0.15 1 -39.4 -41.0 -39.78}}
     foreach {b spec} $bits {
         lassign $spec w nf xs xr xe
-        set wtot [expr {$w * $nf}]
         dev xns$sd$b sg13_lv_nmos $w 0.13 $nf $xs $Ys
         dev xnr$sd$b sg13_lv_nmos 0.15 0.13 1 $xr $Ys
         # drains: the outer contacts of the switch, the inner contact of the reset
-        if {$nf == 2} { set dks {0 2}; set sks {1} } else { set dks {0}; set sks {1} }
+        set dks [expr {$nf == 2 ? {0 2} : {0}}]
         set xd {}
         foreach k $dks { lappend xd [cx xns$sd$b $k]; cto xns$sd$b $k [expr {$Tbr + 0.2}] }
         set xrd [cx xnr$sd$b 1]
@@ -292,7 +303,7 @@ foreach S {1 -1} {
         r metal5 [expr {$xe - 0.3}] [expr {[uy 3] + 1.0}] [expr {$xe + 0.3}] 13.7
         v4 $xe 13.4; v3 $xe 13.4
         # sources up to the rail
-        foreach k $sks { cto xns$sd$b $k $Yrs }
+        cto xns$sd$b 1 $Yrs
         cto xnr$sd$b 0 $Yrs
         # gates: the switch to its trim pad, the reset to the clkb track
         gto xns$sd$b [expr {$Ttp - 0.2}]
@@ -318,24 +329,18 @@ foreach S {1 -1} {
     dev xd$sd sg13_lv_pmos 5 0.25 2 -10.0 $Yp
     dev xa$sd sg13_lv_pmos 5 0.25 6 -6.75 $Yp
     dev xb$sd sg13_lv_pmos 5 0.25 6 -2.25 $Yp
-    lassign [cy xa$sd] plo phi
-    set ycs [expr {$Yp + 3.15}]
     # sources (even contacts) up to the common-source strap
     foreach d [list xa$sd xb$sd] {
         foreach k {0 2 4 6} { cto $d $k [expr {$ycs + 0.2}] }
     }
     # drains (odd contacts) to their strap: B at outp's level, A at outn's
-    set yop [expr {$Yp - 0.8}]
-    set yon [expr {$Yp + 0.8}]
     foreach k {1 3 5} {
         v1 [cx xb$sd $k] $yop
         v1 [cx xa$sd $k] $yon
     }
     # gates: A to inp (upper track), B to inn (lower track)
-    set ya [expr {$Yp - 3.4}]
-    set yb [expr {$Yp - 4.0}]
-    gto xa$sd [expr {$ya - 0.2}]; v1 -6.75 $ya
-    gto xb$sd [expr {$yb - 0.2}]; v1 -2.25 $yb
+    gto xa$sd [expr {$yinp - 0.2}]; v1 -6.75 $yinp
+    gto xb$sd [expr {$yinn - 0.2}]; v1 -2.25 $yinn
     # dummy: every terminal to vdd
     foreach k {0 1 2} { cto xd$sd $k $Yrp }
     lassign [gy xd$sd] glo ghi
@@ -357,7 +362,6 @@ foreach S {1 -1} {
     v1 [cx $nin 1] $Tdn
     # cross-coupled device: left contact ln (to Metal3), right contact dn
     v1 [cx $ncr 1] $Tdn
-    wh metal2 $Tdn [cx $ncr 1] -1.755
     v12 [cx $ncr 0] $Ttl
     # output inverter: left contact vss, right contact sn (to Metal3)
     cto $nio 0 $Yrn
@@ -375,26 +379,26 @@ foreach S {1 -1} {
     dev $ppr sg13_lv_pmos 0.5 0.13 1 -3.0 $Yq
     dev $pcr sg13_lv_pmos 1.0 0.13 1 -4.5 $Yq
     dev $pio sg13_lv_pmos 0.6 0.13 1 -6.0 $Yq
-    set ydz [expr {$Yq + 1.0}]    ;# drain level between the row and its rail
     # dn precharge: left contact dn, right vdd
-    cto $ppd 0 [expr {$ydz + 0.2}]; v12 [cx $ppd 0] $ydz
-    wv metal3 [cx $ppd 0] $Tdn $ydz 0.30
+    cto $ppd 0 [expr {$Ydz + 0.2}]; v12 [cx $ppd 0] $Ydz
+    wv metal3 [cx $ppd 0] $Tdn $Ydz 0.30
     v2 [cx $ppd 0] $Tdn
+    wh metal2 $Tdn [cx $ncr 1] [cx $ppd 0]
     cto $ppd 1 $Yrq
     # ln precharge and cross-coupled pMOS: ln on the left of the precharge and
     # the right of the cross-coupled device
-    cto $ppr 0 [expr {$ydz + 0.2}]; v1 [cx $ppr 0] $ydz
-    cto $pcr 1 [expr {$ydz + 0.2}]; v1 [cx $pcr 1] $ydz
+    cto $ppr 0 [expr {$Ydz + 0.2}]; v1 [cx $ppr 0] $Ydz
+    cto $pcr 1 [expr {$Ydz + 0.2}]; v1 [cx $pcr 1] $Ydz
     cto $ppr 1 $Yrq
     cto $pcr 0 $Yrq
-    wh metal2 $ydz [cx $ncr 0] [cx $ppr 0]
-    v2 [cx $ncr 0] $ydz
-    wv metal3 [cx $ncr 0] $Ttl $ydz 0.30
+    wh metal2 $Ydz [cx $ncr 0] [cx $ppr 0]
+    v2 [cx $ncr 0] $Ydz
+    wv metal3 [cx $ncr 0] $Ttl $Ydz 0.30
     v2 [cx $ncr 0] [expr {$S > 0 ? $T3 : $T4}]
     # output inverter pMOS: right contact sn, left vdd
-    cto $pio 1 [expr {$ydz + 0.2}]; v1 [cx $pio 1] $ydz
-    wh metal2 $ydz [cx $pio 1] [cx $nio 1]
-    v2 [cx $nio 1] $ydz
+    cto $pio 1 [expr {$Ydz + 0.2}]; v1 [cx $pio 1] $Ydz
+    wh metal2 $Ydz [cx $pio 1] [cx $nio 1]
+    v2 [cx $nio 1] $Ydz
     cto $pio 0 $Yrq
     wv metal3 [cx $nio 1] $Ttl $Lc 0.30
     v2 [cx $nio 1] $Lc
@@ -498,16 +502,11 @@ wv metal3 0.8 [expr {$Ys - 0.8}] $T1 0.30
 v2 0.8 $T1
 
 # Pair row: straps and tracks
-set ycs [expr {$Yp + 3.15}]
 wh metal1 $ycs -8.77 8.77 0.40
-set yop [expr {$Yp - 0.8}]
-set yon [expr {$Yp + 0.8}]
 wh metal2 $yop -12.7 8.21 0.40
 wh metal2 $yon -8.21 12.7 0.40
 v2 -12.5 $yop
 v2 12.5 $yon
-set yinp [expr {$Yp - 3.4}]
-set yinn [expr {$Yp - 4.0}]
 wh metal2 $yinp -11.5 7.0
 wh metal2 $yinn -7.0 11.5
 pin inp metal2 -11.3 $yinp
@@ -528,7 +527,7 @@ cto xptl 1 $Yrp
 lassign [gy xptl] lo hi
 r metal1 -0.2 [expr {$hi - 0.3}] 0.2 $hi
 v12 0 [expr {$hi - 0.15}]
-wv metal3 0 $Tck [expr {$Yq + 1.0}] 0.30
+wv metal3 0 $Tck $Ydz 0.30
 
 # vss straps (Metal3) from the switch rail to the latch's nMOS rail
 foreach x {-8.0 8.0} {
@@ -563,9 +562,9 @@ wh metal2 $T1 -6.1 6.1
 wh metal2 $T5 -6.1 6.1
 # clock inverter pMOS: left clkb (to the axis Metal3), right vdd
 cto xpck 0 [expr {$Yq + 1.2}]
-v1 [cx xpck 0] [expr {$Yq + 1.0}]
-wh metal2 [expr {$Yq + 1.0}] [cx xpck 0] 0
-v2 0 [expr {$Yq + 1.0}]
+v1 [cx xpck 0] $Ydz
+wh metal2 $Ydz [cx xpck 0] 0
+v2 0 $Ydz
 cto xpck 1 $Yrq
 # ln and lp tracks across the axis
 wh metal2 $T3 -5.85 4.35
