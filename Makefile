@@ -71,12 +71,32 @@ layout-png: $(LAYOUT)
 	signoff extract signoff/kabsar_comp.toml kabsar_comp
 	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_comp.gds doc/kabsar_comp_layout.png
 
+# ---- Real-number model
+# The benches compile the model with the controller in their own run folders;
+# this target only checks that the sources build.
+MODEL_VVP := build/model/kabsar_model_tb.vvp
+.PHONY: model
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): model/kabsar_model_tb.sv model/kabsar_model.sv rtl/kabsar_ctrl.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) $(IVFLAGS) -s kabsar_model_tb -o $@ $^
+
 # ---- Benches at one corner (CORNER=typ|slow|fast)
-BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak
+BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak \
+           model_sndr logic_tb logic_reset logic_flow
 
 .PHONY: $(BENCHES)
 $(BENCHES): rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
 	$(SIM) $@ --corner $(CORNER)
+
+# ---- Datasheet curves
+# Spectrum of the worst model_sndr run, DNL and INL of the model on its
+# parameters, and the comparator offsets of comp_cal, all from the last
+# signoff run of signoff/kabsar.toml (make signoff, or .ci/run).
+.PHONY: plots
+plots: $(PYREADY)
+	$(PYTHON) doc/plot_model.py build/signoff/kabsar/spec
 
 # ---- Leakage of the open top-plate switch at every corner
 .PHONY: topsw-leak

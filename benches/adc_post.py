@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
@@ -15,6 +16,7 @@ from kabsar.conversion import (average_power, conversions, crossings, decisions,
                                trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
 from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics  # noqa: E402
+from model_char import CharacterisationError, characterise, convert, run_header  # noqa: E402
 
 PERIOD = 1e-6
 
@@ -70,8 +72,32 @@ def dc():
     print(f"max_err_lsb = {worst_error(found, vref)}")
     start, code = calibrations(plot, vdd)[0]
     supplies = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
-    print(f"p_uw = {average_power(plot, supplies, start, start + 8 * 20 * PERIOD) * 1e6:.4f}")
+    stop = start + 8 * 20 * PERIOD
+    print(f"p_uw = {average_power(plot, supplies, start, stop) * 1e6:.4f}")
+    for name, supply in zip(("vdd", "vref", "vcm"), supplies):
+        print(f"p_{name}_uw = {average_power(plot, [supply], start, stop) * 1e6:.4f}")
     print(f"trim_code = {code}")
+    agreement(found, code, vdd, vref)
+
+
+def agreement(found, trim, vdd, vref):
+    """The model, characterised at this corner, converts the same eight inputs.
+
+    The transient has no device noise, so the model runs without comparator
+    noise and kT/C as well."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vcm, temp_c = float(os.environ["SIGNOFF_VCM"]), float(os.environ["SIGNOFF_TEMP"])
+    try:
+        header = run_header(folder)
+        params = characterise(folder, header, os.environ["SIGNOFF_NETLIST"], vdd, vcm, temp_c, with_noise=False)
+        codes, model_trim = convert(folder, params, 1, [vd for _, vd, _ in found], vref, vcm)
+    except CharacterisationError as error:
+        sys.exit(f"adc_dc: {error}")
+    for index, code in enumerate(codes):
+        print(f"model_code_{index} = {code}")
+    print(f"model_trim_code = {model_trim}")
+    print(f"model_trim_change = {abs(model_trim - trim)}")
+    print(f"model_diff_lsb = {max(abs(code - entry[2]) for code, entry in zip(codes, found))}")
 
 
 # ---- adc_reset: code after a reset in mid-conversion, and a conversion after it

@@ -190,8 +190,11 @@ module kabsar_ctrl_tb;
             code_expected.push_back(ideal_code(vin - vos_trimmed()));
 
     // ---- Calibration result
+    // cal_done and the trim registers switch on the same edge. In a gate-level
+    // netlist they are separate flops, so the check waits 1 ns for both.
     always @(posedge cal_done) begin
         real residual;
+        #1;
         residual = vos_trimmed();
         check(signed_trim() == trim_expected,
               $sformatf("offset %.3f mV: trim code %0d, expected %0d",

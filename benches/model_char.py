@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_char.py: block runs that parameterise the real-number model
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import comp_cal  # noqa: E402
+
+BITS = 10
+AC_HZ = 1e6
+LEAK_DV = [-0.49, -0.25, 0.0, 0.25, 0.49]
+MODEL_SOURCES = [ROOT / "model/kabsar_model_tb.sv", ROOT / "model/kabsar_model.sv", ROOT / "rtl/kabsar_ctrl.sv"]
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def fail(message):
+    raise CharacterisationError(message)
+
+
+def ngspice(folder, name, text, timeout=900):
+    """Run one deck in folder and return its output; any error stops the characterisation."""
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice ran out of time on {name}.sp")
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode} on {name}.sp; see {folder / f'{name}.log'}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if "error" in lowered and "no error" not in lowered:
+            fail(f"{name}.sp: ngspice reported: {line.strip()}")
+    return output
+
+
+def printed(output, names, deck):
+    """Values printed by ngspice's print as 'name = number', each exactly once.
+
+    A .meas result prints with padding before its '=', so it is not taken."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE)
+        if len(found) != 1:
+            fail(f"{deck}: {name} was printed {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            fail(f"{deck}: {name} reads {found[0]!r}")
+        if not math.isfinite(values[name]):
+            fail(f"{deck}: {name} is {found[0]}")
+    return values
+
+
+# ============================================================================
+# DAC arrays
+# ============================================================================
+# Both arrays with their top-plate switches (open) and the comparator's inputs
+# (in reset), each top plate held at vcm by a source. An AC volt on one bottom
+# plate drives C_k through that source; an AC volt on the source itself drives
+# the whole top-plate capacitance.
+def array_deck(header, netlist):
+    bottoms = [f"b{bit}" for bit in range(BITS - 1, -1, -1)] + ["bd"]
+    lines = ["model_array: bit capacitances of both DAC arrays",
+             f".include {header}", f".include {netlist}", "",
+             "vdd vdd 0 {vdd}", "vcm cm 0 {vcm}", "ven en 0 0", "vck ck 0 0", "vtz tz 0 0", ""]
+    for side in "pn":
+        lines.append(f"xdac{side} top{side} {' '.join(f'{side}{b}' for b in bottoms)} kabsar_dac")
+        lines.append(f"xsw{side} top{side} cm en vdd 0 kabsar_topsw")
+        lines.append(f"vt{side} top{side} 0 dc {{vcm}} ac 0")
+        for bottom in bottoms:
+            lines.append(f"v{side}{bottom} {side}{bottom} 0 dc {{vcm}} ac 0")
+    lines.append("xcomp topn topp ck " + " ".join(["tz"] * 10) + " q vdd 0 kabsar_comp")
+    lines += ["", ".control", "set num_threads=1"]
+    runs = [(side, bottom) for side in "pn" for bottom in bottoms + ["top"]]
+    for side, bottom in runs:
+        source = f"vt{side}" if bottom == "top" else f"v{side}{bottom}"
+        lines.append(f"alter @{source}[acmag] = 1")
+        lines.append(f"ac lin 1 {AC_HZ:g} {AC_HZ:g}")
+        lines.append(f"let c_{side}{bottom} = mag(i(vt{side}))/(2*pi*{AC_HZ:g})")
+        lines.append(f"print c_{side}{bottom}")
+        lines.append(f"alter @{source}[acmag] = 0")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [f"c_{side}{bottom}" for side, bottom in runs]
+
+
+def array_caps(folder, header, netlist):
+    text, names = array_deck(header, netlist)
+    values = printed(ngspice(folder, "model_array", text), names, "model_array")
+    params = {}
+    for side in "pn":
+        bits = [values[f"c_{side}b{bit}"] for bit in range(BITS)]
+        dummy = values[f"c_{side}bd"]
+        total = values[f"c_{side}top"]
+        parasitic = total - sum(bits) - dummy
+        if not all(value > 0 for value in bits + [dummy]) or parasitic <= 0:
+            fail(f"model_array: side {side} gives bits {bits}, dummy {dummy} and total {total} F")
+        for bit, value in enumerate(bits):
+            params[f"cap_{side}{bit}"] = value
+        params[f"cap_{side}d"] = dummy
+        params[f"parasitic_{side}"] = parasitic
+    return params
+
+
+# ============================================================================
+# Top-plate switch
+# ============================================================================
+# Injection: both switches open together, as in the core, from the control
+# buffer of samp_top, each onto its own array with the bottom plates at vcm.
+def injection_deck(header, netlist):
+    bottoms = " ".join(["cm"] * (BITS + 1))
+    lines = ["model_injection: charge injection of the opening top-plate switches",
+             f".include {header}", f".include {netlist}", "",
+             "vdd vdd 0 {vdd}",
+             "vcm cmsrc 0 {vcm}",
+             "xrcm cmsrc cm 0 rsil w=1u l=13u",
+             "vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
+             "xrst stsrc stin 0 rsil w=0.5u l=71u",
+             "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1",
+             f"xdacp injp {bottoms} kabsar_dac",
+             f"xdacn injn {bottoms} kabsar_dac",
+             "xswp injp cm st vdd 0 kabsar_topsw",
+             "xswn injn cm st vdd 0 kabsar_topsw",
+             "", ".control", "set num_threads=1", "save v(injp) v(injn)", "tran 1n 600n 0 5n"]
+    names = []
+    for side in "pn":
+        lines += [f"let inj_{side}_before = -9", f"let inj_{side}_after = -9",
+                  f"meas tran inj_{side}_before find v(inj{side}) at=190n",
+                  f"meas tran inj_{side}_after find v(inj{side}) at=590n",
+                  f"let inj_dv_{side} = inj_{side}_after - inj_{side}_before",
+                  f"print inj_{side}_before inj_dv_{side}"]
+        names += [f"inj_{side}_before", f"inj_dv_{side}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+# Leakage: each top plate, one DAC array, carries an open top-plate switch and
+# one input of the comparator, which fires every microsecond as in the
+# trials. The preamplifier's input gates draw nanoamperes while it integrates,
+# more than the switch leaks, and the plate farther below vcm draws more, so
+# the two plates drift apart. Three comparators have their plates precharged
+# to vcm + dv and vcm - dv and then left floating. Each plate's drift is read
+# over four whole clock periods, at the same phase of reset, because every
+# evaluation kicks the plates by some millivolts and the kick returns in reset.
+LEAK_PAIRS = [0.49, 0.25, 0.0]
+LEAK_FROM, LEAK_TO = 2.4e-6, 6.4e-6
+
+
+def leakage_deck(header, netlist):
+    bottoms = " ".join(["0"] * (BITS + 1))
+    lines = ["model_leakage: top-plate leakage of the open switch and the firing comparator",
+             f".include {header}", f".include {netlist}", "",
+             "vdd vdd 0 {vdd}",
+             "vcm cmsrc 0 {vcm}",
+             "xrcm cmsrc cm 0 rsil w=1u l=13u",
+             "ven off 0 0",
+             "vtz tz 0 0",
+             "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
+             "vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
+             "xrck cksrc ckin 0 rsil w=0.5u l=71u",
+             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4"]
+    plates = []
+    for pair, dv in enumerate(LEAK_PAIRS):
+        for sign, name in ((1, f"hi{pair}"), (-1, f"lo{pair}")):
+            lines += [f"vp{name} psrc{name} 0 {{vcm + {sign * dv:g}}}",
+                      f"xrp{name} psrc{name} p{name} 0 rsil w=1u l=13u",
+                      f"xpre{name} p{name} {name} pre vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u",
+                      f"xsw{name} {name} cm off vdd 0 kabsar_topsw",
+                      f"xdac{name} {name} {bottoms} kabsar_dac"]
+            plates.append((name, sign * dv))
+        lines.append(f"xcomp{pair} hi{pair} lo{pair} ck " + " ".join(["tz"] * 10) + f" q{pair} vdd 0 kabsar_comp")
+    lines += ["", ".control", "set num_threads=1",
+              "save " + " ".join(f"v({name})" for name, _ in plates),
+              f"tran 1n {LEAK_TO * 1e9 + 100:g}n 0 5n"]
+    names = []
+    for name, _ in plates:
+        lines += [f"let start_{name} = -9", f"let stop_{name} = -9",
+                  f"meas tran start_{name} find v({name}) at={LEAK_FROM * 1e9:g}n",
+                  f"meas tran stop_{name} find v({name}) at={LEAK_TO * 1e9:g}n",
+                  f"print start_{name} stop_{name}"]
+        names += [f"start_{name}", f"stop_{name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names, plates
+
+
+def switch_figures(folder, header, netlist, totals, vcm):
+    params = {}
+    text, names = injection_deck(header, netlist)
+    values = printed(ngspice(folder, "model_injection", text), names, "model_injection")
+    for side in "pn":
+        if abs(values[f"inj_{side}_before"] - vcm) > 1e-3:
+            fail(f"model_injection: the {side} plate sat at {values[f'inj_{side}_before']:.4f} V before opening")
+        # The opening step is taken on the arrays of this deck, and turned into
+        # charge with the measured top-plate capacitance of that side.
+        params[f"injection_{side}"] = values[f"inj_dv_{side}"] * totals[side]
+
+    text, names, plates = leakage_deck(header, netlist)
+    values = printed(ngspice(folder, "model_leakage", text), names, "model_leakage")
+    plate = (totals["p"] + totals["n"]) / 2
+    knots = []
+    for name, dv in plates:
+        start, stop = values[f"start_{name}"], values[f"stop_{name}"]
+        if abs(start - (vcm + dv)) > 50e-3:
+            fail(f"model_leakage: plate {name} sat at {start:.4f} V, not near {vcm + dv:.3f}")
+        knots.append((0.5 * (start + stop) - vcm, plate * (stop - start) / (LEAK_TO - LEAK_FROM)))
+    # The pair at vcm gives one knot, the mean of its two plates.
+    knots.sort()
+    middle = [knot for knot in knots if abs(knot[0]) < 0.1]
+    knots = [knot for knot in knots if abs(knot[0]) >= 0.1]
+    knots.append(tuple(sum(values) / len(middle) for values in zip(*middle)))
+    knots.sort()
+    if len(knots) != len(LEAK_DV):
+        fail(f"model_leakage: {len(knots)} knots, not {len(LEAK_DV)}")
+    for index, (dv, current) in enumerate(knots):
+        params[f"leak_dv{index}"] = dv
+        params[f"leak_i{index}"] = current
+    return params
+
+
+# ============================================================================
+# Comparator
+# ============================================================================
+# The trip-point searches of comp_cal at codes -8, 0 and +8, on the same deck
+# and with the same bisection. The first search runs at a held code (-8) in
+# place of the controller's, so the controller's own calibration takes no
+# search.
+def comparator(folder, header, netlist, vdd):
+    results, codes, _ = comp_cal.simulate(folder, "model_comp", header, netlist, ["minus8", "zero", "plus8"], vdd,
+                                          held=-8)
+    if (codes["minus8"], codes["zero"], codes["plus8"]) != (-8, 0, 8):
+        fail(f"model_comp: the searches ran at codes {codes['minus8']}, {codes['zero']}, {codes['plus8']}")
+    return {"vos_raw": results["zero"] * 1e-3,
+            "trim_step": (results["plus8"] - results["minus8"]) / 16 * 1e-3}
+
+
+# The preamplifier's .noise estimate, by comp_noise's own deck.
+def noise(folder, header, netlist):
+    deck = (ROOT / "benches/comp_noise.sp").read_text().splitlines()
+    body = [line.replace(".include ../spice/", f".include {ROOT}/spice/") for line in deck[1:]]
+    text = "\n".join([deck[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    values = printed(ngspice(folder, "model_noise", text), ["vn_rms_mv"], "model_noise")
+    return {"noise_rms": values["vn_rms_mv"] * 1e-3}
+
+
+def run_header(folder):
+    """The corner's header for a deck's post script: the lines of the run's deck ahead of its cells.
+
+    A post script is given SIGNOFF_HEADER, but signoff writes that file only
+    for command benches, so the deck that signoff ran is read instead."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and Path(given).is_file():
+        return given
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        fail(f"neither {given} nor {deck} exists")
+    lines = deck.read_text().splitlines()
+    cells = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(cells) != 1 or not any(line.lower().startswith(".lib ") for line in lines[:cells[0]]):
+        fail(f"{deck} has no header of model libraries ahead of one '.include cells.spice'")
+    path = Path(folder) / "model_header.spice"
+    path.write_text("\n".join(lines[:cells[0]]) + "\n")
+    return path
+
+
+def characterise(folder, header, netlist, vdd, vcm, temp_c, with_noise):
+    """Every model parameter from block runs at the header's corner and seed."""
+    params = array_caps(folder, header, netlist)
+    totals = {side: params[f"parasitic_{side}"] + params[f"cap_{side}d"]
+              + sum(params[f"cap_{side}{bit}"] for bit in range(BITS)) for side in "pn"}
+    params.update(switch_figures(folder, header, netlist, totals, vcm))
+    params.update(comparator(folder, header, netlist, vdd))
+    params["temp_char_k"] = temp_c + 273.15
+    params["temp_k"] = temp_c + 273.15
+    if with_noise:
+        params.update(noise(folder, header, netlist))
+        params["ktc"] = 1
+    else:
+        params["noise_rms"] = 0.0
+        params["ktc"] = 0
+    return params
+
+
+# ============================================================================
+# Model run
+# ============================================================================
+def write_params(path, params, seed):
+    lines = [f"{name} {value:.9e}" for name, value in params.items()] + [f"seed {seed}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def convert(folder, params, seed, inputs, vref, vcm, name="model"):
+    """Codes and trim codes of the controller RTL and the model converting the inputs, one a conversion."""
+    folder = Path(folder)
+    vvp = folder / f"{name}.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "kabsar_model_tb", "-o", str(vvp)]
+                           + [str(source) for source in MODEL_SOURCES], capture_output=True, text=True)
+    if built.returncode != 0 or built.stderr.strip():
+        fail(f"iverilog: {built.stderr.strip() or built.stdout.strip()}")
+    write_params(folder / f"{name}.params", params, seed)
+    (folder / f"{name}.inputs").write_text("".join(f"{value:.9f}\n" for value in inputs))
+    codes_path = folder / f"{name}.codes"
+    if codes_path.exists():
+        codes_path.unlink()
+    done = subprocess.run(["vvp", "-N", str(vvp), f"+model_params={name}.params", f"+inputs={name}.inputs",
+                           f"+codes={name}.codes", f"+vref={vref:g}", f"+vcm={vcm:g}"], cwd=folder,
+                          capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "fatal" in (done.stdout + done.stderr).lower():
+        fail(f"the model run failed; see {folder / f'{name}.log'}")
+    rows = [line.split() for line in codes_path.read_text().splitlines()]
+    if len(rows) != len(inputs) or any(len(row) != 3 for row in rows):
+        fail(f"{codes_path} holds {len(rows)} codes for {len(inputs)} inputs")
+    codes = [int(row[0]) for row in rows]
+    trims = {int(row[1]) - int(row[2]) for row in rows}
+    if len(trims) != 1:
+        fail(f"the model's trim code moved between conversions: {sorted(trims)}")
+    return codes, trims.pop()
