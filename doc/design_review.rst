@@ -8,7 +8,9 @@ Kabsar design review
 The plan was read against the specification before design work began, and the findings below
 were fixed in the plan. A second reading of the plan gave the cases R2-1 to R2-4, and a
 reading of the first circuit (b0c538e) with short runs gave R3-1 to R3-5, and a reading of the
-extracted comparator (its wiring capacitance summed by node and side) gave R4-1 and R4-2. Each
+extracted comparator (its wiring capacitance summed by node and side) gave R4-1 and R4-2, and a
+comparison of the real-number model with the whole circuit and a reading of the routed
+controller gave R5-1 to R5-3. Each
 row names the test or run that shows the finding closed and its state in the current tree. The comparator is
 now drawn and extracted. Unless a row says otherwise, its figures come from the signoff run of
 .ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
@@ -85,8 +87,9 @@ The table lists each finding with its failing case, severity and fix.
      - medium
      - DC target 1.25 LSB; the model carries droop, injection and the residual offset.
      - adc_dc prints max_err_lsb (rows conv_dc, conv_dc_typ); model_diff_lsb (row model_agree)
-     - conv_dc met with the extracted comparator (0, 0 and 1 LSB at typ, slow and fast); the
-       model is not built yet, so model_agree is pending
+     - met: conv_dc 0, 0 and 1 LSB at typ, slow and fast with the extracted comparator (CI run
+       on d089d03); model_agree 0, 0 and 1 LSB (signoff sim adc_dc on 5407375). The 0.5 LSB
+       target of the model is missed at fast (R5-1)
    * - 7
      - A 1.14 x 1.14 um cap_cmim fails the kit's minimum area.
      - low
@@ -224,3 +227,36 @@ The table lists each finding with its failing case, severity and fix.
      - comp_cal (trim_step_mv, vos_raw_mv); row offset_cal
      - accepted: the 60 calibrations of comp_cal ended at codes -3 to 3 (raw offset 0.64 to
        1.12 mV rms), and the offset after calibration stayed within -0.73 to 0.73 mV
+   * - R5-1
+     - At fast without mismatch adc_dc converts the centres of codes 10 and 153 to 11 and 154.
+       A model whose droop is the open top-plate switch alone gives 10 and 153. The
+       preamplifier's input gates draw 3 to 10 nA each while it integrates at fast, more on the
+       plate below vcm, against 0.03 to 0.28 nA of switch leakage, so the droop budget of
+       0.25 LSB, set for the switch, does not hold.
+     - medium
+     - The model's leakage table is measured on plates that carry the open switch and the
+       firing comparator. The circuit is unchanged: its DC error at fast is 1 LSB, within the
+       specification's 2.
+     - adc_dc (model_diff_lsb, max_err_lsb); model_leakage in every model_sndr run
+     - accepted: the model now gives 11 for code 10 at fast and still 153 for code 153, so
+       model_agree is 1 LSB there (limit 1); the sndr row holds 59.48 dB at its worst fast
+       sample (signoff sim model_sndr on 5407375; doc/failures.md, failures 23 and 24)
+   * - R5-2
+     - The controller's testbench read the trim code on the edge of cal_done, which the RTL
+       updates in the same step. On the routed netlist it failed 64 checks.
+     - low
+     - The check waits 1 ns after the edge.
+     - make rtl-test; the gate-level power run of logic_flow
+     - fixed (doc/failures.md, failure 25)
+   * - R5-3
+     - comp_clk is made by a gate from the fire register and clk. OpenSTA stopped when its
+       clock-gating checks were turned on beside the generated clock on comp_clk, so that gate
+       has no check in the flow.
+     - low
+     - None in the flow. fire changes just after the rising edge, while ~clk is low, and reaches
+       the gate at least 0.31 ns (fast) and 0.76 ns (slow) after the clock edge in the routed
+       netlist, read from its timing report.
+     - logic_flow (flow_setup_*, flow_hold_*); logic_tb checks that comp_clk rises only on a
+       falling edge of a firing cycle
+     - open: stated in the datasheet, section 9
+

@@ -13,9 +13,8 @@ module activity_dump;
     localparam real WINDOW_NS   = 100_000.0;
 
     // Depth 2 takes the pins of every cell, which read_vcd maps onto the
-    // netlist. The run ends with the window, ahead of the testbench's own
-    // summary: its calibration check reads trim_p and trim_n in the time step
-    // in which cal_done rises, which a zero-delay netlist can race.
+    // netlist. The run ends with the window, ahead of the testbench's later
+    // runs and its summary, which the power figure does not need.
     initial begin
         wait (kabsar_ctrl_tb.cycle == FIRST_CYCLE);
         $dumpfile("activity.vcd");

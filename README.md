@@ -39,11 +39,13 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 | kabsar_ctlbuf | spice/kabsar_ctlbuf.spice | inverter pair through which each control enters the core |
 | kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 10 refsw and a refdum, two topsw, comparator |
 | kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer |
+| kabsar_model | model/kabsar_model.sv | real-number model of kabsar_core, with model/kabsar_model_tb.sv converting a list of inputs under the controller |
+| kabsar_ctrl flow | flow/ | design configuration and constraints of the controller for the stock OpenROAD flow |
 
 ## 2. Results
 
-Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit d089d03
-with an empty HOME. The comparator is drawn (section 2.2), and every bench that holds it
+Each figure below, except in the rows marked †, comes from the signoff run of `.ci/run` on a
+clean clone of commit d089d03 with an empty HOME. The comparator is drawn (section 2.2), and every bench that holds it
 simulates its extracted netlist (capacitance only): comp_cal, comp_drift, comp_speed and the
 whole-circuit benches adc_dc, adc_psrr and adc_reset. In the whole-circuit runs the other
 blocks (DAC, switches, buffers) are still schematics, which is why signoff reports those rows
@@ -70,8 +72,20 @@ signoff/kabsar.toml, and the others are the specification's.
 | *project* psrr_resolved: the same | adc_psrr (2 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
 | *project* reset_resolved: the same | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
 | decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 13.9 | 29.7 | 8.0 | met, SIGNOFF PASS |
-| model_agree, sndr, sndr_stretch | | | | | | | not built yet (model_agree and sndr in signoff/pending; sndr_stretch is a stretch row) |
-| logic_bench, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | | | | | | | not built yet (pending) |
+| model_agree: largest code difference of the model against the transistors on the eight inputs | adc_dc (1) † | model and whole circuit | ≤ 1 LSB | 0 | 0 | 1 | met |
+| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) † | model | ≥ 56 dB | 60.39 | 60.62 | 59.48 | met |
+| sndr_stretch: the same (stretch) | model_sndr (10 samples) † | model | ≥ 58 dB | 60.39 | 60.62 | 59.48 | met |
+| logic_bench: failed checks of the controller's bench around the model | logic_tb † | RTL and model | 0 | 0 | | | met |
+| logic_reset: unknown outputs after any reset | logic_reset † | RTL | 0 | 0 | | | met |
+| flow_route: routing violations | logic_flow † | routed controller | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow: worst slack, 5% derate | logic_flow † | routed controller | ≥ 0 ns | | 98.670, 0.412 | | met |
+| flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow † | routed controller | ≥ 0 ns | | | 99.351, 0.140 | met |
+
+Rows marked † were run with `signoff sim signoff/kabsar.toml BENCH` on commit 5407375, which
+added them; the other figures of that commit's benches are those of the d089d03 run, as its
+circuits are unchanged. The datasheet (doc/datasheet.md) gives every figure with its source and
+run, the power split, the areas and the curves. The SFDR of the model was 81.2 to 83.9, 80.5 to
+84.0 and 74.2 to 83.2 dB at typ, slow and fast.
 
 The table below sets the figures that the drawn comparator moved against the schematic figures
 of the last runs before it (.ci/run on clean clones of ae44a7b and 791c2e0, which gave the same
@@ -136,6 +150,11 @@ with the schematic's multi-finger devices, and its 148 fF of coupling capacitanc
 iterations: each whole-circuit run took 10 to 15% more CPU than on 791c2e0. The slowest run,
 517 s, is under a third of signoff's 30-minute limit.
 
+Each run of model_sndr takes about 70 s of CPU, most of it in the comparator's three
+trip-point searches, and the 10 samples a corner of the sndr row take about 35 CPU minutes. The
+planted DAC fault reruns all thirty. adc_dc's model characterisation and conversion add about a
+minute to each of its runs, and logic_flow takes about 1.5 minutes of wall time on two cores.
+
 On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
 took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
 a microsecond) and 288 s of CPU. The schematic circuit of 791c2e0 took 0.36 million (446 MOS at
@@ -188,15 +207,38 @@ make test     # measurement tests, controller testbench and signoff run on every
 ```
 
 `make layout` draws the comparator into build/layout; the benches and `make test` do it first.
-The main job takes about 7.5 minutes of CPU. It still ends with exit status 1, because adc_dc
-cannot print model_diff_lsb until the real-number model is built, and signoff sim counts the row
-model_agree as not measured (it stands in signoff/pending). CI runs `bash .ci/run`, which
+The main job takes about 8 minutes of CPU, one of which is the model's characterisation at the
+typical corner and its conversion of the same eight inputs. CI runs `bash .ci/run`, which
 installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
 of each whole-circuit run, signoff/pending and its own wall time, and fails on SIGNOFF FAIL or
 ERROR.
 One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, adc_reset,
-comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak), and `make topsw-leak` prints the
-leakage of the open top-plate switch at every corner.
+comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak, model_sndr, logic_tb,
+logic_reset, logic_flow), and `make topsw-leak` prints the leakage of the open top-plate switch
+at every corner. `make plots` draws the datasheet's curves of the model and the comparator's
+offsets from the folders of the last signoff run (doc/plot_model.py).
+
+### 3.1 Real-number model
+
+model/kabsar_model.sv has the controls of kabsar_core as its ports and the inputs as reals. Each
+top plate holds the charge that it took when its switch opened, plus the switch's injection and
+kT/C, and moves with its bottom plates by C_k / C_total. Its leakage, read from a table against
+the plate's distance from vcm, charges it between events. The comparator decides the difference
+of the plates against its raw offset moved by the trim code times a step that scales with
+absolute temperature, plus Gaussian noise of the comparator's rms from a fixed seed. Every
+parameter comes from block runs at the run's corner and mismatch seed (benches/model_char.py):
+
+| Parameter | Run |
+|---|---|
+| bit, dummy and parasitic capacitance of each side | AC of both DAC arrays with their open switches and the comparator's inputs |
+| charge injection of each top-plate switch | transient of both switches opening onto their arrays from the control buffer |
+| leakage against plate voltage | drift of floating arrays with an open switch and the firing comparator on each |
+| raw offset and trim step | comp_cal's trip-point searches at codes -8, 0 and +8 on the extracted comparator |
+| noise | comp_noise's deck |
+
+model_sndr then runs the controller RTL around the model in Icarus on the -1 dBFS sine, about
+70 s of CPU a run, most of it the comparator's searches. adc_dc runs the same characterisation
+without noise, since its transient has none, and converts its own eight inputs on the model.
 
 ## 4. Sign-off
 
@@ -208,19 +250,27 @@ signoff/kabsar_comp.toml (kind analog), which includes the locked
 signoff/kabsar_comp.limits.toml and runs DRC, LVS, extraction and the decision row on that cell
 alone. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
-and the run then ends SIGNOFF OPEN. The stretch rows gate nothing, so they have no pending row:
-offset_cal_stretch is measured by comp_cal, and sndr_stretch is not built yet, as it needs the
-real-number model and its bench model_sndr (signoff prints it as not measured).
+and the run then ends SIGNOFF OPEN. The list is empty now. The stretch rows gate nothing:
+offset_cal_stretch is measured by comp_cal and sndr_stretch by model_sndr, and both are met.
+The planted faults are tests/faults/comp_tail_length.patch (row decision),
+tests/faults/dac_port_order.patch (row sndr, through the model's characterisation of the DAC
+netlist), tests/faults/logic_trim_n_keep.patch (row logic_bench) and, in
+signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). A post script of a deck is
+given SIGNOFF_HEADER, but signoff writes that file only for command benches, so adc_dc's post
+script takes the corner's model libraries from the run's own deck (run.sp) instead.
 
 ## 5. Tools
 
 The project uses ngspice 45 with the PDK's PSP models, Icarus Verilog 13 through ngspice's
-d_cosim, Magic 8.3.629 for the layout, signoff (which runs Magic, Netgen 1.5.321 and KLayout
-0.30.8 for its layout checks), GNU make and Python 3.11 with numpy, scipy, pytest and
-matplotlib (requirements.txt). doc/plot_layout.py needs the klayout Python module. The IHP SG13G2 PDK is expected under $PDK_ROOT.
+d_cosim and for the model and the controller's benches, Magic 8.3.629 for the layout,
+OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD 26Q2 and Yosys 0.69 for the controller,
+signoff (which runs Magic, Netgen 1.5.321 and KLayout 0.30.8 for its layout checks), GNU make
+and Python 3.11 with numpy, scipy, pytest and matplotlib (requirements.txt). doc/plot_layout.py needs the klayout Python module. The IHP SG13G2 PDK is expected under $PDK_ROOT.
 
 ## 6. Documents
 
-doc/design_review.rst holds the findings of the design reviews and the run that shows each
-closed. doc/failures.md keeps each design failure met so far with its cause and fix.
-doc/kabsar_comp_layout.png is the picture of the comparator's layout in section 2.2.
+doc/datasheet.md is the macro's datasheet. doc/design_review.rst holds the findings of the
+design reviews and the run that shows each closed. doc/failures.md keeps each design failure
+met so far with its cause and fix. doc/kabsar_comp_layout.png is the picture of the
+comparator's layout in section 2.2, and doc/kabsar_spectrum.png, doc/kabsar_linearity.png and
+doc/kabsar_offset.png are the datasheet's curves.

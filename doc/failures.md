@@ -246,3 +246,43 @@ first device with "invalid command name sg13g2::cap_cmim_defaults". Magic still 
 the layout of the run before was left in build/layout, so the checks after it read a stale
 layout. make layout now clears build/layout first, and fails unless the log ends with the
 script's own last line and holds no error.
+
+## 22. A leakage deck that started from a ramp
+
+The first leakage deck of the model held five open top-plate switches on precharged plates,
+with the tolerances of topsw_leak (abstol 1e-16, chgtol 1e-18), in the same deck as the two
+arrays and the control buffer of the injection run. Its operating point failed in every
+stepping method, ngspice fell back to a transient operating point, and the run was stopped
+after 12 minutes of CPU. With abstol at 1e-16 the leakage deck alone still failed its operating
+point and gave currents that moved by up to 2 pA against a run at 1e-15. Injection and leakage
+were split into two decks, and the leakage is now read from the drift of the plate voltage
+(failure 24), which needs no tight current tolerance.
+
+## 23. Droop that left out the comparator's input gates
+
+At fast, without mismatch, adc_dc converted the inputs at the centres of codes 10 and 153 to 11
+and 154, and the model, whose droop came from the open top-plate switch alone, gave 10 and 153.
+The preamplifier's input pair, 2 x 60 um by 0.25 um, draws gate current while it integrates:
+averaged over firing once a microsecond, 3 to 10 nA into each input at fast and 1.5 to 4.4 nA at
+typ, and more into the input that sits farther below vcm, so the two top plates drift apart in
+the first trials of a large input. The leakage deck now puts the firing comparator on each
+plate beside its open switch. The model then converted code 10 to 11 at fast, as the
+transistors do, and code 153 still to 153, so model_diff_lsb stayed at 1 there
+(doc/design_review.rst, R5-1).
+
+## 24. A leakage average that moved with the time step
+
+With the comparator firing on the plates, the average of the current through each plate's 0 V
+return source moved from 6.9 to 7.6 nA when the maximum step went from 5 ns to 1 ns, because
+every evaluation kicks the plate by up to 16 mV through the pair's gate capacitance and the
+average follows the spikes. The leakage is now the drift of each plate's voltage between two
+instants at the same phase of reset, four clock periods apart, times the plate's capacitance,
+where the kick has returned.
+
+## 25. A testbench check that raced the trim registers
+
+The controller's testbench checked the trim code on the rising edge of cal_done. In the RTL
+every register of the controller updates in one step, so the check passed. In the routed
+netlist that the flow's power run simulates, cal_done and the trim registers are separate
+flops, and the check read the trim code of the cycle before, so 64 checks of 32 calibrations
+failed. The check now waits 1 ns after the edge.

@@ -1,0 +1,212 @@
+# Kabsar 10-bit 50 kS/s SAR ADC: datasheet
+
+## 1. Description
+
+Kabsar is a 10-bit, 50 kS/s fully differential charge-redistribution SAR ADC hard macro on IHP
+SG13G2. It is meant for an eight-channel biopotential sensor chip, in which ECG and EEG front ends
+share one converter through a multiplexer. Each side has a binary DAC of 1024 units of cap_cmim
+(about 10 pF) with bottom-plate sampling and conventional switching. A pMOS-input integrating
+preamplifier and a StrongARM latch decide each bit. The comparator's offset is trimmed at every
+exit from reset by two 5-bit banks of switched cap_cmim on the preamplifier outputs, which the
+controller sets by a successive-approximation search on the comparator's own decisions. A
+conversion takes 20 cycles of a 1 MHz clock.
+
+Every figure in this datasheet names its source, in one of three kinds:
+
+| Source | Meaning |
+|---|---|
+| extracted | the comparator drawn in Magic and extracted with its wiring capacitance; in whole-circuit runs the other blocks are schematics |
+| schematic | hand-written SPICE of the blocks, with junction areas, simulated in ngspice with the kit's PSP models |
+| model | the real-number model (model/kabsar_model.sv) under the controller RTL in Icarus, with every parameter taken from block runs at the same corner and mismatch seed |
+
+## 2. Pins
+
+The macro's pins are listed below. The controls between the controller and the analog core
+(samp_top, samp_in, ref_en, dac[9:0], comp_clk, trim_p[4:0], trim_n[4:0] and the comparator
+output q) stay inside it.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vinp, vinn | analog input | 0 to vref | differential input, tracked in cycles 1 to 8 of a conversion |
+| vref | analog input | 1.0 V | reference of the bottom plates |
+| vcm | analog input | 0.5 V | mid-level of the top plates |
+| vdd | supply | 1.2 V | analog core and controller |
+| vss | ground | 0 V | |
+| clk | input | CMOS | 1 MHz conversion clock |
+| rst_n | input | CMOS, active low, asynchronous | stops any conversion; calibration starts when it is released |
+| data[9:0] | output | CMOS | code of the last conversion, straight binary, 512 at 0 V |
+| valid | output | CMOS | high for cycle 0 after each conversion, while data is new |
+| cal_done | output | CMOS | high from the end of the calibration until the next reset |
+| sampling | output | CMOS | high in cycles 9 to 19, when the input may move to the next channel |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below. The three corners of every table are typ
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors wcs) and fast (ff, 1.32 V,
+85 C, bcs).
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| vref | | 1.0 | | V |
+| vcm | | 0.5 | | V |
+| Clock | | 1 | | MHz |
+| Input range, differential | -1.0 | | +1.0 | V |
+| Source impedance of each input | | 1 | | kOhm |
+| Source impedance of vref and vcm | | 100 | | Ohm |
+
+## 4. Characteristics
+
+The table gives every figure at every corner with its source and the run that made it. Runs
+named CI are the signoff run of `.ci/run` on a clean clone of commit d089d03, whose circuits
+and benches of these rows are those of this tree. Runs named sim are `signoff sim
+signoff/kabsar.toml BENCH` on the tree of commit 5407375 at all three corners; they run the
+same benches as the CI run of `make test`. A range gives the least and greatest value over the
+mismatch samples of a corner.
+
+| Parameter | Row | Source | Run | typ | slow | fast | Limit |
+|---|---|---|---|---|---|---|---|
+| Resolution | | | | 10 | 10 | 10 | bits |
+| DC error, eight inputs to ±0.98 V | conv_dc | extracted comparator, whole circuit | CI, adc_dc | 0 | 0 | 1 | ≤ 2 LSB |
+| Model against transistors, same eight codes | model_agree | model and whole circuit | sim, adc_dc | 0 | 0 | 1 | ≤ 1 LSB |
+| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | sim, model_sndr | 60.39 | 60.62 | 59.48 | ≥ 56 dB, stretch 58 dB |
+| SFDR (10 samples) | | model | sim, model_sndr | 81.2 .. 83.9 | 80.5 .. 84.0 | 74.2 .. 83.2 | dB |
+| ENOB, worst sample | | model | sim, model_sndr | 9.74 | 9.78 | 9.59 | bits |
+| Code shift under 30 mVpp, 1 MHz on vdd (2 samples) | psrr | extracted comparator, whole circuit | CI, adc_psrr | 0 | 0 | 0 | ≤ 1 LSB |
+| Comparator offset before calibration, rms of 20 samples | | extracted | sim, comp_cal | 0.73 | 0.60 | 1.14 | mV |
+| Comparator offset after calibration (20 samples) | offset_cal | extracted | sim, comp_cal | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | ±2.5 mV, stretch ±1.5 mV |
+| Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.01 .. 0.60 | -0.05 .. 0.52 | -0.15 .. 0.48 | ±2.5 mV |
+| Trim step | | extracted | sim, comp_cal | 0.63 | 0.54 | 0.72 .. 0.73 | mV |
+| Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.183 | 0.125 | 0.294 | ≤ 0.5 mV rms |
+| Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 13.9 | 29.7 | 8.0 | ≤ 50 ns |
+| Analog power over conversions at 50 kS/s | power | extracted comparator, whole circuit | sim, adc_dc | 1.08 | 1.03 | 1.64 | ≤ 4 uW at typ |
+| Routed controller power at 1 MHz | | routed logic | sim, logic_flow | | 3.45 | 5.00 | uW, reported |
+| Trim code after a reset in mid-conversion, change (3 samples) | cal_after_reset | extracted comparator, whole circuit | CI, adc_reset | 0 | 0 | 0 | 0 |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
+silent in a transient, so comp_noise integrates the preamplifier's .noise density at its
+operating point at the moment the latch fires over the window of its integration time. The
+model takes that figure as the rms noise of each decision.
+
+The controller's own rows are met in the same tree: logic_tb counted 0 failures in its
+self-checking bench around the model, logic_reset counted 0 unknown outputs after any reset, and
+the stock OpenROAD flow routed it with 0 violations. The worst slacks with a 5% derate are
+given below (sim, logic_flow).
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow (1.08 V, 125 C Liberty) | 98.670 ns | 0.412 ns |
+| fast (1.32 V, -40 C Liberty) | 99.351 ns | 0.140 ns |
+
+## 5. Operation
+
+### 5.1 Calibration
+
+When rst_n is released the controller calibrates before the first conversion, in 14 cycles
+c = 0 to 13. The top-plate switches tie both comparator inputs to vcm, the input switches are
+open and the bottom plates hold the mid-scale code. The first eight cycles only settle the top
+plates, because a reset in mid-conversion can leave them 0.5 V from vcm. In c = 8 to 13 the
+comparator fires once a cycle: the sign at trim code 0, then five magnitude bits from the top,
+each kept while the decision still has the sign of the first. The residual offset then lies
+between 0 and one trim step, on the side of the raw offset. The signed code s (-31 to +31) is
+held on trim_p (s > 0) or trim_n (s < 0) until the next reset, and cal_done rises.
+
+The trim step is (Id/gm)(dC/C) of an input pair in weak inversion, so it follows absolute
+temperature. A code found at one temperature extreme holds the offset within the row
+offset_drift at the other (section 4).
+
+### 5.2 Conversion
+
+A conversion is 20 cycles, k = 0 to 19. The DAC changes on the rising edge of clk and the
+comparator fires in the low half of each trial cycle.
+
+| k | samp_top | samp_in | ref_en | comp_clk | Event |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | low | last bit read, data and valid out |
+| 1 to 7 | 1 | 1 | 0 | low | track |
+| 8 | 0 | 1 | 0 | low | top plates open: the sampling instant |
+| 9 | 0 | 0 | 0 | low | input switches open, sampling rises |
+| 10 to 19 | 0 | 0 | 1 | high in the low half | trial of bit 19 - k |
+
+The ideal transfer is code = clamp(floor((vinp - vinn + vref) 512 / vref), 0, 1023), so the
+transition from 511 to 512 lies at 0 V and one LSB is 1.953 mV. A reset at any time opens every
+switch to the state of k = 0, clears the trim code and restarts the calibration.
+
+## 6. Power
+
+The analog power over conversions at 50 kS/s is split by supply below (sim, adc_dc, extracted
+comparator in the whole circuit). Calibration is excluded.
+
+| Supply | typ | slow | fast |
+|---|---|---|---|
+| vdd (comparator, switch drivers, control buffers) | 0.42 uW | 0.30 uW | 1.03 uW |
+| vref (DAC switching) | 0.66 uW | 0.73 uW | 0.61 uW |
+| vcm | 0.0003 uW | 0.0001 uW | 0.0001 uW |
+| Total | 1.08 uW | 1.03 uW | 1.64 uW |
+
+The routed controller takes 3.45 uW at the slow Liberty corner and 5.00 uW at the fast one, from
+a gate-level run of five conversions of the routed netlist whose switching OpenROAD's
+report_power reads (sim, logic_flow). Glitch power is not counted.
+
+## 7. Area
+
+The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI run on d089d03). The routed
+controller has 4473 um2 of cells in a core of 99.8 x 98.3 um, on a die of 135.1 x 135.1 um with
+the flow's power ring (sim, logic_flow). The DAC arrays and their switches are not drawn. At
+a pitch of 3.5 um for the 2.5 um units and a ring of dummies, each array is estimated at
+about 14,000 um2, and the 22 input switches, 10 reference switches, the dummy switch, the two
+top-plate switches and the control buffers at about 1,500 um2, so the macro is estimated near
+0.05 mm2.
+
+## 8. Curves
+
+The output spectrum of the model at the worst sample of the worst corner:
+
+![Spectrum](kabsar_spectrum.png)
+
+DNL and INL of the model on the parameters of that sample, by code density over a ramp of 32
+samples a code (doc/plot_model.py):
+
+![DNL and INL](kabsar_linearity.png)
+
+The offset of the extracted comparator before and after calibration over the 60 mismatch
+samples of comp_cal:
+
+![Offset](kabsar_offset.png)
+
+The comparator's layout (doc/plot_layout.py):
+
+![Layout](kabsar_comp_layout.png)
+
+The three curves of the model and comp_cal are drawn by `make plots` from the folders of a
+signoff run; those above come from the sim runs of section 4 (doc/plot_model.py with the
+model_sndr and comp_cal folders of those runs).
+
+## 9. Open items
+
+signoff/pending is empty: every row of the specification is built and met at every corner in
+the runs above. The following are not covered, and are stated here so that they are not taken
+for covered.
+
+- The DAC arrays, switches and control buffers are schematics. Only the comparator is drawn
+  and extracted.
+- The specification asks for a script of the project's own that measures two of the kit's
+  rules (LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2). signoff's DRC of
+  the drawn comparator already runs both rules (LU.b in its front-end deck, M1.e to M5.e in its
+  back-end deck), and the project writes no check that repeats one of signoff's, so no such
+  script exists.
+- The model carries bit weights, kT/C, comparator offset, trim and noise, the top-plate
+  switch's charge injection, and the leakage of each top plate into its open switch and into the
+  firing comparator's input gates. It carries no DAC settling, no reference ripple, no
+  signal-dependent tracking of the input switches and no kickback of the comparator, so its
+  SNDR holds for inputs that are settled at the sampling instant.
+- The comparator's input gates leak nanoamperes while the preamplifier integrates, more than the
+  open top-plate switch (doc/design_review.rst, R5-1). This droop is what puts the two lowest
+  codes of adc_dc 1 LSB high at fast, where the model agrees within 1 LSB and not the 0.5 LSB
+  that was budgeted.
+- The gate that makes comp_clk from the fire register and clk is not timed in the flow, because
+  OpenSTA stopped when its clock-gating checks were turned on beside that generated clock. Fire
+  reaches the gate at least 0.31 ns (fast) and 0.76 ns (slow) after the clock edge in the
+  routed netlist.
+- One RC extraction of the routed controller serves both timing corners.
