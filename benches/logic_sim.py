@@ -10,18 +10,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model_char import ideal_params, write_params as write_model_params  # noqa: E402
+
 RTL = "rtl/kabsar_ctrl.sv"
 MODEL = "model/kabsar_model.sv"
 TIMEOUT_S = 60
 
-# ---- Model parameters
-# Binary capacitors, and nothing that moves a top plate but the DAC
-UNIT_F = 9.8e-15
-BITS = 10
-LEAK_DV = [-0.49, -0.25, 0.0, 0.25, 0.49]
-TRIM_STEP = 0.7e-3
-TEMP_K = 300.15
+# Values of a model parameter file, the seed among them
 VALUES = 43
+TRIM_STEP = ideal_params()["trim_step"]
 
 # ---- Cases
 # Offsets in trim steps. Each lies a quarter step or more from a whole
@@ -41,26 +40,10 @@ class LogicSimError(RuntimeError):
     pass
 
 
-def ideal_params():
-    params = {}
-    for side in "pn":
-        for bit in range(BITS):
-            params[f"cap_{side}{bit}"] = UNIT_F * 2 ** bit
-        params[f"cap_{side}d"] = UNIT_F
-        params[f"parasitic_{side}"] = 0.2e-12
-        params[f"injection_{side}"] = 0.0
-    for index, dv in enumerate(LEAK_DV):
-        params[f"leak_dv{index}"] = dv
-        params[f"leak_i{index}"] = 0.0
-    params.update(vos_raw=0.0, trim_step=TRIM_STEP, temp_char_k=TEMP_K, temp_k=TEMP_K, noise_rms=0.0, ktc=0, seed=1)
-    return params
-
-
 def write_params(path, params):
-    if len(params) != VALUES:
-        raise LogicSimError(f"{path.name} would hold {len(params)} values, not {VALUES}")
-    path.write_text("".join(f"{name} {value:.9e}\n" if isinstance(value, float) else f"{name} {value}\n"
-                            for name, value in params.items()))
+    if len(params) + 1 != VALUES:
+        raise LogicSimError(f"{path.name} would hold {len(params) + 1} values, not {VALUES}")
+    write_model_params(path, params, seed=1)
 
 
 def bench_cases():

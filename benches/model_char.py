@@ -67,6 +67,15 @@ def printed(output, names, deck):
     return values
 
 
+def deck_head(title, header, netlist):
+    """Title, the corner's header and cells, and the supply of a characterisation deck."""
+    return [title, f".include {header}", f".include {netlist}", "", "vdd vdd 0 {vdd}"]
+
+
+# vcm reaches the switches through 100 Ohm, as from the off-macro buffer
+MID_LEVEL = ["vcm cmsrc 0 {vcm}", "xrcm cmsrc cm 0 rsil w=1u l=13u"]
+
+
 # ============================================================================
 # DAC arrays
 # ============================================================================
@@ -76,9 +85,8 @@ def printed(output, names, deck):
 # the whole top-plate capacitance.
 def array_deck(header, netlist):
     bottoms = [f"b{bit}" for bit in range(BITS - 1, -1, -1)] + ["bd"]
-    lines = ["model_array: bit capacitances of both DAC arrays",
-             f".include {header}", f".include {netlist}", "",
-             "vdd vdd 0 {vdd}", "vcm cm 0 {vcm}", "ven en 0 0", "vck ck 0 0", "vtz tz 0 0", ""]
+    lines = deck_head("model_array: bit capacitances of both DAC arrays", header, netlist)
+    lines += ["vcm cm 0 {vcm}", "ven en 0 0", "vck ck 0 0", "vtz tz 0 0", ""]
     for side in "pn":
         lines.append(f"xdac{side} top{side} {' '.join(f'{side}{b}' for b in bottoms)} kabsar_dac")
         lines.append(f"xsw{side} top{side} cm en vdd 0 kabsar_topsw")
@@ -125,11 +133,8 @@ def array_caps(folder, header, netlist):
 # buffer of samp_top, each onto its own array with the bottom plates at vcm.
 def injection_deck(header, netlist):
     bottoms = " ".join(["cm"] * (BITS + 1))
-    lines = ["model_injection: charge injection of the opening top-plate switches",
-             f".include {header}", f".include {netlist}", "",
-             "vdd vdd 0 {vdd}",
-             "vcm cmsrc 0 {vcm}",
-             "xrcm cmsrc cm 0 rsil w=1u l=13u",
+    lines = deck_head("model_injection: charge injection of the opening top-plate switches", header, netlist)
+    lines += MID_LEVEL + [
              "vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
              "xrst stsrc stin 0 rsil w=0.5u l=71u",
              "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1",
@@ -164,11 +169,9 @@ LEAK_FROM, LEAK_TO = 2.4e-6, 6.4e-6
 
 def leakage_deck(header, netlist):
     bottoms = " ".join(["0"] * (BITS + 1))
-    lines = ["model_leakage: top-plate leakage of the open switch and the firing comparator",
-             f".include {header}", f".include {netlist}", "",
-             "vdd vdd 0 {vdd}",
-             "vcm cmsrc 0 {vcm}",
-             "xrcm cmsrc cm 0 rsil w=1u l=13u",
+    lines = deck_head("model_leakage: top-plate leakage of the open switch and the firing comparator", header,
+                      netlist)
+    lines += MID_LEVEL + [
              "ven off 0 0",
              "vtz tz 0 0",
              "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
@@ -213,23 +216,19 @@ def switch_figures(folder, header, netlist, totals, vcm):
     text, names, plates = leakage_deck(header, netlist)
     values = printed(ngspice(folder, "model_leakage", text), names, "model_leakage")
     plate = (totals["p"] + totals["n"]) / 2
-    knots = []
+    # Each knot sits at its plates' mean distance from vcm over the window; the
+    # pair at vcm gives one knot, the mean of its two plates.
+    found = {}
     for name, dv in plates:
         start, stop = values[f"start_{name}"], values[f"stop_{name}"]
         if abs(start - (vcm + dv)) > 50e-3:
             fail(f"model_leakage: plate {name} sat at {start:.4f} V, not near {vcm + dv:.3f}")
-        knots.append((0.5 * (start + stop) - vcm, plate * (stop - start) / (LEAK_TO - LEAK_FROM)))
-    # The pair at vcm gives one knot, the mean of its two plates.
-    knots.sort()
-    middle = [knot for knot in knots if abs(knot[0]) < 0.1]
-    knots = [knot for knot in knots if abs(knot[0]) >= 0.1]
-    knots.append(tuple(sum(values) / len(middle) for values in zip(*middle)))
-    knots.sort()
-    if len(knots) != len(LEAK_DV):
-        fail(f"model_leakage: {len(knots)} knots, not {len(LEAK_DV)}")
-    for index, (dv, current) in enumerate(knots):
-        params[f"leak_dv{index}"] = dv
-        params[f"leak_i{index}"] = current
+        found.setdefault(dv, []).append((0.5 * (start + stop) - vcm, plate * (stop - start) / (LEAK_TO - LEAK_FROM)))
+    if sorted(found) != LEAK_DV:
+        fail(f"model_leakage: plates at {sorted(found)} V from vcm, not {LEAK_DV}")
+    for index, dv in enumerate(LEAK_DV):
+        params[f"leak_dv{index}"] = sum(knot[0] for knot in found[dv]) / len(found[dv])
+        params[f"leak_i{index}"] = sum(knot[1] for knot in found[dv]) / len(found[dv])
     return params
 
 
@@ -299,6 +298,23 @@ def characterise(folder, header, netlist, vdd, vcm, temp_c, with_noise):
 # ============================================================================
 # Model run
 # ============================================================================
+def ideal_params():
+    """Binary capacitors of 9.8 fF units and a 0.7 mV trim step; nothing else moves a top plate."""
+    unit, temp_k = 9.8e-15, 300.15
+    params = {}
+    for side in "pn":
+        for bit in range(BITS):
+            params[f"cap_{side}{bit}"] = unit * 2 ** bit
+        params[f"cap_{side}d"] = unit
+        params[f"parasitic_{side}"] = 0.2e-12
+        params[f"injection_{side}"] = 0.0
+    for index, dv in enumerate(LEAK_DV):
+        params[f"leak_dv{index}"] = dv
+        params[f"leak_i{index}"] = 0.0
+    params.update(vos_raw=0.0, trim_step=0.7e-3, temp_char_k=temp_k, temp_k=temp_k, noise_rms=0.0, ktc=0)
+    return params
+
+
 def write_params(path, params, seed):
     lines = [f"{name} {value:.9e}" for name, value in params.items()] + [f"seed {seed}"]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -11,29 +11,16 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from kabsar.conversion import code_centre, ideal_code  # noqa: E402
-from model_char import BITS, LEAK_DV, CharacterisationError, convert, write_params  # noqa: E402
+from model_char import BITS, LEAK_DV, CharacterisationError, convert, ideal_params  # noqa: E402
 
 VREF, VCM = 1.0, 0.5
 LSB = 2 * VREF / 1024
-UNIT = 9.8e-15
-PARASITIC = 0.2e-12
-TEMP_K = 300.15
+UNIT = ideal_params()["cap_p0"]
+TEMP_K = ideal_params()["temp_k"]
 
 
 def ideal(**changes):
-    params = {}
-    for side in "pn":
-        for bit in range(BITS):
-            params[f"cap_{side}{bit}"] = UNIT * 2 ** bit
-        params[f"cap_{side}d"] = UNIT
-        params[f"parasitic_{side}"] = PARASITIC
-        params[f"injection_{side}"] = 0.0
-    for index, dv in enumerate(LEAK_DV):
-        params[f"leak_dv{index}"] = dv
-        params[f"leak_i{index}"] = 0.0
-    params.update(vos_raw=0.0, trim_step=0.7e-3, temp_char_k=TEMP_K, temp_k=TEMP_K, noise_rms=0.0, ktc=0)
-    params.update(changes)
-    return params
+    return ideal_params() | changes
 
 
 def total(params, side):
