@@ -35,9 +35,11 @@ rinn  vinn_src vinn 1k
 
 * ---- Macro and controller
 xcore vinp vinn vref vcm samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 q vdd 0 kabsar_core
++ comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++ mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0 q vdd 0 kabsar_core
 xlogic clk rst_n q samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++ mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done sampling kabsar_logic
 
 * ---- Loads of the logic outputs

@@ -12,13 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from kabsar.conversion import (average_power, conversions, crossings, decisions, ideal_code,  # noqa: E402
-                               trim_code, worst_error)
+from kabsar.conversion import (ConversionError, average_power, conversions, crossings, decisions,  # noqa: E402
+                               ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
 from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics  # noqa: E402
-from model_char import CharacterisationError, characterise, convert, run_header  # noqa: E402
+from model_char import BITS, LEAK_DV, CharacterisationError, characterise, convert, run_header  # noqa: E402
 
 PERIOD = 1e-6
+TRIALS = 10
 
 
 def run(name):
@@ -77,27 +78,56 @@ def dc():
     for name, supply in zip(("vdd", "vref", "vcm"), supplies):
         print(f"p_{name}_uw = {average_power(plot, [supply], start, stop) * 1e6:.4f}")
     print(f"trim_code = {code}")
-    agreement(found, code, vdd, vref)
+    lowest, highest = plate_extremes(plot, vdd)
+    print(f"top_min_v = {lowest:.4f}")
+    print(f"top_max_v = {highest:.4f}")
+    agreement(plot, found, code, vdd, vref)
 
 
-def agreement(found, trim, vdd, vref):
-    """The model, characterised at this corner, converts the same eight inputs.
+def agreement(plot, found, trim, vdd, vref):
+    """The model, characterised at this corner and sample, converts the same eight inputs.
 
     The transient has no device noise, so the model runs without comparator
-    noise and kT/C as well."""
+    noise and kT/C as well. It then converts them again with the transistors'
+    decisions, so that both sets of top plates take the same path, and the
+    differential top-plate voltage before every trial is compared."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     vcm, temp_c = float(os.environ["SIGNOFF_VCM"]), float(os.environ["SIGNOFF_TEMP"])
+    inputs, circuit = [vd for _, vd, _ in found], [code for _, _, code in found]
     try:
         header = run_header(folder)
         params = characterise(folder, header, os.environ["SIGNOFF_NETLIST"], vdd, vcm, temp_c, with_noise=False)
-        codes, model_trim = convert(folder, params, 1, [vd for _, vd, _ in found], vref, vcm)
+        codes, model_trim = convert(folder, params, 1, inputs, vref, vcm)
+        _, _, residues = convert(folder, params, 1, inputs, vref, vcm, name="model_follow", follow=circuit)
     except CharacterisationError as error:
         sys.exit(f"adc_dc: {error}")
     for index, code in enumerate(codes):
         print(f"model_code_{index} = {code}")
     print(f"model_trim_code = {model_trim}")
     print(f"model_trim_change = {abs(model_trim - trim)}")
-    print(f"model_diff_lsb = {max(abs(code - entry[2]) for code, entry in zip(codes, found))}")
+    print(f"model_diff_lsb = {max(abs(code - entry) for code, entry in zip(codes, circuit))}")
+
+    lsb = 2 * vref / 2 ** BITS
+    trials = [(ns * 1e-9, volts) for ns, volts in residues if ns * 1e-9 > found[0][0]]
+    if len(trials) != TRIALS * len(found):
+        sys.exit(f"adc_dc: the model made {len(trials)} trials after the first sample, {TRIALS * len(found)} expected")
+    try:
+        gaps = residue_gaps(plot, trials)
+    except ConversionError as error:
+        sys.exit(f"adc_dc: {error}")
+    worst = int(np.argmax(gaps))
+    print(f"residue_diff_mv = {gaps[worst] * 1e3:.4f}")
+    print(f"residue_diff_lsb = {gaps[worst] / lsb:.4f}")
+    print(f"residue_worst_conversion = {worst // TRIALS}")
+    print(f"residue_worst_trial = {worst % TRIALS}")
+
+    # Droop of one top plate over the ten trials, from the leakage that the
+    # characterisation measured at the plate voltages of a +-0.98 V input.
+    total = np.mean([params[f"parasitic_{side}"] + params[f"cap_{side}d"]
+                     + sum(params[f"cap_{side}{bit}"] for bit in range(BITS)) for side in "pn"])
+    outer = max(abs(params["leak_i0"]), abs(params[f"leak_i{len(LEAK_DV) - 1}"]))
+    print(f"leak_outer_na = {outer * 1e9:.4f}")
+    print(f"droop_lsb = {outer * TRIALS * PERIOD / total / lsb:.4f}")
 
 
 # ---- adc_reset: code after a reset in mid-conversion, and a conversion after it

@@ -7,9 +7,11 @@ dac_settle: MSB settling, mid-scale step and tracking of one DAC side
 * 512, 511 and 1023 from 10 us, one a cycle, while the N side samples 0 V and
 * takes the complement codes. The figures are those of the P side. Code 511
 * to 1023 switches b9 alone and gives the MSB tau and step, 512 to 511 the
-* step across mid-scale. From 16 us the P side tracks a 0 V input for the 7 us
-* of cycles 1 to 7, which kicks the top plate about 0.5 V below vss, the worst
-* start for the top-plate switch.
+* step across mid-scale. At 15 us, as in cycle 0 of a conversion, the top plate
+* goes back to vcm and every bottom plate is parked on vcm, which gives the
+* tau of the mid-level switch on the MSB plate. From 16 us the P side tracks a
+* 0 V input for the 7 us of cycles 1 to 7, which kicks the top plate about
+* 0.5 V below vcm, the worst start for the top-plate switch.
 
 
 * ---- Supply, reference and mid-level
@@ -32,16 +34,18 @@ cwinn vinn 0 150f
 
 * ---- Controls from the logic
 * 1 ns edges, each through its own inverter pair as in the core
-vst st_l 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 16u 0 16.001u {vdd})
+vst st_l 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 15u 0 15.001u {vdd})
 vsi si_l 0 pwl(0 {vdd} 9u {vdd} 9.001u 0 16u 0 16.001u {vdd})
 vre re_l 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
 vb9 b9_l 0 pwl(0 0 11u 0 11.001u {vdd} 13u {vdd} 13.001u 0 14u 0 14.001u {vdd})
 vlo lo_l 0 pwl(0 0 9.5u 0 9.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
+vmid mid_l 0 pwl(0 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0)
 xbst st_l st_b st vdd 0 kabsar_ctlbuf drive=1
 xbsi si_l si_b si vdd 0 kabsar_ctlbuf drive=2
 xbre re_l re_b re vdd 0 kabsar_ctlbuf drive=2
 xbd9 b9_l bn9 bp9 vdd 0 kabsar_ctlbuf drive=1
 xblo lo_l bnlo bplo vdd 0 kabsar_ctlbuf drive=1
+xbmid mid_l mnb mn vdd 0 kabsar_ctlbuf drive=1
 
 * ---- P side
 xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld kabsar_dac
@@ -73,18 +77,19 @@ xinn1 vinn pln1 si vdd 0 kabsar_tgate
 xinn0 vinn pln0 si vdd 0 kabsar_tgate
 xinnd vinn plnd si vdd 0 kabsar_tgate
 
-* ---- Reference switches
-xrs9 pl9 pln9 bp9  re re_b vref vdd 0 kabsar_refsw
-xrs8 pl8 pln8 bplo re re_b vref vdd 0 kabsar_refsw
-xrs7 pl7 pln7 bplo re re_b vref vdd 0 kabsar_refsw
-xrs6 pl6 pln6 bplo re re_b vref vdd 0 kabsar_refsw
-xrs5 pl5 pln5 bplo re re_b vref vdd 0 kabsar_refsw
-xrs4 pl4 pln4 bplo re re_b vref vdd 0 kabsar_refsw
-xrs3 pl3 pln3 bplo re re_b vref vdd 0 kabsar_refsw
-xrs2 pl2 pln2 bplo re re_b vref vdd 0 kabsar_refsw
-xrs1 pl1 pln1 bplo re re_b vref vdd 0 kabsar_refsw
-xrs0 pl0 pln0 bplo re re_b vref vdd 0 kabsar_refsw
-xrsd pld plnd re re_b vref vdd 0 kabsar_refdum
+* ---- Reference and mid-level switches
+* scaled with their plates, as in the core
+xrs9 pl9 pln9 bp9  mn re re_b vref vcm vdd 0 kabsar_refsw scale=1
+xrs8 pl8 pln8 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.5
+xrs7 pl7 pln7 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.25
+xrs6 pl6 pln6 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.125
+xrs5 pl5 pln5 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.0625
+xrs4 pl4 pln4 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.03125
+xrs3 pl3 pln3 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.015625
+xrs2 pl2 pln2 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.0078125
+xrs1 pl1 pln1 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.00390625
+xrs0 pl0 pln0 bplo mn re re_b vref vcm vdd 0 kabsar_refsw scale=0.00195312
+xrsd pld plnd mn re re_b vref vcm vdd 0 kabsar_refdum
 
 * ---- Comparator in reset
 * Its inputs are the two top plates, as in the core.
@@ -121,12 +126,27 @@ let v511 = -1
 meas tran v512 find v(top) at=12.95u
 meas tran v511 find v(top) at=13.95u
 
+* ---- Park on vcm
+* pl9 falls from vref to vcm
+let parkstart = -1
+let parkend = -1
+let cmend = -1
+meas tran parkstart find v(pl9) at=14.99u
+meas tran parkend find v(pl9) at=15.99u
+meas tran cmend find v(vcm) at=15.99u
+let pv1 = cmend + (parkstart - cmend)*exp(-1)
+let pv3 = cmend + (parkstart - cmend)*exp(-3)
+let p1 = -1
+let p3 = -1
+meas tran p1 when v(pl9)=pv1 fall=1 td=15u
+meas tran p3 when v(pl9)=pv3 fall=1 td=15u
+
 * ---- Tracking
 let topmin = 1
 let pl9end = -1
 let topend = -1
 let inend = -1
-meas tran topmin min v(top) from=16u to=17u
+meas tran topmin min v(top) from=15u to=17u
 meas tran pl9end find v(pl9) at=22.99u
 meas tran topend find v(top) at=22.99u
 meas tran inend find v(insrc) at=22.99u
@@ -137,7 +157,7 @@ meas tran inend find v(insrc) at=22.99u
 * tracking shifts the input by its own error, since the other side's plate is
 * kicked up and settles fast.
 let lsb = 2*1.0/1024
-if v0 > -0.1 & v0 < 0.1 & vf > 0.4 & vf < 0.6 & t1 > 11u & t3 > t1 & pl9end > -0.5 & topend > 0
+if v0 > -0.1 & v0 < 0.1 & vf > 0.4 & vf < 0.6 & t1 > 11u & t3 > t1 & p1 > 15u & p3 > p1 & pl9end > -0.5 & topend > 0
   let msb_tau_ns = (t3 - t1)/2*1e9
   let mid_step_mv = (vf - v0)*1e3
   let settle_err_lsb = 2*abs(v500 - vf)/lsb
@@ -145,10 +165,12 @@ if v0 > -0.1 & v0 < 0.1 & vf > 0.4 & vf < 0.6 & t1 > 11u & t3 > t1 & pl9end > -0
   let top_err_lsb = abs(topend - 0.5)/lsb
   let mid_code_step_lsb = (v512 - v511)/((vf - v0)/512)
   let top_kick_mv = topmin*1e3
+  let park_tau_ns = (p3 - p1)/2*1e9
+  let park_err_mv = (parkend - cmend)*1e3
   print msb_tau_ns mid_step_mv settle_err_lsb mid_code_step_lsb
-  print top_kick_mv track_err_lsb top_err_lsb
+  print park_tau_ns park_err_mv top_kick_mv track_err_lsb top_err_lsb
 else
-  echo "dac_settle: a measure failed (v0 $&v0, vf $&vf, t1 $&t1, t3 $&t3)"
+  echo "dac_settle: a measure failed (v0 $&v0, vf $&vf, t1 $&t1, t3 $&t3, p1 $&p1, p3 $&p3)"
 endif
 .endc
 

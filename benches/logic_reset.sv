@@ -21,6 +21,7 @@ module logic_reset;
     logic       comp;
     logic       samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
     logic [9:0] dac, data;
+    logic [10:0] mid;
     logic [4:0] trim_p, trim_n;
 
     kabsar_ctrl ctrl (.*);
@@ -58,8 +59,8 @@ module logic_reset;
     // ---- Output sampler
     // Icarus 13 misreads $isunknown of a concatenation, so the outputs are
     // gathered into one vector first.
-    logic [36:0] outputs;
-    assign outputs = {samp_top, samp_in, ref_en, dac, comp_clk, trim_p, trim_n, data, valid, cal_done, sampling};
+    logic [47:0] outputs;
+    assign outputs = {samp_top, samp_in, ref_en, dac, mid, comp_clk, trim_p, trim_n, data, valid, cal_done, sampling};
 
     int unknown = 0;
     int samples = 0;

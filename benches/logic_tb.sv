@@ -29,6 +29,7 @@ module logic_tb;
     real        vcm   = VCM;
     logic       comp, samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
     logic [9:0] dac, data;
+    logic [10:0] mid;
     logic [4:0] trim_p, trim_n;
 
     kabsar_ctrl  ctrl (.*);
@@ -165,8 +166,8 @@ module logic_tb;
         check(seen === wanted, $sformatf("%s: %s expected %b, seen %b", where, name, wanted, seen));
     endtask
 
-    task automatic check_word(input string where, input string name, input logic [9:0] seen,
-                              input logic [9:0] wanted);
+    task automatic check_word(input string where, input string name, input logic [10:0] seen,
+                              input logic [10:0] wanted);
         check(seen === wanted, $sformatf("%s: %s expected %b, seen %b", where, name, wanted, seen));
     endtask
 
@@ -178,6 +179,7 @@ module logic_tb;
         check_bit(where, "samp_top", samp_top, 1'b0);
         check_bit(where, "samp_in", samp_in, 1'b0);
         check_bit(where, "ref_en", ref_en, 1'b0);
+        check_word(where, "mid", mid, 11'd0);
         check_bit(where, "comp_clk", comp_clk, 1'b0);
         check_bit(where, "sampling", sampling, 1'b0);
         check_bit(where, "valid", valid, 1'b0);
@@ -211,6 +213,7 @@ module logic_tb;
         check_bit(where, "samp_top", samp_top, 1'b1);
         check_bit(where, "samp_in", samp_in, 1'b0);
         check_bit(where, "ref_en", ref_en, 1'b1);
+        check_word(where, "mid", mid, 11'd0);
         check_bit(where, "comp_clk", comp_clk, !high_half && firing(cycle));
         check_bit(where, "sampling", sampling, 1'b0);
         check_bit(where, "valid", valid, 1'b0);
@@ -265,9 +268,10 @@ module logic_tb;
         int k, conversion;
         k = (cycle - CAL_CYCLES) % CONV_CYCLES;
         conversion = (cycle - CAL_CYCLES) / CONV_CYCLES;
-        check_bit(where, "samp_top", samp_top, k >= 1 && k <= 7);
+        check_bit(where, "samp_top", samp_top, k <= 7);
         check_bit(where, "samp_in", samp_in, k >= 1 && k <= 8);
         check_bit(where, "ref_en", ref_en, k >= 10);
+        check_word(where, "mid", mid, k == 0 ? 11'h7ff : 11'd0);
         check_bit(where, "comp_clk", comp_clk, !high_half && firing(cycle));
         check_bit(where, "sampling", sampling, k >= 9);
         check_bit(where, "valid", valid, k == 0 && conversion >= 1);
@@ -286,8 +290,8 @@ module logic_tb;
     // ---- Every output at a quarter of each half cycle
     // Icarus 13 misreads $isunknown of a concatenation, so the outputs are
     // gathered into one vector first.
-    logic [36:0] outputs;
-    assign outputs = {samp_top, samp_in, ref_en, dac, comp_clk, trim_p, trim_n, data, valid, cal_done, sampling};
+    logic [47:0] outputs;
+    assign outputs = {samp_top, samp_in, ref_en, dac, mid, comp_clk, trim_p, trim_n, data, valid, cal_done, sampling};
 
     task automatic observe(input bit high_half);
         string where, half;

@@ -320,8 +320,12 @@ def write_params(path, params, seed):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def convert(folder, params, seed, inputs, vref, vcm, name="model"):
-    """Codes and trim codes of the controller RTL and the model converting the inputs, one a conversion."""
+def convert(folder, params, seed, inputs, vref, vcm, name="model", follow=None):
+    """Codes and trim codes of the controller RTL and the model converting the inputs, one a conversion.
+
+    With follow, a list of codes, the conversions take those codes' decisions in
+    place of the model's comparator, and the differential top-plate voltage
+    before every decision is returned as well: (codes, trim code, [(ns, volts)])."""
     folder = Path(folder)
     vvp = folder / f"{name}.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "kabsar_model_tb", "-o", str(vvp)]
@@ -330,11 +334,16 @@ def convert(folder, params, seed, inputs, vref, vcm, name="model"):
         fail(f"iverilog: {built.stderr.strip() or built.stdout.strip()}")
     write_params(folder / f"{name}.params", params, seed)
     (folder / f"{name}.inputs").write_text("".join(f"{value:.9f}\n" for value in inputs))
-    codes_path = folder / f"{name}.codes"
-    if codes_path.exists():
-        codes_path.unlink()
+    codes_path, residues_path = folder / f"{name}.codes", folder / f"{name}.residues"
+    for path in (codes_path, residues_path):
+        if path.exists():
+            path.unlink()
+    extra = []
+    if follow is not None:
+        (folder / f"{name}.follow").write_text("".join(f"{int(code)}\n" for code in follow))
+        extra = [f"+follow={name}.follow", f"+residues={name}.residues"]
     done = subprocess.run(["vvp", "-N", str(vvp), f"+model_params={name}.params", f"+inputs={name}.inputs",
-                           f"+codes={name}.codes", f"+vref={vref:g}", f"+vcm={vcm:g}"], cwd=folder,
+                           f"+codes={name}.codes", f"+vref={vref:g}", f"+vcm={vcm:g}"] + extra, cwd=folder,
                           capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "fatal" in (done.stdout + done.stderr).lower():
@@ -346,4 +355,28 @@ def convert(folder, params, seed, inputs, vref, vcm, name="model"):
     trims = {int(row[1]) - int(row[2]) for row in rows}
     if len(trims) != 1:
         fail(f"the model's trim code moved between conversions: {sorted(trims)}")
-    return codes, trims.pop()
+    if follow is None:
+        return codes, trims.pop()
+    if codes != [int(code) for code in follow]:
+        fail(f"the model followed {list(follow)} but gave {codes}")
+    return codes, trims.pop(), read_residues(residues_path)
+
+
+def read_residues(path):
+    """(time in ns, volts) of every line of a model's residue record."""
+    if not Path(path).is_file():
+        fail(f"{path} was not written")
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            found.append((float(words[0]), float(words[1])))
+        except ValueError:
+            fail(f"{path}, line {number}: {line!r} is not 'ns volts'")
+        if not all(math.isfinite(value) for value in found[-1]):
+            fail(f"{path}, line {number}: {line!r} is not finite")
+    if not found:
+        fail(f"{path} holds no decision")
+    return found

@@ -38,11 +38,13 @@ module offset_search (
     wire [4:0]  held_p = in[9:5];
     wire [4:0]  held_n = in[4:0];
     wire [23:0] core;
+    wire [10:0] park;
     wire [12:0] status;
 
     kabsar_ctrl_cosim ctrl (
         .inputs ({clk, rst_n, q}),
         .core   (core),
+        .park   (park),
         .status (status)
     );
 

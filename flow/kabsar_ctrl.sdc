@@ -24,7 +24,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- Drivers and loads
-set core_controls [get_ports {samp_top samp_in ref_en dac[*] trim_p[*] trim_n[*]}]
+set core_controls [get_ports {samp_top samp_in ref_en dac[*] mid[*] trim_p[*] trim_n[*]}]
 set chip_outputs  [get_ports {data[*] valid cal_done sampling}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

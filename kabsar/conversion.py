@@ -41,7 +41,7 @@ def conversions(plot, vdd, vref, input_pair=("v(vinp_src)", "v(vinn_src)")):
 
     The sampling instant is a fall of samp_top while samp_in is still high (k = 8), the input is
     read at the bench's sources at that instant, and the code is read in the middle of the next
-    valid pulse. samp_top also falls at the end of a calibration, with samp_in low, which is why
+    valid pulse. A reset in mid-calibration makes samp_top fall with samp_in low, which is why
     samp_in is looked at."""
     time, half = plot[plot.scale], vdd / 2
     done = crossings(time, plot["v(cal_done)"], half)
@@ -86,6 +86,33 @@ def worst_error(found, vref):
     if not found:
         raise ConversionError("no conversions to judge")
     return max(abs(code - int(ideal_code(vd, vref))) for _, vd, code in found)
+
+
+# ---- Top plates
+def plate_extremes(plot, vdd, plates=("v(xcore.topp)", "v(xcore.topn)")):
+    """Lowest and highest voltage of either top plate from the first tracking after calibration on."""
+    time, half = plot[plot.scale], vdd / 2
+    done = crossings(time, plot["v(cal_done)"], half)
+    if done.size == 0:
+        raise ConversionError("cal_done never rose, so the calibration did not finish")
+    tracking = crossings(time, plot["v(samp_in)"], half)
+    tracking = tracking[tracking > done[0]]
+    if tracking.size == 0:
+        raise ConversionError("no tracking phase after the calibration")
+    after = time >= tracking[0]
+    values = np.concatenate([np.asarray(plot[name])[after] for name in plates])
+    return float(values.min()), float(values.max())
+
+
+def residue_gaps(plot, trials, plates=("v(xcore.topp)", "v(xcore.topn)")):
+    """|model - circuit| of the differential top-plate voltage (N less P) at each (instant, model volts)."""
+    time = plot[plot.scale]
+    if not trials:
+        raise ConversionError("no trials to compare")
+    if any(not time[0] <= instant <= time[-1] for instant, _ in trials):
+        raise ConversionError("a trial lies outside the run")
+    difference = np.asarray(plot[plates[1]], float) - np.asarray(plot[plates[0]], float)
+    return [abs(volts - float(np.interp(instant, time, difference))) for instant, volts in trials]
 
 
 # ---- Power

@@ -13,6 +13,7 @@ module kabsar_model (
     input  logic       samp_in,
     input  logic       ref_en,
     input  logic [9:0] dac,
+    input  logic [10:0] mid,
     input  logic       comp_clk,
     input  logic [4:0] trim_p,
     input  logic [4:0] trim_n,
@@ -44,6 +45,7 @@ module kabsar_model (
     real    charge [0:1];
     realtime settled;
     logic   floating;
+    integer residues;
 
     // ==========================================================================
     // Parameter file
@@ -98,16 +100,19 @@ module kabsar_model (
     // ==========================================================================
     // Bottom plates
     // ==========================================================================
-    // Tracking puts the input on every plate. In a trial the P plate of a set bit
-    // goes to vref and the N plate to vss, the other way round for a clear bit;
-    // the dummy goes to vss on P and to vref on N. With every switch open a plate
-    // keeps its voltage.
+    // Tracking puts the input on every plate, and a plate whose mid is high sits
+    // on vcm. In a trial the P plate of a set bit goes to vref and the N plate to
+    // vss, the other way round for a clear bit; the dummy goes to vss on P and to
+    // vref on N. With every switch open a plate keeps its voltage.
     task automatic drive_bottoms();
         integer index;
         for (index = 0; index <= BITS; index = index + 1) begin
             if (samp_in) begin
                 bottom[0][index] = vinp;
                 bottom[1][index] = vinn;
+            end else if (mid[index]) begin
+                bottom[0][index] = vcm;
+                bottom[1][index] = vcm;
             end else if (ref_en) begin
                 if (index == DUMMY) begin
                     bottom[0][index] = 0.0;
@@ -203,9 +208,17 @@ module kabsar_model (
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "kabsar_model: no +model_params=FILE");
         load(path);
+
+        // optional record of the top plates before every decision
+        residues = 0;
+        if ($value$plusargs("residues=%s", path)) begin
+            residues = $fopen(path, "w");
+            if (residues == 0)
+                $fatal(1, "kabsar_model: cannot open %s", path);
+        end
     end
 
-    always @(samp_in, ref_en, dac, vinp, vinn) begin
+    always @(samp_in, ref_en, dac, mid, vinp, vinn) begin
         droop();
         drive_bottoms();
     end
@@ -224,6 +237,10 @@ module kabsar_model (
         real difference;
         droop();
         difference = top(1) - top(0);
+        if (residues != 0) begin
+            $fdisplay(residues, "%.3f %.9e", $realtime, difference);
+            $fflush(residues);
+        end
         if (noise_rms > 0.0)
             difference = difference + noise_rms * gauss();
         q <= #(DECISION_NS) difference > trip();

@@ -12,25 +12,53 @@ module kabsar_model_tb;
     // samples at 24.5 us + 20 n us.
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    initial #500 forever #500 clk = ~clk;
+    initial begin
+        #500 clk = 1'b1;
+        forever #500 clk = ~clk;
+    end
     initial #2200 rst_n = 1'b1;
 
     // ---- Core
     real        vinp, vinn, vref, vcm;
-    logic       samp_top, samp_in, ref_en, comp_clk, comp;
+    logic       samp_top, samp_in, ref_en, comp_clk, comp, decision;
     logic [9:0] dac, data;
+    logic [10:0] mid;
     logic [4:0] trim_p, trim_n;
     logic       valid, cal_done, sampling;
 
     kabsar_ctrl ctrl (
-        .clk, .rst_n, .comp, .samp_top, .samp_in, .ref_en, .dac, .comp_clk,
+        .clk, .rst_n, .comp, .samp_top, .samp_in, .ref_en, .dac, .mid, .comp_clk,
         .trim_p, .trim_n, .data, .valid, .cal_done, .sampling
     );
 
     kabsar_model core (
-        .vinp, .vinn, .vref, .vcm, .samp_top, .samp_in, .ref_en, .dac, .comp_clk,
-        .trim_p, .trim_n, .q (comp)
+        .vinp, .vinn, .vref, .vcm, .samp_top, .samp_in, .ref_en, .dac, .mid, .comp_clk,
+        .trim_p, .trim_n, .q (decision)
     );
+
+    // ---- Decisions
+    // With +follow=FILE the conversions take their decisions from a list of
+    // codes, one a conversion, in place of the model's comparator, so that the
+    // model's top plates take the same path as those of another run.
+    integer followed [$];
+    logic   following = 1'b0;
+    logic   forced = 1'b0;
+    integer sampled = -1;
+    integer trial = 0;
+
+    assign comp = following && cal_done ? forced : decision;
+
+    always @(negedge samp_top) if (cal_done && samp_in) begin
+        sampled = sampled + 1;
+        trial = 0;
+    end
+
+    always @(posedge comp_clk) if (following && cal_done) begin
+        if (sampled < 0 || sampled >= followed.size() || trial > 9)
+            $fatal(1, "kabsar_model_tb: decision %0d of conversion %0d has no code to follow", trial, sampled);
+        forced <= #10 (followed[sampled] >> (9 - trial)) & 1;
+        trial = trial + 1;
+    end
 
     // ---- Inputs
     // One differential input a line. Conversion n takes line n; the next line is
@@ -45,7 +73,7 @@ module kabsar_model_tb;
     endtask
 
     initial begin
-        string  path, codes_path;
+        string  path, codes_path, follow_path;
         real    value, level;
         integer fd;
         if (!$value$plusargs("inputs=%s", path) || !$value$plusargs("codes=%s", codes_path))
@@ -54,6 +82,18 @@ module kabsar_model_tb;
         vref = level;
         if (!$value$plusargs("vcm=%f", level)) level = 0.5;
         vcm = level;
+        if ($value$plusargs("follow=%s", follow_path)) begin
+            integer code;
+            fd = $fopen(follow_path, "r");
+            if (fd == 0)
+                $fatal(1, "kabsar_model_tb: cannot open %s", follow_path);
+            while ($fscanf(fd, "%d\n", code) == 1)
+                followed.push_back(code);
+            if (!$feof(fd) || followed.size() == 0)
+                $fatal(1, "kabsar_model_tb: %s: unreadable line after %0d codes", follow_path, followed.size());
+            $fclose(fd);
+            following = 1'b1;
+        end
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "kabsar_model_tb: cannot open %s", path);

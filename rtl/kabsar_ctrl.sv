@@ -12,6 +12,7 @@ module kabsar_ctrl (
     output logic       samp_in,
     output logic       ref_en,
     output logic [9:0] dac,
+    output logic [10:0] mid,
     output logic       comp_clk,
     output logic [4:0] trim_p,
     output logic [4:0] trim_n,
@@ -35,6 +36,7 @@ module kabsar_ctrl (
 
     localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
     localparam logic [4:0] TRIM_TOP  = 5'b1_0000;
+    localparam logic [10:0] ALL_MID  = 11'h7ff;
 
     logic [1:0] mode, mode_next;
     logic [4:0] cycle, cycle_next;
@@ -85,6 +87,7 @@ module kabsar_ctrl (
             fire           <= 1'b0;
             sampling       <= 1'b0;
             dac            <= MID_SCALE;
+            mid            <= 11'd0;
             trim_p         <= 5'd0;
             trim_n         <= 5'd0;
             first_decision <= 1'b0;
@@ -96,9 +99,14 @@ module kabsar_ctrl (
             cycle <= cycle_next;
 
             // switch states of the coming cycle
-            samp_top <= calibrating_next
-                        | (converting_next && cycle_next != 5'd0 && cycle_next <= TRACK_END);
+            // In k = 0 the top plates go to vcm and every bottom plate is parked
+            // on vcm, so tracking in k = 1 moves the bottom plates by vin - vcm
+            // alone. ref_en falls at the same edge, and the core's interlock
+            // holds each vcm switch off until that plate's reference switches
+            // are off.
+            samp_top <= calibrating_next || (converting_next && cycle_next <= TRACK_END);
             samp_in  <= converting_next && cycle_next != 5'd0 && cycle_next <= SAMPLE;
+            mid      <= (converting_next && cycle_next == 5'd0) ? ALL_MID : 11'd0;
             ref_en   <= calibrating_next || (converting_next && cycle_next > HOLD);
             fire     <= (calibrating_next && cycle_next >= CAL_SIGN)
                         || (converting_next && cycle_next > HOLD);

@@ -3,10 +3,10 @@
 // ----------------------------------------------------------------------------
 //
 // The d_cosim vectors list each port most significant bit first, ports in
-// the order declared here. The outputs are split in two ports because the
+// the order declared here. The outputs are split in three ports because the
 // Icarus shim handles at most 32 bits a port.
 //
-//   Input vector (3 nodes)          Output vector (37 nodes)
+//   Input vector (3 nodes)          Output vector (48 nodes)
 //   node  port bit     signal       node    port bit          signal
 //   0     inputs[2]    clk          0       core[23]          samp_top
 //   1     inputs[1]    rst_n        1       core[22]          samp_in
@@ -15,18 +15,20 @@
 //                                   13      core[10]          comp_clk
 //                                   14..18  core[9:5]         trim_p[4:0]
 //                                   19..23  core[4:0]         trim_n[4:0]
-//                                   24..33  status[12:3]      data[9:0]
-//                                   34      status[2]         valid
-//                                   35      status[1]         cal_done
-//                                   36      status[0]         sampling
+//                                   24..34  park[10:0]        mid[10:0]
+//                                   35..44  status[12:3]      data[9:0]
+//                                   45      status[2]         valid
+//                                   46      status[1]         cal_done
+//                                   47      status[0]         sampling
 //
-// Nodes 0 to 23 follow the control ports of kabsar_core in order.
+// Nodes 0 to 34 follow the control ports of kabsar_core in order.
 
 `timescale 1ns / 1ps
 
 module kabsar_ctrl_cosim (
     input  logic [2:0]  inputs,
     output logic [23:0] core,
+    output logic [10:0] park,
     output logic [12:0] status
 );
 
@@ -38,6 +40,7 @@ module kabsar_ctrl_cosim (
         .samp_in  (core[22]),
         .ref_en   (core[21]),
         .dac      (core[20:11]),
+        .mid      (park),
         .comp_clk (core[10]),
         .trim_p   (core[9:5]),
         .trim_n   (core[4:0]),

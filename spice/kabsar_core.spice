@@ -10,7 +10,8 @@
 .include kabsar_dac.spice
 .include kabsar_comp.spice
 
-.subckt kabsar_core vinp vinn vref vcm samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 q vdd vss
+.subckt kabsar_core vinp vinn vref vcm samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++ mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0 q vdd vss
 
 * ---- Control inputs
 * Each control from the logic enters through its own inverter pair on the analog vdd.
@@ -38,6 +39,17 @@ xbtn3 trim_n3 tn3_b tn3 vdd vss kabsar_ctlbuf drive=1
 xbtn2 trim_n2 tn2_b tn2 vdd vss kabsar_ctlbuf drive=1
 xbtn1 trim_n1 tn1_b tn1 vdd vss kabsar_ctlbuf drive=1
 xbtn0 trim_n0 tn0_b tn0 vdd vss kabsar_ctlbuf drive=1
+xbm10 mid10 mb10 mn10 vdd vss kabsar_ctlbuf drive=1
+xbm9 mid9 mb9 mn9 vdd vss kabsar_ctlbuf drive=1
+xbm8 mid8 mb8 mn8 vdd vss kabsar_ctlbuf drive=1
+xbm7 mid7 mb7 mn7 vdd vss kabsar_ctlbuf drive=1
+xbm6 mid6 mb6 mn6 vdd vss kabsar_ctlbuf drive=1
+xbm5 mid5 mb5 mn5 vdd vss kabsar_ctlbuf drive=1
+xbm4 mid4 mb4 mn4 vdd vss kabsar_ctlbuf drive=1
+xbm3 mid3 mb3 mn3 vdd vss kabsar_ctlbuf drive=1
+xbm2 mid2 mb2 mn2 vdd vss kabsar_ctlbuf drive=1
+xbm1 mid1 mb1 mn1 vdd vss kabsar_ctlbuf drive=1
+xbm0 mid0 mb0 mn0 vdd vss kabsar_ctlbuf drive=1
 
 * ---- P side
 xdacp topp plp9 plp8 plp7 plp6 plp5 plp4 plp3 plp2 plp1 plp0 plpd kabsar_dac
@@ -69,19 +81,21 @@ xinn1 vinn pln1 si vdd vss kabsar_tgate
 xinn0 vinn pln0 si vdd vss kabsar_tgate
 xinnd vinn plnd si vdd vss kabsar_tgate
 
-* ---- Reference switches
-* Each bit drives its plates on both sides, P to vref and N to vss when set.
-xrs9 plp9 pln9 bp9 re re_b vref vdd vss kabsar_refsw
-xrs8 plp8 pln8 bp8 re re_b vref vdd vss kabsar_refsw
-xrs7 plp7 pln7 bp7 re re_b vref vdd vss kabsar_refsw
-xrs6 plp6 pln6 bp6 re re_b vref vdd vss kabsar_refsw
-xrs5 plp5 pln5 bp5 re re_b vref vdd vss kabsar_refsw
-xrs4 plp4 pln4 bp4 re re_b vref vdd vss kabsar_refsw
-xrs3 plp3 pln3 bp3 re re_b vref vdd vss kabsar_refsw
-xrs2 plp2 pln2 bp2 re re_b vref vdd vss kabsar_refsw
-xrs1 plp1 pln1 bp1 re re_b vref vdd vss kabsar_refsw
-xrs0 plp0 pln0 bp0 re re_b vref vdd vss kabsar_refsw
-xrsd plpd plnd re re_b vref vdd vss kabsar_refdum
+* ---- Reference and mid-level switches
+* Each bit drives its plates on both sides, P to vref and N to vss when set,
+* or both to vcm while its mid is high. mid10 parks the dummy plates. Each
+* bit's switches scale with its plate.
+xrs9 plp9 pln9 bp9 mn9 re re_b vref vcm vdd vss kabsar_refsw scale=1
+xrs8 plp8 pln8 bp8 mn8 re re_b vref vcm vdd vss kabsar_refsw scale=0.5
+xrs7 plp7 pln7 bp7 mn7 re re_b vref vcm vdd vss kabsar_refsw scale=0.25
+xrs6 plp6 pln6 bp6 mn6 re re_b vref vcm vdd vss kabsar_refsw scale=0.125
+xrs5 plp5 pln5 bp5 mn5 re re_b vref vcm vdd vss kabsar_refsw scale=0.0625
+xrs4 plp4 pln4 bp4 mn4 re re_b vref vcm vdd vss kabsar_refsw scale=0.03125
+xrs3 plp3 pln3 bp3 mn3 re re_b vref vcm vdd vss kabsar_refsw scale=0.015625
+xrs2 plp2 pln2 bp2 mn2 re re_b vref vcm vdd vss kabsar_refsw scale=0.0078125
+xrs1 plp1 pln1 bp1 mn1 re re_b vref vcm vdd vss kabsar_refsw scale=0.00390625
+xrs0 plp0 pln0 bp0 mn0 re re_b vref vcm vdd vss kabsar_refsw scale=0.00195312
+xrsd plpd plnd mn10 re re_b vref vcm vdd vss kabsar_refdum
 
 * ---- Comparator
 * inp takes the N top plate, so q high means the input lies above the trial level

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings, decisions,
-                               ideal_code, trim_code, worst_error)
+                               ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import Plot
 
 VDD, VREF = 1.2, 1.0
@@ -155,3 +155,49 @@ def test_decisions_refuse_a_run_without_clock_or_cut_short():
     plot.vectors = {name: vector[keep] for name, vector in plot.vectors.items()}
     with pytest.raises(ConversionError):
         decisions(plot, VDD)
+
+
+# ---- Top plates
+def plate_run():
+    """Calibration to 14 us, tracking from 15 us; P dips before tracking and after it, N peaks after it."""
+    time = np.linspace(0, 40e-6, 4001)
+    plot = Plot("synthetic", "Transient Analysis", "time")
+    topp = np.full_like(time, 0.5)
+    topn = np.full_like(time, 0.5)
+    topp[(time > 5e-6) & (time < 6e-6)] = -0.6
+    topp[(time > 20e-6) & (time < 21e-6)] = -0.05
+    topn[(time > 30e-6) & (time < 31e-6)] = 1.07
+    plot.vectors = {"time": time, "v(cal_done)": np.where(time > 14e-6, VDD, 0.0),
+                    "v(samp_in)": np.where((time > 15e-6) & (time < 22e-6), VDD, 0.0),
+                    "v(xcore.topp)": topp, "v(xcore.topn)": topn}
+    return plot
+
+
+def test_plate_extremes_start_at_tracking():
+    lowest, highest = plate_extremes(plate_run(), VDD)
+    assert lowest == pytest.approx(-0.05)
+    assert highest == pytest.approx(1.07)
+
+
+def test_plate_extremes_need_a_tracking_phase():
+    plot = plate_run()
+    plot.vectors["v(samp_in)"] = np.zeros_like(plot["time"])
+    with pytest.raises(ConversionError):
+        plate_extremes(plot, VDD)
+
+
+def test_residue_gaps_take_n_less_p():
+    plot = plate_run()
+    plot.vectors["v(xcore.topn)"] = 0.5 + 1e-3 * np.sin(plot["time"] * 1e5)
+    instant = 12e-6
+    truth = 1e-3 * np.sin(instant * 1e5)
+    gaps = residue_gaps(plot, [(instant, truth + 0.4e-3), (instant, -truth)])
+    assert gaps[0] == pytest.approx(0.4e-3, abs=1e-6)
+    assert gaps[1] == pytest.approx(2 * abs(truth), abs=1e-6)
+
+
+def test_residue_gaps_refuse_a_trial_outside_the_run():
+    with pytest.raises(ConversionError):
+        residue_gaps(plate_run(), [(50e-6, 0.0)])
+    with pytest.raises(ConversionError):
+        residue_gaps(plate_run(), [])

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from kabsar.conversion import code_centre, ideal_code  # noqa: E402
-from model_char import BITS, LEAK_DV, CharacterisationError, convert, ideal_params  # noqa: E402
+from model_char import BITS, LEAK_DV, CharacterisationError, convert, ideal_params, read_residues  # noqa: E402
 
 VREF, VCM = 1.0, 0.5
 LSB = 2 * VREF / 1024
@@ -27,12 +27,14 @@ def total(params, side):
     return params[f"parasitic_{side}"] + params[f"cap_{side}d"] + sum(params[f"cap_{side}{b}"] for b in range(BITS))
 
 
-def oracle(params, difference, trim=0, step=10e-9):
+def oracle(params, difference, trim=0, step=10e-9, follow=None, residues=None):
     """SAR search on the charge equations, written apart from the model.
 
     The sample is taken at t = 0 (k = 8), bit b is tried from the rising edge
     of k = 19 - b, (11 - b) us, and decided half a cycle later. The leakage
-    table charges each top plate in small steps of time."""
+    table charges each top plate in small steps of time. With follow the
+    decisions are that code's bits, and residues collects the differential
+    top-plate voltage at each decision."""
     vinp, vinn = VCM + difference / 2, VCM - difference / 2
     trip = params["vos_raw"] + trim * params["trim_step"] * params["temp_k"] / params["temp_char_k"]
     knots = np.array(LEAK_DV)
@@ -61,7 +63,9 @@ def oracle(params, difference, trim=0, step=10e-9):
     for bit in range(BITS - 1, -1, -1):
         trial = code | (1 << bit)
         leak(trial, 0.5e-6)
-        if top("n", trial) - top("p", trial) > trip:
+        if residues is not None:
+            residues.append(top("n", trial) - top("p", trial))
+        if (top("n", trial) - top("p", trial) > trip) if follow is None else (follow >> bit) & 1:
             code = trial
         leak(trial, 0.5e-6)
     return code
@@ -200,3 +204,51 @@ def test_unknown_parameter(tmp_path):
     params = ideal(cap_q3=UNIT)
     with pytest.raises(CharacterisationError):
         run(tmp_path, params, [0.0])
+
+
+# ---- Following another run's decisions
+def test_follow_gives_the_oracles_residues(tmp_path):
+    params = ideal(injection_p=2e-15, injection_n=-1e-15,
+                   **{f"leak_i{index}": current for index, current in enumerate([3e-9, 1e-9, 0.0, -0.5e-9, -2e-9])})
+    inputs = [code_centre(1013, VREF), code_centre(10, VREF)]
+    follow = [oracle(params, inputs[0]), oracle(params, inputs[1]) ^ 0x20]
+    codes, _, residues = convert(tmp_path, params, 1, inputs, VREF, VCM, follow=follow)
+    assert codes == follow
+    expected = []
+    for difference, code in zip(inputs, follow):
+        oracle(params, difference, follow=code, residues=expected)
+    trials = [volts for _, volts in residues][-20:]
+    assert np.allclose(trials, expected, atol=2e-6)
+    # the flipped bit of the second conversion moves the residues after it by its weight
+    assert abs(trials[15] - oracle_free(params, inputs[1])[5]) > 0.9 * 32 * LSB * 0.95
+
+
+def oracle_free(params, difference):
+    found = []
+    oracle(params, difference, residues=found)
+    return found
+
+
+def test_follow_stamps_each_decision_once(tmp_path):
+    inputs = [code_centre(300, VREF), code_centre(700, VREF)]
+    _, _, residues = convert(tmp_path, ideal(), 1, inputs, VREF, VCM, follow=[300, 700])
+    times = [ns for ns, _ in residues]
+    # six decisions of the calibration, then ten a conversion, one a microsecond
+    assert len(times) == 6 + 20
+    assert np.allclose(np.diff(times[6:16]), 1000.0)
+
+
+def test_follow_needs_a_code_for_every_conversion(tmp_path):
+    inputs = [code_centre(300, VREF), code_centre(700, VREF)]
+    with pytest.raises(CharacterisationError):
+        convert(tmp_path, ideal(), 1, inputs, VREF, VCM, follow=[300])
+
+
+def test_garbled_residues_fail(tmp_path):
+    path = tmp_path / "model.residues"
+    path.write_text("27000.000 0.96\n28000.000 half\n")
+    with pytest.raises(CharacterisationError):
+        read_residues(path)
+    path.write_text("")
+    with pytest.raises(CharacterisationError):
+        read_residues(path)

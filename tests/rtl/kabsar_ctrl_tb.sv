@@ -20,6 +20,7 @@ module kabsar_ctrl_tb;
     logic       comp = 1'b0;
     logic       samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
     logic [9:0] dac, data;
+    logic [10:0] mid;
     logic [4:0] trim_p, trim_n;
 
     kabsar_ctrl dut (.*);
@@ -103,7 +104,7 @@ module kabsar_ctrl_tb;
     endfunction
 
     task automatic check_reset_state(input string where);
-        check(samp_top === 1'b0 && samp_in === 1'b0 && ref_en === 1'b0,
+        check(samp_top === 1'b0 && samp_in === 1'b0 && ref_en === 1'b0 && mid === 11'd0,
               {where, ": switches not open in reset"});
         check(comp_clk === 1'b0, {where, ": comp_clk high in reset"});
         check(trim_p === 5'd0 && trim_n === 5'd0, {where, ": trim code not cleared"});
@@ -117,12 +118,12 @@ module kabsar_ctrl_tb;
         int  k, conversion, bit_index;
         bit  calibrating, firing;
         logic [9:0] expected_dac;
-        logic [36:0] outputs;
+        logic [47:0] outputs;
         string where;
 
         where = $sformatf("cycle %0d %s half", cycle, low_half ? "low" : "high");
         // reduction XOR is x when any bit is x or z
-        outputs = {samp_top, samp_in, ref_en, dac, comp_clk, trim_p, trim_n,
+        outputs = {samp_top, samp_in, ref_en, dac, mid, comp_clk, trim_p, trim_n,
                    data, valid, cal_done, sampling};
         check((^outputs) !== 1'bx, $sformatf("%s: unknown output %b", where, outputs));
         check(trim_p == 5'd0 || trim_n == 5'd0, {where, ": both trim banks set"});
@@ -138,7 +139,7 @@ module kabsar_ctrl_tb;
 
         if (calibrating) begin
             firing = cycle >= 8;
-            check(samp_top === 1'b1 && samp_in === 1'b0 && ref_en === 1'b1,
+            check(samp_top === 1'b1 && samp_in === 1'b0 && ref_en === 1'b1 && mid === 11'd0,
                   {where, ": calibration switch state"});
             check(dac === MID_SCALE, {where, ": dac not at mid-scale in calibration"});
             check(cal_done === 1'b0 && valid === 1'b0 && sampling === 1'b0,
@@ -147,7 +148,8 @@ module kabsar_ctrl_tb;
                 check(trim_p === 5'd0 && trim_n === 5'd0, {where, ": trim set before the sign"});
         end else begin
             firing = k >= 10;
-            check(samp_top === (k >= 1 && k <= 7), {where, ": samp_top"});
+            check(samp_top === (k <= 7), {where, ": samp_top"});
+            check(mid === (k == 0 ? 11'h7ff : 11'd0), {where, ": mid"});
             check(samp_in === (k >= 1 && k <= 8), {where, ": samp_in"});
             check(ref_en === (k >= 10), {where, ": ref_en"});
             check(sampling === (k >= 9), {where, ": sampling"});

@@ -286,3 +286,40 @@ every register of the controller updates in one step, so the check passed. In th
 netlist that the flow's power run simulates, cal_done and the trim registers are separate
 flops, and the check read the trim code of the cycle before, so 64 checks of 32 calibrations
 failed. The check now waits 1 ns after the edge.
+
+## 26. Top plates kicked past the rails by a full-scale step between samples
+
+With the chip's multiplexer stepping between channels at opposite ends of the range, tracking
+began with every bottom plate still on the last code, so a conversion of -0.98 V after one of
++0.98 V moved the bottom plates by about 1 V while the top-plate switch (tau near 0.4 us) held
+the top plates. The review of the release measured -0.35 V and +1.08 V at typ on that
+sequence (+1.19 V at ss, 1.08 V, 85 C), where junctions on the comparator's input node begin
+to conduct. Cycle 0 of every
+conversion now returns the top plates to vcm and parks every bottom plate, the dummy too, on
+vcm through a third switch in kabsar_refsw and kabsar_refdum (mid[10:0] from the controller),
+so tracking moves each bottom plate by vin - vcm alone. adc_dc converts its eight inputs in an
+order that alternates sign and prints top_min_v and top_max_v.
+
+## 27. First trial of a full-scale input swung the top plate below vss
+
+With the park of failure 26 in place, adc_dc at typ still put the P top plate at -0.357 V and
+the N top plate at +1.07 V, 5 ns into the first trial of +0.98 V. Every plate had the MSB's
+switches, so the small plates fell from the held input to vss well before the MSB plate's
+switch could hold its plate at vref. The MSB plate, still floating, followed the top plate
+down, and the top plate took the whole 1 V step of the other plates for about 20 ns (a run of
+the first 27 us with the plates' nodes saved). Scaling every switch's W/L with its plate
+(by length below the kit's least width) brought the swing to -0.17 V. The nMOS was then a
+third of the pMOS, and in the large step it pulled harder than the pMOS that holds the MSB
+plate. At a fifth of the pMOS the two pull about equally: -0.083 V and +1.060 V at typ in the
+same run, against -0.041 V and +1.150 V at a sixth and a half. The -0.357 V of the first trial
+equals what the review of the release measured, so part of that figure was this swing and not
+the kick of failure 26.
+
+## 28. A model bench that read its inputs from the wrong file
+
+The model's testbench takes the transistors' codes with +follow=FILE, so that its top plates
+take the same path as theirs. Its first version read that file name into the variable that
+still held the input list's name, and the model converted the codes themselves as inputs of
+about 1000 V. The residues came out near 993 V. The follow file now has its own variable, and
+tests/test_model.py checks the model's residues against a separate charge calculation while it
+follows a code with one bit changed.
