@@ -23,8 +23,8 @@ vdd vdd 0 {vdd}
 .include ../spice/kabsar_latch.spice
 .include ../spice/kabsar_trim.spice
 .subckt comp_schematic inp inn clk tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q vdd vss
-xpre inp inn clk outp outn clkb vdd vss kabsar_preamp
-xlat outp outn clk q qb vdd vss kabsar_latch
+xpre inp inn clk outp outn clkb sn sp vdd vss kabsar_preamp
+xlat outp outn clk q qb sn sp vdd vss kabsar_latch
 xtrp outp tp4 tp3 tp2 tp1 tp0 clkb vdd vss kabsar_trim
 xtrn outn tn4 tn3 tn2 tn1 tn0 clkb vdd vss kabsar_trim
 .ends comp_schematic
@@ -65,7 +65,8 @@ xrep rd rg 0 0 sg13_lv_nmos w=4.00u l=0.40u ng=2 as=1.360p ad=0.760p ps=9.36u pd
 * ============================================================================
 * Noise: preamplifier alone at the operating point of the decision
 * ============================================================================
-xnz ninp ninn vdd noutp noutn nclkb vdd 0 kabsar_preamp
+* the tail cut's gates at vss, as before the latch fires
+xnz ninp ninn vdd noutp noutn nclkb 0 0 vdd 0 kabsar_preamp
 
 * ---- Inputs
 * The source resistance and top plate stay ahead of vac, so the AC input is the

@@ -5,7 +5,7 @@
 * rise past its threshold. The latch therefore fires on its own once the preamp
 * has integrated, and needs no delayed clock.
 
-.subckt kabsar_latch inp inn clk q qb vdd vss
+.subckt kabsar_latch inp inn clk q qb sn sp vdd vss
 
 * ---- Tail
 * sized so the tail never limits regeneration at slow
@@ -33,7 +33,8 @@ xpdp dp clk vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.6
 
 * ---- Output inverters
 * Both see the same load in reset whatever the last decision was, so the SR
-* latch's state puts no offset on the next one.
+* latch's state puts no offset on the next one. sn and sp also drive the
+* preamplifier's tail cut.
 xpon sn ln vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnon sn ln vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpop sp lp vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

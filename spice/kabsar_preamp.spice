@@ -2,7 +2,7 @@
 * kabsar_preamp.spice: pMOS-input integrating comparator preamplifier
 * ----------------------------------------------------------------------------
 
-.subckt kabsar_preamp inp inn clk outp outn clkb vdd vss
+.subckt kabsar_preamp inp inn clk outp outn clkb sn sp vdd vss
 
 * ---- Clock inverter
 * clkb low turns the tail on and the output resets off; it also drives the trim banks'
@@ -13,7 +13,16 @@ xnck clkb clk vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * ---- Tail
 * Long and narrow, so it works as a resistor of about 40 kOhm in triode. It sets 2.2 uA
 * a side at slow and 6.2 uA at fast, where the pair must still be in weak inversion.
-xptl cs clkb vdd vdd sg13_lv_pmos w=0.50u l=1.30u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xptl ta clkb tb vdd sg13_lv_pmos w=0.50u l=1.30u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+
+* ---- Tail cut
+* sn and sp are the latch's decision nodes, both low through reset and until the latch
+* fires, when one of them rises and opens its switch. The pair then stops drawing gate
+* current from the top plates for the rest of the evaluation. A latch that never fires
+* keeps both switches on until the clock falls. 0.7 um is the widest single finger that
+* fits between the common-source strap and the n-well rail beside the tail.
+xpsn cs sn ta vdd sg13_lv_pmos w=0.70u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xpsp tb sp vdd vdd sg13_lv_pmos w=0.70u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * ---- Input pair
 * W/L of 240 keeps the inversion coefficient under 0.08 at the fast corner's current.
