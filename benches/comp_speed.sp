@@ -203,13 +203,15 @@ repeat 3
 
       * top of the range
       * q is read 1.25 times this decision's delay plus 20 ns after the clock.
-      * Decisions near the trip point took up to 10% longer than this one.
+      * Decisions near the trip point took up to 10% longer than this one. The
+      * window is rounded up to a whole ns, because one stop time left a last
+      * step of 6e-23 s, which ngspice stopped on as too small.
       * Without a decision the window grows fourfold, up to 500 ns. The delay
       * runs from the first samples of clk and q above vdd/2.
       if stage eq 0
         if decided
           let delay = vecmin(time + (v(q) lt vhalf)) - vecmin(time + (v(clk) lt vhalf))
-          let window = 1.25*delay + 20n
+          let window = 1n*ceil(1e9*(1.25*delay + 20n))
           if window gt longest
             let window = longest
           end
