@@ -146,6 +146,7 @@ set Ys   16.0    ;# switch row (nMOS, gates down, vss rail above)
 set Yrs  17.4    ;# its rail
 set Yp   22.3    ;# input pair row (pMOS, gates down)
 set Yt   26.5    ;# preamplifier tail
+set Yc   26.6    ;# tail cut, its gate contacts level with the tail's
 set Yrp  27.5    ;# n-well rail of the pair row (vdd)
 set Yrn  28.7    ;# substrate rail of the latch's nMOS row (vss)
 set Yn   30.7    ;# latch nMOS row (flipped: gates up)
@@ -512,22 +513,44 @@ wh metal2 $yinn -7.0 11.5
 pin inp metal2 -11.3 $yinp
 pin inn metal2 11.3 $yinn
 r nwell -11.6 [expr {$Yp - 2.9}] 11.6 [expr {$Yrp + 0.55}]
-ntap -11.0 11.0 $Yrp
+# the tap stops short of the tail cuts, whose pSD reaches the rail
+foreach {x1 x2} {-11.0 -9.3 -7.1 7.1 9.3 11.0} { ntap $x1 $x2 $Yrp }
 # the rail's Metal1 runs on to the dummies' gate ties
 wh metal1 $Yrp -11.33 11.33 0.50
 pin vdd metal1 -11.0 $Yrp
 pin vss metal1 -41.0 $Yrs
-# Tail on the axis: left contact cs, right vdd, gate clkb
+# Tail on the axis, gate clkb: its contacts go to the tail cut on each side
 dev xptl sg13_lv_pmos 0.5 1.3 1 0 $Yt
-lassign [cy xptl] lo hi
-v1 [cx xptl 0] [expr {($lo + $hi) / 2.0}]
-wv metal2 [cx xptl 0] $ycs [expr {($lo + $hi) / 2.0}] 0.40
-v1 [cx xptl 0] $ycs
-cto xptl 1 $Yrp
 lassign [gy xptl] lo hi
 r metal1 -0.2 [expr {$hi - 0.3}] 0.2 $hi
 v12 0 [expr {$hi - 0.15}]
 wv metal3 0 $Tck $Ydz 0.30
+
+# Tail cut (pMOS, gates down) at each end of the tail's row, gate on the s node
+# of its side. Inner contact to the tail, outer contact to cs on the left and
+# to vdd on the right. Both sit clear of a tail ten times as long. The gate
+# leaves inward in Metal1 under the inner contact, because a via at the gate
+# would sit too close to the contacts.
+foreach S {1 -1} {
+    set pcut [expr {$S > 0 ? "xpsn" : "xpsp"}]
+    dev $pcut sg13_lv_pmos 0.7 0.13 1 -8.2 $Yc
+    r metal1 [cx $pcut 1] [expr {$Yt - 0.05}] [cx xptl 0] [expr {$Yt + 0.25}]
+    if {$S > 0} {
+        v1 [cx $pcut 0] [expr {$Yt + 0.095}]
+        wv metal2 [cx $pcut 0] $ycs [expr {$Yt + 0.095}] 0.40
+        v1 [cx $pcut 0] $ycs
+    } else {
+        cto $pcut 0 $Yrp
+    }
+    lassign [gy $pcut] lo hi
+    set yg [expr {$hi - 0.15}]
+    r metal1 -8.2 [expr {$hi - 0.3}] -7.2 $hi
+    v1 -7.2 $yg
+    wh metal2 $yg -7.2 [cx xnon 1]
+    v2 [cx xnon 1] $yg
+    wv metal3 [cx xnon 1] $yg $Ttl 0.30
+}
+set S 1
 
 # vss straps (Metal3) from the switch rail to the latch's nMOS rail
 foreach x {-8.0 8.0} {
