@@ -20,7 +20,8 @@ xptl ta clkb tb vdd sg13_lv_pmos w=0.50u l=1.30u ng=1 as=0.170p ad=0.170p ps=1.6
 * fires, when one of them rises and opens its switch. The pair then stops drawing gate
 * current from the top plates for the rest of the evaluation. A latch that never fires
 * keeps both switches on until the clock falls. 0.7 um is the widest single finger that
-* fits between the common-source strap and the n-well rail beside the tail.
+* fits between the common-source strap and the n-well rail in the tail's row. The two
+* add about 6 ns to the slow corner's decision.
 xpsn cs sn ta vdd sg13_lv_pmos w=0.70u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xpsp tb sp vdd vdd sg13_lv_pmos w=0.70u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
