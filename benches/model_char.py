@@ -12,9 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import comp_cal  # noqa: E402
+from kabsar.trip_search import SearchError, simulate  # noqa: E402
 
 BITS = 10
 AC_HZ = 1e6
@@ -240,12 +239,17 @@ def switch_figures(folder, header, netlist, totals, vcm):
 # place of the controller's, so the controller's own calibration takes no
 # search.
 def comparator(folder, header, netlist, vdd):
-    results, codes, _ = comp_cal.simulate(folder, "model_comp", header, netlist, ["minus8", "zero", "plus8"], vdd,
-                                          held=-8)
+    try:
+        run = simulate(folder, "model_comp", header, netlist, ["minus8", "zero", "plus8"], vdd, held=-8)
+    except SearchError as error:
+        fail(f"model_comp: {error}")
+    codes = run.codes
     if (codes["minus8"], codes["zero"], codes["plus8"]) != (-8, 0, 8):
         fail(f"model_comp: the searches ran at codes {codes['minus8']}, {codes['zero']}, {codes['plus8']}")
-    return {"vos_raw": results["zero"] * 1e-3,
-            "trim_step": (results["plus8"] - results["minus8"]) / 16 * 1e-3}
+    if run.unresolved:
+        fail(f"model_comp: {run.unresolved} of {run.decisions} decisions were unresolved")
+    return {"vos_raw": run.trips["zero"] * 1e-3,
+            "trim_step": (run.trips["plus8"] - run.trips["minus8"]) / 16 * 1e-3}
 
 
 # The preamplifier's .noise estimate, by comp_noise's own deck.
