@@ -23,7 +23,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from kabsar.trip_search import (ORDER, RESOLUTION_MV, SearchError, check_build, corner_temp,  # noqa: E402
-                                header_at, simulate)
+                                header_at, simulate, trim_step)
 
 # Temperature extremes of the specification (the slow and fast corners)
 COLD_C = -20.0
@@ -60,7 +60,7 @@ def calibrate_and_search(folder, header, netlist, vdd):
     if abs(raw_mv) > RESOLUTION_MV and first != int(raw_mv < 0):
         fail(f"the first calibration decision is {first}, but the offset at code 0 is {raw_mv:.3f} mV")
 
-    step = (trips["plus8"] - trips["minus8"]) / 16
+    step = trim_step((-8, trips["minus8"]), (8, trips["plus8"]))
     print(f"vos_raw_mv = {raw_mv:.4f}")
     print(f"vos_cal_mv = {trips['cal']:.4f}")
     print(f"trim_code = {codes['cal']}")

@@ -158,8 +158,10 @@ abridge_code [{" ".join(f"{b}_d" for b in CODE_BITS)} search1_d search0_d cal_do
 * ---- Integration
 * Trapezoidal integration with no step guard, as in the whole-circuit decks.
 * Gear under long steps damps the latch's regeneration while its nodes are
-* balanced, so every decision's latch nodes are saved and counted.
-.options method=trap chgtol=1e-16
+* balanced, so every decision's latch nodes are saved and counted. Pure
+* trapezoidal (xmu 0.5) stopped on a time step too small in a regeneration
+* near the trip point, so xmu is set just below it.
+.options method=trap chgtol=1e-16 xmu=0.49
 .ic v(q)=0
 
 .control
@@ -218,6 +220,14 @@ def corner_temp(header):
         return float(found[0])
     except ValueError:
         raise SearchError(f"the header's temperature {found[0]!r} is not a number") from None
+
+
+def trim_step(first, second):
+    """Trip-point change a trim code, from two (code, trip point) searches at different codes."""
+    (code_a, trip_a), (code_b, trip_b) = first, second
+    if code_a == code_b:
+        raise SearchError(f"both searches ran at code {code_a}, so they set no trim step")
+    return (trip_b - trip_a) / (code_b - code_a)
 
 
 def unresolved(plot, vdd, latch, expected):

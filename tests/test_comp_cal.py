@@ -102,7 +102,7 @@ def test_deck_integrates_trapezoidal_without_guard(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt kabsar_comp inp inn\nX1 xlat_ln xlat_lp vss sg13_lv_nmos\n.ends\n")
     text = trip_search.deck("comp_cal", "header.spice", netlist, 2, held=8)
-    assert ".options method=trap chgtol=1e-16" in text
+    assert ".options method=trap chgtol=1e-16 xmu=0.49" in text
     assert "vguard" not in text
     assert "v(xdut.xlat_ln) v(xdut.xlat_lp)" in text
     assert "rusage all > comp_cal.stats" in text
@@ -128,3 +128,18 @@ def test_unresolved_missing_latch_fails():
     del plot.vectors[f"v({LATCH[1]})"]
     with pytest.raises(trip_search.SearchError):
         trip_search.unresolved(plot, VDD, LATCH, 1)
+
+
+# ---- Trim step
+def test_trim_step_known_answer():
+    assert trip_search.trim_step((-8, -5.15), (8, 4.93)) == pytest.approx(0.63)
+    assert trip_search.trim_step((0, -0.12), (8, 4.93)) == pytest.approx(0.63125)
+
+
+def test_trim_step_takes_either_order():
+    assert trip_search.trim_step((8, 4.93), (0, -0.12)) == trip_search.trim_step((0, -0.12), (8, 4.93))
+
+
+def test_trim_step_of_one_code_fails():
+    with pytest.raises(trip_search.SearchError):
+        trip_search.trim_step((8, 4.93), (8, 4.90))
