@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kabsar.trip_search import SearchError, simulate  # noqa: E402
+from kabsar.trip_search import SearchError, simulate, trim_step  # noqa: E402
 
 BITS = 10
 AC_HZ = 1e6
@@ -234,22 +234,20 @@ def switch_figures(folder, header, netlist, totals, vcm):
 # ============================================================================
 # Comparator
 # ============================================================================
-# The trip-point searches of comp_cal at codes -8, 0 and +8, on the same deck
-# and with the same bisection. The first search runs at a held code (-8) in
-# place of the controller's, so the controller's own calibration takes no
-# search.
+# Two trip-point searches on comp_cal's deck, the first at a held code of +8
+# in place of the controller's, the second at code 0. The model's trim is a
+# straight line through code 0, so these two points set it.
 def comparator(folder, header, netlist, vdd):
     try:
-        run = simulate(folder, "model_comp", header, netlist, ["minus8", "zero", "plus8"], vdd, held=-8)
+        run = simulate(folder, "model_comp", header, netlist, ["plus8", "zero"], vdd, held=8)
     except SearchError as error:
         fail(f"model_comp: {error}")
-    codes = run.codes
-    if (codes["minus8"], codes["zero"], codes["plus8"]) != (-8, 0, 8):
-        fail(f"model_comp: the searches ran at codes {codes['minus8']}, {codes['zero']}, {codes['plus8']}")
+    if (run.codes["plus8"], run.codes["zero"]) != (8, 0):
+        fail(f"model_comp: the searches ran at codes {run.codes['plus8']} and {run.codes['zero']}, not 8 and 0")
     if run.unresolved:
         fail(f"model_comp: {run.unresolved} of {run.decisions} decisions were unresolved")
     return {"vos_raw": run.trips["zero"] * 1e-3,
-            "trim_step": (run.trips["plus8"] - run.trips["minus8"]) / 16 * 1e-3}
+            "trim_step": trim_step((0, run.trips["zero"]), (8, run.trips["plus8"])) * 1e-3}
 
 
 # The preamplifier's .noise estimate, by comp_noise's own deck.
