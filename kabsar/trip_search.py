@@ -159,9 +159,9 @@ abridge_code [{" ".join(f"{b}_d" for b in CODE_BITS)} search1_d search0_d cal_do
 * Trapezoidal integration with no step guard, as in the whole-circuit decks.
 * Gear under long steps damps the latch's regeneration while its nodes are
 * balanced, so every decision's latch nodes are saved and counted. Pure
-* trapezoidal (xmu 0.5) stopped on a time step too small in a regeneration
-* near the trip point, so xmu is set just below it.
-.options method=trap chgtol=1e-16 xmu=0.49
+* trapezoidal (xmu 0.5), and xmu 0.49 as well, stopped on a time step too
+* small in a regeneration from a nearly balanced input, so xmu is 0.4.
+.options method=trap chgtol=1e-16 xmu=0.4
 .ic v(q)=0
 
 .control

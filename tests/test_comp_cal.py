@@ -102,7 +102,7 @@ def test_deck_integrates_trapezoidal_without_guard(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt kabsar_comp inp inn\nX1 xlat_ln xlat_lp vss sg13_lv_nmos\n.ends\n")
     text = trip_search.deck("comp_cal", "header.spice", netlist, 2, held=8)
-    assert ".options method=trap chgtol=1e-16 xmu=0.49" in text
+    assert ".options method=trap chgtol=1e-16 xmu=0.4" in text
     assert "vguard" not in text
     assert "v(xdut.xlat_ln) v(xdut.xlat_lp)" in text
     assert "rusage all > comp_cal.stats" in text
