@@ -12,9 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import comp_cal  # noqa: E402
+from kabsar.trip_search import SearchError, simulate, trim_step  # noqa: E402
 
 BITS = 10
 AC_HZ = 1e6
@@ -235,17 +234,20 @@ def switch_figures(folder, header, netlist, totals, vcm):
 # ============================================================================
 # Comparator
 # ============================================================================
-# The trip-point searches of comp_cal at codes -8, 0 and +8, on the same deck
-# and with the same bisection. The first search runs at a held code (-8) in
-# place of the controller's, so the controller's own calibration takes no
-# search.
+# Two trip-point searches on comp_cal's deck, the first at a held code of +8
+# in place of the controller's, the second at code 0. The model's trim is a
+# straight line through code 0, so these two points set it.
 def comparator(folder, header, netlist, vdd):
-    results, codes, _ = comp_cal.simulate(folder, "model_comp", header, netlist, ["minus8", "zero", "plus8"], vdd,
-                                          held=-8)
-    if (codes["minus8"], codes["zero"], codes["plus8"]) != (-8, 0, 8):
-        fail(f"model_comp: the searches ran at codes {codes['minus8']}, {codes['zero']}, {codes['plus8']}")
-    return {"vos_raw": results["zero"] * 1e-3,
-            "trim_step": (results["plus8"] - results["minus8"]) / 16 * 1e-3}
+    try:
+        run = simulate(folder, "model_comp", header, netlist, ["plus8", "zero"], vdd, held=8)
+    except SearchError as error:
+        fail(f"model_comp: {error}")
+    if (run.codes["plus8"], run.codes["zero"]) != (8, 0):
+        fail(f"model_comp: the searches ran at codes {run.codes['plus8']} and {run.codes['zero']}, not 8 and 0")
+    if run.unresolved:
+        fail(f"model_comp: {run.unresolved} of {run.decisions} decisions were unresolved")
+    return {"vos_raw": run.trips["zero"] * 1e-3,
+            "trim_step": trim_step((0, run.trips["zero"]), (8, run.trips["plus8"])) * 1e-3}
 
 
 # The preamplifier's .noise estimate, by comp_noise's own deck.
