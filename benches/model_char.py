@@ -154,6 +154,68 @@ def injection_deck(header, netlist):
     return "\n".join(lines), names
 
 
+# Gain: the top plates, opened at vcm, follow a step of every bottom plate of
+# their side by (sum C_k) / C_total. With the comparator firing on them as in
+# the trials, the capacitance that its inputs add is that of a reset phase
+# after an evaluation, which the AC of model_array, taken with the comparator
+# never fired, does not see. The step (P up, N down) lands just before an
+# evaluation, and each top plate is read at the end of the reset phases
+# before and after it.
+GAIN_STEP, GAIN_AT = 0.45, 3.46e-6
+
+
+def gain_deck(header, netlist):
+    lines = deck_head("model_gain: large-signal attenuation of both arrays with the firing comparator", header,
+                      netlist)
+    lines += MID_LEVEL + [
+             "vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
+             "xrst stsrc stin 0 rsil w=0.5u l=71u",
+             "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1",
+             "vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
+             "xrck cksrc ckin 0 rsil w=0.5u l=71u",
+             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4",
+             "vtz tz 0 0"]
+    for side, sign in (("p", 1), ("n", -1)):
+        step = f"{{vcm + {sign * GAIN_STEP:g}}}"
+        lines += [f"vb{side} bsrc{side} 0 pwl(0 {{vcm}} {GAIN_AT * 1e9:g}n {{vcm}} {GAIN_AT * 1e9 + 1:g}n {step})",
+                  f"xrb{side} bsrc{side} b{side} 0 rsil w=1u l=13u",
+                  f"xdac{side} top{side} {' '.join([f'b{side}'] * (BITS + 1))} kabsar_dac",
+                  f"xsw{side} top{side} cm st vdd 0 kabsar_topsw"]
+    lines += ["xcomp topn topp ck " + " ".join(["tz"] * 10) + " q vdd 0 kabsar_comp",
+              ".options chgtol=1e-16",
+              "", ".control", "set num_threads=1", "save v(topp) v(topn) v(bp) v(bn)",
+              f"tran 1n {GAIN_AT * 1e9 + 1100:g}n 0 5n"]
+    names = []
+    for side in "pn":
+        for name, node, at in (("top_before", "top", GAIN_AT - 10e-9), ("top_after", "top", GAIN_AT + 990e-9),
+                               ("bottom_before", "b", GAIN_AT - 10e-9), ("bottom_after", "b", GAIN_AT + 990e-9)):
+            lines += [f"let {name}_{side} = -9", f"meas tran {name}_{side} find v({node}{side}) at={at * 1e9:g}n"]
+            names.append(f"{name}_{side}")
+        lines.append("print " + " ".join(f"{name}_{side}" for name in ("top_before", "top_after", "bottom_before",
+                                                                        "bottom_after")))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def large_signal_parasitic(folder, header, netlist, params):
+    """Top-plate parasitic of each side that gives the large-signal attenuation of model_gain."""
+    text, names = gain_deck(header, netlist)
+    values = printed(ngspice(folder, "model_gain", text), names, "model_gain")
+    found = {}
+    for side in "pn":
+        moved = values[f"bottom_after_{side}"] - values[f"bottom_before_{side}"]
+        if abs(abs(moved) - GAIN_STEP) > 5e-3:
+            fail(f"model_gain: the {side} bottom plates moved {moved:.4f} V, not {GAIN_STEP} V")
+        ratio = (values[f"top_after_{side}"] - values[f"top_before_{side}"]) / moved
+        array = params[f"cap_{side}d"] + sum(params[f"cap_{side}{bit}"] for bit in range(BITS))
+        if not 0.5 < ratio < 1.0:
+            fail(f"model_gain: the {side} top plate followed its bottom plates by {ratio:.4f}")
+        found[f"parasitic_{side}"] = array / ratio - array
+        if found[f"parasitic_{side}"] <= 0:
+            fail(f"model_gain: side {side} gives a parasitic of {found[f'parasitic_{side}']:.3e} F")
+    return found
+
+
 # Leakage: each top plate, one DAC array, carries an open top-plate switch and
 # one input of the comparator, which fires every microsecond as in the
 # trials. The preamplifier's input gates draw nanoamperes while it integrates,
@@ -176,7 +238,9 @@ def leakage_deck(header, netlist):
              "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
              "vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
              "xrck cksrc ckin 0 rsil w=0.5u l=71u",
-             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4"]
+             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4",
+             "* three comparators firing at once stopped a slow run on a time step too small at vcm",
+             ".options chgtol=1e-16"]
     plates = []
     for pair, dv in enumerate(LEAK_PAIRS):
         for sign, name in ((1, f"hi{pair}"), (-1, f"lo{pair}")):
@@ -285,6 +349,7 @@ def characterise(folder, header, netlist, vdd, vcm, temp_c, with_noise):
     totals = {side: params[f"parasitic_{side}"] + params[f"cap_{side}d"]
               + sum(params[f"cap_{side}{bit}"] for bit in range(BITS)) for side in "pn"}
     params.update(switch_figures(folder, header, netlist, totals, vcm))
+    params.update(large_signal_parasitic(folder, header, netlist, params))
     params.update(comparator(folder, header, netlist, vdd))
     params["temp_char_k"] = temp_c + 273.15
     params["temp_k"] = temp_c + 273.15

@@ -323,3 +323,33 @@ still held the input list's name, and the model converted the codes themselves a
 about 1000 V. The residues came out near 993 V. The follow file now has its own variable, and
 tests/test_model.py checks the model's residues against a separate charge calculation while it
 follows a code with one bit changed.
+
+## 29. Comparator input gates drawing current for the whole half cycle
+
+The preamplifier's tail conducted for the whole 500 ns of each evaluation, and while it did the
+input pair's gates drew 3.7 nA from a top plate 0.49 V below vcm at fast, which moves the plate
+by 2.1 LSB over the ten trials of a ±0.98 V input (model_char's leakage deck with the extracted
+comparator). Two series pMOS in the tail path, gated by the latch's decision nodes sn and sp,
+now open the tail as soon as either node rises, so the pair conducts only until the decision.
+The same deck then gave 0.32 nA and 0.18 LSB at fast, 0.03 LSB at typ and 0.003 LSB at slow.
+The decision time at slow rose from 29.7 to 35.5 ns (comp_speed, extracted), because the two
+switches add resistance to the tail.
+
+## 30. Tail switches drawn where the planted long tail lies
+
+The two tail switches were first drawn beside the tail device. The planted fault of the decision
+row draws the tail 13 um long, and in the fault's copy it overlapped the switches and broke LVS,
+so the fault would have been caught by the wrong check. The switches now sit at ±8.2 um at the
+ends of the tail's row, each joined to the tail's contact by a Metal1 bar that follows the
+contact's position.
+
+## 31. Tail switches too close to the n-well tap
+
+DRC found the switches' pSD against the nSD of the n-well tap rail (pSD.e, Cnt.g1). The tap is
+now split around the two devices, which also bounds their finger width at 0.7 um.
+
+## 32. A trip-point run that ended on a sliver of a time step
+
+comp_speed stopped at typ with "timestep too small" at 45.375 ns, the end of one trip-point
+run. Its stop time (5 ns plus 1.25 times the measured delay plus 20 ns) left a last step of
+6e-23 s, which ngspice refused. The window is now rounded up to a whole nanosecond.
