@@ -197,22 +197,26 @@ def gain_deck(header, netlist):
     return "\n".join(lines), names
 
 
+def parasitic_from_step(array, bottom_moved, top_moved, side="p"):
+    """Parasitic C_p with top_moved = bottom_moved * array / (array + C_p)."""
+    if abs(abs(bottom_moved) - GAIN_STEP) > 5e-3:
+        fail(f"model_gain: the {side} bottom plates moved {bottom_moved:.4f} V, not {GAIN_STEP} V")
+    ratio = top_moved / bottom_moved
+    if not 0.5 < ratio < 1.0:
+        fail(f"model_gain: the {side} top plate followed its bottom plates by {ratio:.4f}")
+    return array / ratio - array
+
+
 def large_signal_parasitic(folder, header, netlist, params):
     """Top-plate parasitic of each side that gives the large-signal attenuation of model_gain."""
     text, names = gain_deck(header, netlist)
     values = printed(ngspice(folder, "model_gain", text), names, "model_gain")
     found = {}
     for side in "pn":
-        moved = values[f"bottom_after_{side}"] - values[f"bottom_before_{side}"]
-        if abs(abs(moved) - GAIN_STEP) > 5e-3:
-            fail(f"model_gain: the {side} bottom plates moved {moved:.4f} V, not {GAIN_STEP} V")
-        ratio = (values[f"top_after_{side}"] - values[f"top_before_{side}"]) / moved
         array = params[f"cap_{side}d"] + sum(params[f"cap_{side}{bit}"] for bit in range(BITS))
-        if not 0.5 < ratio < 1.0:
-            fail(f"model_gain: the {side} top plate followed its bottom plates by {ratio:.4f}")
-        found[f"parasitic_{side}"] = array / ratio - array
-        if found[f"parasitic_{side}"] <= 0:
-            fail(f"model_gain: side {side} gives a parasitic of {found[f'parasitic_{side}']:.3e} F")
+        found[f"parasitic_{side}"] = parasitic_from_step(
+            array, values[f"bottom_after_{side}"] - values[f"bottom_before_{side}"],
+            values[f"top_after_{side}"] - values[f"top_before_{side}"], side)
     return found
 
 

@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from kabsar.conversion import code_centre, ideal_code  # noqa: E402
-from model_char import BITS, LEAK_DV, CharacterisationError, convert, ideal_params, read_residues  # noqa: E402
+from model_char import (BITS, GAIN_STEP, LEAK_DV, CharacterisationError, convert, ideal_params,  # noqa: E402
+                        parasitic_from_step, read_residues)
 
 VREF, VCM = 1.0, 0.5
 LSB = 2 * VREF / 1024
@@ -252,3 +253,17 @@ def test_garbled_residues_fail(tmp_path):
     path.write_text("")
     with pytest.raises(CharacterisationError):
         read_residues(path)
+
+
+# ---- Large-signal parasitic
+def test_parasitic_from_either_step():
+    array = 10e-12
+    for moved in (GAIN_STEP, -GAIN_STEP):
+        assert parasitic_from_step(array, moved, moved * array / (array + 0.3e-12)) == pytest.approx(0.3e-12, rel=1e-9)
+
+
+def test_parasitic_refuses_a_wrong_step():
+    with pytest.raises(CharacterisationError):
+        parasitic_from_step(10e-12, GAIN_STEP / 2, GAIN_STEP / 2 * 0.97)
+    with pytest.raises(CharacterisationError):
+        parasitic_from_step(10e-12, GAIN_STEP, -GAIN_STEP * 0.97)
