@@ -103,6 +103,31 @@ plots: $(PYREADY)
 topsw-leak:
 	for corner in typ slow fast; do $(SIM) topsw_leak --corner $$corner || exit 1; done
 
+# ---- Crossings of the specification's ranges
+# Each crossing runs in its own folder, which is kept. A failed run is
+# recorded and the table is still written, and then fails the target.
+CROSS_CONFIG   := signoff/crossings/kabsar_crossings.toml
+CROSSINGS      := ss_hot ff_hot_low ff_cold sf_cold fs_cold ss_bcs ff_wcs
+CROSS_BENCHES  := comp_speed comp_cal comp_noise topsw_leak dac_settle
+CROSS_SAMPLES  := 5
+CROSS_OUT      := build/crossings
+
+.PHONY: crossings crossings-table
+crossings: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
+	rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT)
+	git rev-parse --short HEAD >$(CROSS_OUT)/commit
+	git status --porcelain --untracked-files=no >$(CROSS_OUT)/changes
+	for corner in $(CROSSINGS); do \
+	    signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner --samples $(CROSS_SAMPLES) \
+	        -j 2 --out $(CROSS_OUT)/$$corner >$(CROSS_OUT)/$$corner.log 2>&1; \
+	    echo $$? >$(CROSS_OUT)/$$corner.rc; \
+	done
+	$(MAKE) --no-print-directory crossings-table
+
+crossings-table: $(PYREADY)
+	$(PYTHON) benches/crossings_table.py $(CROSS_OUT) doc/crossings.md --crossings $(CROSSINGS) \
+	    --command "make crossings"
+
 # ---- DAC netlist
 spice/kabsar_dac.spice: spice/gen_dac.py
 	$(PYTHON) $< $@
