@@ -179,7 +179,9 @@ def build_table(out, crossings, samples):
     problems = []
     for crossing in crossings:
         status = exit_status(out, crossing)
-        if status != 0:
+        if status is None:
+            problems.append(f"{crossing}: the exit status of signoff sim was not recorded")
+        elif status != 0:
             problems.append(f"{crossing}: signoff sim exit status {status}")
     by_bench = {}
     for figure in FIGURES:
@@ -248,8 +250,10 @@ def render(rows, problems, crossings, corner_lines, notes, commit, changes, comm
         "## 2. Figures",
         "",
         "Each cell gives the figure and whether its limit or budget is met. A range is the least and "
-        "greatest value over the mismatch samples, and a failed cell is a run that stopped or printed "
-        "no figure.",
+        "greatest value over the bench's runs at that corner, which are the nominal run and the "
+        "mismatch samples, and a failed cell is a run that stopped or printed no figure. The budgets "
+        "are those of the architecture's budget table, and the leakage budget is the droop budget "
+        "over 10 us on a 10 pF plate.",
         "",
         "| Bench | Figure | Netlist | Source | Limit | " + " | ".join(crossings) + " |",
         "|---|---|---|---|---|" + "---|" * len(crossings),

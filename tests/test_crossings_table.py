@@ -121,6 +121,7 @@ def test_a_failed_signoff_sim_fails_the_table(runs):
     (runs / "ss_hot.rc").unlink()
     status, text = make_table(runs)
     assert status == 1
+    assert "ss_hot: the exit status of signoff sim was not recorded" in text
 
 
 def test_runs_without_a_commit_are_refused(runs):
