@@ -110,6 +110,7 @@ CROSS_CONFIG   := signoff/crossings/kabsar_crossings.toml
 CROSSINGS      := ss_hot ff_hot_low ff_cold sf_cold fs_cold ss_bcs ff_wcs
 CROSS_BENCHES  := comp_speed comp_cal comp_noise topsw_leak dac_settle
 CROSS_SAMPLES  := 5
+CROSS_JOBS     ?= 2
 CROSS_OUT      := build/crossings
 
 .PHONY: crossings crossings-table
@@ -119,7 +120,7 @@ crossings: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
 	git status --porcelain --untracked-files=no >$(CROSS_OUT)/changes
 	for corner in $(CROSSINGS); do \
 	    signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner --samples $(CROSS_SAMPLES) \
-	        -j 2 --out $(CROSS_OUT)/$$corner >$(CROSS_OUT)/$$corner.log 2>&1; \
+	        -j $(CROSS_JOBS) --out $(CROSS_OUT)/$$corner >$(CROSS_OUT)/$$corner.log 2>&1; \
 	    echo $$? >$(CROSS_OUT)/$$corner.rc; \
 	done
 	$(MAKE) --no-print-directory crossings-table

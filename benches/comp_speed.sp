@@ -191,10 +191,7 @@ repeat 3
     while stage lt 3
       alterparam vfirst = $&probe
       reset
-      * The stop time is rounded up to a whole nanosecond. At sf, 1.08 V and -20 C a
-      * stop of 45.625 ns left ngspice a last step of 6e-23 s, which it failed
-      * to converge and aborted the run long after the decision.
-      let stop_time = 1n*ceil((lead + window)/1n)
+      let stop_time = lead + window
       tran 10p $&stop_time 0 50p
       let q_end = v(q)[length(time) - 1]
       let decided = q_end gt vhalf

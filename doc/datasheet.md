@@ -22,8 +22,8 @@ Every figure in this datasheet names its source, in one of three kinds:
 ## 2. Pins
 
 The macro's pins are listed below. The controls between the controller and the analog core
-(samp_top, samp_in, ref_en, dac[9:0], comp_clk, trim_p[4:0], trim_n[4:0] and the comparator
-output q) stay inside it.
+(samp_top, samp_in, ref_en, dac[9:0], mid[10:0], comp_clk, trim_p[4:0], trim_n[4:0] and the
+comparator output q) stay inside it.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -121,13 +121,20 @@ offset_drift at the other (section 4).
 A conversion is 20 cycles, k = 0 to 19. The DAC changes on the rising edge of clk and the
 comparator fires in the low half of each trial cycle.
 
-| k | samp_top | samp_in | ref_en | comp_clk | Event |
-|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0 | low | last bit read, data and valid out |
-| 1 to 7 | 1 | 1 | 0 | low | track |
-| 8 | 0 | 1 | 0 | low | top plates open: the sampling instant |
-| 9 | 0 | 0 | 0 | low | input switches open, sampling rises |
-| 10 to 19 | 0 | 0 | 1 | high in the low half | trial of bit 19 - k |
+| k | samp_top | samp_in | ref_en | mid[10:0] | comp_clk | Event |
+|---|---|---|---|---|---|---|
+| 0 | 1 | 0 | 0 | all high | low | last bit read, data and valid out; top plates to vcm, every bottom plate parked on vcm |
+| 1 to 7 | 1 | 1 | 0 | low | low | track |
+| 8 | 0 | 1 | 0 | low | low | top plates open: the sampling instant |
+| 9 | 0 | 0 | 0 | low | low | input switches open, sampling rises |
+| 10 to 19 | 0 | 0 | 1 | low | high in the low half | trial of bit 19 - k |
+
+The park of cycle 0 serves the chip's multiplexer. Tracking then moves each bottom plate by
+vin - vcm alone, so a step from +0.98 V on one channel to -0.98 V on the next kicks the top
+plates by at most 0.5 V instead of 1 V, and they stay within the rails (rows top_low and
+top_high, section 4). Each plate's vcm switch is interlocked with its reference switches, and
+the reference switches scale with their plates, so that in the first trial of a full-scale input
+the top plate steps to its new level without swinging past it.
 
 The ideal transfer is code = clamp(floor((vinp - vinn + vref) 512 / vref), 0, 1023), so the
 transition from 511 to 512 lies at 0 V and one LSB is 1.953 mV. A reset at any time opens every
