@@ -28,17 +28,17 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 |---|---|---|
 | kabsar_tgate | spice/kabsar_tgate.spice | CMOS transmission gate, input switch of each bottom plate |
 | kabsar_topsw | spice/kabsar_topsw.spice | top-plate switch to vcm: pMOS with a stack of two short nMOS |
-| kabsar_refsw | spice/kabsar_refsw.spice | break-before-make drive of one bit's P and N bottom plates to vref or vss |
-| kabsar_refdum | spice/kabsar_refdum.spice | one switch for each dummy plate (P to vss, N to vref) |
+| kabsar_refsw | spice/kabsar_refsw.spice | interlocked drive of one bit's P and N bottom plates to vref, vss or vcm, switches scaled with the plate |
+| kabsar_refdum | spice/kabsar_refdum.spice | interlocked switches of the dummy plates (P to vss, N to vref, both to vcm) |
 | kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim, one capacitor a bit with their area and edge (generated) |
-| kabsar_preamp | spice/kabsar_preamp.spice | pMOS-input integrating preamplifier in weak inversion |
+| kabsar_preamp | spice/kabsar_preamp.spice | pMOS-input integrating preamplifier in weak inversion, tail opened by the latch's decision |
 | kabsar_latch | spice/kabsar_latch.spice | StrongARM latch with an SR latch |
 | kabsar_trim | spice/kabsar_trim.spice | 16, 8, 4, 2, 1 units of 1.14 x 1.15 um cap_cmim, nMOS switched |
 | kabsar_comp | spice/kabsar_comp.spice | preamplifier, latch and both trim banks |
 | kabsar_comp layout | layout/kabsar_comp.tcl | Magic script that places the kit's device generators for the comparator and wires them (section 2.2) |
 | kabsar_ctlbuf | spice/kabsar_ctlbuf.spice | inverter pair through which each control enters the core |
 | kabsar_core | spice/kabsar_core.spice | the analog top: two DACs, 22 tgates, 10 refsw and a refdum, two topsw, comparator |
-| kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer |
+| kabsar_ctrl | rtl/kabsar_ctrl.sv | calibration and conversion sequencer, with the park of cycle 0 on mid[10:0] |
 | kabsar_model | model/kabsar_model.sv | real-number model of kabsar_core, with model/kabsar_model_tb.sv converting a list of inputs under the controller |
 | kabsar_ctrl flow | flow/ | design configuration and constraints of the controller for the stock OpenROAD flow |
 
@@ -216,7 +216,10 @@ One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, ad
 comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak, model_sndr, logic_tb,
 logic_reset, logic_flow), and `make topsw-leak` prints the leakage of the open top-plate switch
 at every corner. `make plots` draws the datasheet's curves of the model and the comparator's
-offsets from the folders of the last signoff run (doc/plot_model.py).
+offsets from the folders of the last signoff run (doc/plot_model.py). `make crossings` runs
+comp_speed, comp_cal, comp_noise, topsw_leak and dac_settle with five mismatch samples at the
+seven crossings of the specification's ranges in signoff/crossings/kabsar_crossings.toml, outside
+CI, and writes doc/crossings.md (benches/crossings_table.py); `CROSS_JOBS=N` sets its cores.
 
 ### 3.1 Real-number model
 
@@ -230,15 +233,25 @@ parameter comes from block runs at the run's corner and mismatch seed (benches/m
 
 | Parameter | Run |
 |---|---|
-| bit, dummy and parasitic capacitance of each side | AC of both DAC arrays with their open switches and the comparator's inputs |
+| bit and dummy capacitance of each side | AC of both DAC arrays with their open switches and the comparator's inputs |
+| parasitic capacitance of each top plate | a 0.45 V step of every bottom plate of a side, with the switches open and the comparator firing on the plates (model_gain) |
 | charge injection of each top-plate switch | transient of both switches opening onto their arrays from the control buffer |
 | leakage against plate voltage | drift of floating arrays with an open switch and the firing comparator on each |
-| raw offset and trim step | comp_cal's trip-point searches at codes -8, 0 and +8 on the extracted comparator |
+| raw offset and trim step | trip-point searches at codes 0 and +8 on the extracted comparator (kabsar/trip_search.py, shared with comp_cal) |
 | noise | comp_noise's deck |
 
+The parasitic comes from a large step rather than the AC, because an evaluation leaves the
+comparator's inputs with more capacitance than the AC of a comparator that never fired sees.
+Taken from the AC, the model's top plates moved 0.1% more than the transistors' and missed the
+row model_residue at fast (doc/failures.md, failure 33).
+
 model_sndr then runs the controller RTL around the model in Icarus on the -1 dBFS sine, about
-70 s of CPU a run, most of it the comparator's searches. adc_dc runs the same characterisation
-without noise, since its transient has none, and converts its own eight inputs on the model.
+35 s of CPU a run. adc_dc runs the same characterisation without noise, since its transient has
+none, and converts its own eight inputs on the model twice: once with the model's own
+decisions, for model_agree, and once following the transistors' decisions (+follow), so that
+both sets of top plates take the same path. The model then records its differential top-plate
+voltage before every decision (+residues), and adc_dc compares it with the transistors' at the
+same instants (row model_residue).
 
 ## 4. Sign-off
 
@@ -253,8 +266,9 @@ fault that is not built or not met yet stands in signoff/pending with its reason
 and the run then ends SIGNOFF OPEN. The list is empty now. The stretch rows gate nothing:
 offset_cal_stretch is measured by comp_cal and sndr_stretch by model_sndr, and both are met.
 The planted faults are tests/faults/comp_tail_length.patch (row decision),
-tests/faults/dac_port_order.patch (row sndr, through the model's characterisation of the DAC
-netlist), tests/faults/logic_trim_n_keep.patch (row logic_bench) and, in
+tests/faults/dac_port_order.patch (row sndr_nominal, the model's SNDR on the part without
+mismatch, through the model's characterisation of the DAC netlist; three runs instead of the
+thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench) and, in
 signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). A post script of a deck is
 given SIGNOFF_HEADER, but signoff writes that file only for command benches, so adc_dc's post
 script takes the corner's model libraries from the run's own deck (run.sp) instead.

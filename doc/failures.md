@@ -351,5 +351,37 @@ now split around the two devices, which also bounds their finger width at 0.7 um
 ## 32. A trip-point run that ended on a sliver of a time step
 
 comp_speed stopped at typ with "timestep too small" at 45.375 ns, the end of one trip-point
-run. Its stop time (5 ns plus 1.25 times the measured delay plus 20 ns) left a last step of
-6e-23 s, which ngspice refused. The window is now rounded up to a whole nanosecond.
+run, and at the crossing sf, 1.08 V, -20 C at 45.625 ns. Its stop time (5 ns plus 1.25 times
+the measured delay plus 20 ns) left a last step of 6e-23 s, which ngspice refused long after
+the latch had decided. The window is now rounded up to a whole nanosecond, and a rerun of the
+sf case from its own deck gave the same trip points and decision time.
+
+## 33. A model whose top plates moved 0.1% too far
+
+The row model_residue compares the model's differential top-plate voltage before each trial
+with the transistors', the model following their decisions. Its first runs gave 0.38, 0.35 and
+0.52 LSB at typ, slow and fast, always worst in the first trial of +0.98 V, and the difference
+grew with the residue: about 1 mV for each volt, a gain error of 0.1%. The model took each top
+plate's parasitic capacitance from an AC run at vcm with the comparator never fired, while in
+the trials the plates swing about 0.5 V from vcm and the comparator's inputs have just
+evaluated. The parasitic now comes from model_gain, a 0.45 V step of every bottom plate of a
+side with the comparator firing on the plates (P up, N down). At fast, sample 1, it gave 242 and
+208 fF against 217 fF from the AC on both sides, and the same runs then gave 0.060, 0.064 and
+0.099 LSB (the posts of adc_dc rerun on the folders of sample 1 at each corner).
+
+## 34. Leakage deck stopped at slow
+
+With the comparator's tail cut, model_leakage stopped at slow mismatch sample 1 with "Timestep
+too small" at 5.51 us, at node cm, when its three comparators fired together. The deck now sets
+`.options chgtol=1e-16`, as the whole-circuit fixture does (failure 11), and the run finished.
+
+## 35. Trip-point searches that stopped under trapezoidal integration
+
+Moved from Gear with a breakpoint guard to the trapezoidal rule without one, the searches
+stopped twice on "timestep too small" during a regeneration from a nearly balanced input:
+model_sndr at typ, sample 8, at 22.414 us, and, with xmu at 0.49, comp_drift at slow, sample 4,
+at 12.022 us in its deck held at 85 C. With xmu at 0.4 every run of comp_cal, comp_drift and
+model_sndr finished, and their figures matched those of Gear within one step of the search.
+Dropping the charge tolerance of 1e-16 instead let the comp_drift deck finish with a held
+offset of 0.367 mV against 0.523 mV, so it stays. Every search run prints its unresolved
+decisions, held at 0 by the rows cal_resolved and drift_resolved.
