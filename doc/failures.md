@@ -310,10 +310,14 @@ down, and the top plate took the whole 1 V step of the other plates for about 20
 the first 27 us with the plates' nodes saved). Scaling every switch's W/L with its plate
 (by length below the kit's least width) brought the swing to -0.17 V. The nMOS was then a
 third of the pMOS, and in the large step it pulled harder than the pMOS that holds the MSB
-plate. At a fifth of the pMOS the two pull about equally: -0.083 V and +1.060 V at typ in the
-same run, against -0.041 V and +1.150 V at a sixth and a half. The -0.357 V of the first trial
-equals what the review of the release measured, so part of that figure was this swing and not
-the kick of failure 26.
+plate. At a fifth of the pMOS the two pulled about equally at typ (-0.083 V and +1.060 V), but
+adc_dc at slow still reached +1.18 V, because the nMOS gates swing to vdd, which moves with the
+corner, while the pMOS sees vref. Each nMOS switch is now driven from an inverter on vref, whose
+vdd-level input turns its pMOS fully off, and the nMOS is 0.85 um at the MSB. A run of the
+first 47 us at the three corners with 0.8 um gave 0.011 to 1.057 V, and the full adc_dc with
+0.85 um (two samples at every corner, on the tree of the merge 297aca6) -0.038 to 1.062 V. The
+-0.357 V of the first trial equals what the review of the release measured, so part of that
+figure was this swing and not the kick of failure 26.
 
 ## 28. A model bench that read its inputs from the wrong file
 
