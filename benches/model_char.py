@@ -74,6 +74,16 @@ def deck_head(title, header, netlist):
 # vcm reaches the switches through 100 Ohm, as from the off-macro buffer
 MID_LEVEL = ["vcm cmsrc 0 {vcm}", "xrcm cmsrc cm 0 rsil w=1u l=13u"]
 
+# samp_top falls at 200 ns through its control buffer, opening the top-plate switches
+OPENING = ["vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
+           "xrst stsrc stin 0 rsil w=0.5u l=71u",
+           "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1"]
+
+# the comparator clock rises every microsecond from 1.5 us, as in the trials
+FIRING = ["vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
+          "xrck cksrc ckin 0 rsil w=0.5u l=71u",
+          "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4"]
+
 
 # ============================================================================
 # DAC arrays
@@ -133,10 +143,7 @@ def array_caps(folder, header, netlist):
 def injection_deck(header, netlist):
     bottoms = " ".join(["cm"] * (BITS + 1))
     lines = deck_head("model_injection: charge injection of the opening top-plate switches", header, netlist)
-    lines += MID_LEVEL + [
-             "vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
-             "xrst stsrc stin 0 rsil w=0.5u l=71u",
-             "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1",
+    lines += MID_LEVEL + OPENING + [
              f"xdacp injp {bottoms} kabsar_dac",
              f"xdacn injn {bottoms} kabsar_dac",
              "xswp injp cm st vdd 0 kabsar_topsw",
@@ -167,14 +174,7 @@ GAIN_STEP, GAIN_AT = 0.45, 3.46e-6
 def gain_deck(header, netlist):
     lines = deck_head("model_gain: large-signal attenuation of both arrays with the firing comparator", header,
                       netlist)
-    lines += MID_LEVEL + [
-             "vst stsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
-             "xrst stsrc stin 0 rsil w=0.5u l=71u",
-             "xbst stin stb st vdd 0 kabsar_ctlbuf drive=1",
-             "vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
-             "xrck cksrc ckin 0 rsil w=0.5u l=71u",
-             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4",
-             "vtz tz 0 0"]
+    lines += MID_LEVEL + OPENING + FIRING + ["vtz tz 0 0"]
     for side, sign in (("p", 1), ("n", -1)):
         step = f"{{vcm + {sign * GAIN_STEP:g}}}"
         lines += [f"vb{side} bsrc{side} 0 pwl(0 {{vcm}} {GAIN_AT * 1e9:g}n {{vcm}} {GAIN_AT * 1e9 + 1:g}n {step})",
@@ -239,10 +239,7 @@ def leakage_deck(header, netlist):
     lines += MID_LEVEL + [
              "ven off 0 0",
              "vtz tz 0 0",
-             "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
-             "vck cksrc 0 pulse(0 {vdd} 1.5u 1n 1n 499n 1u)",
-             "xrck cksrc ckin 0 rsil w=0.5u l=71u",
-             "xbck ckin ckb ck vdd 0 kabsar_ctlbuf drive=4",
+             "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)"] + FIRING + [
              "* three comparators firing at once stopped a slow run on a time step too small at vcm",
              ".options chgtol=1e-16"]
     plates = []
