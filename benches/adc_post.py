@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
+from kabsar import deckrun  # noqa: E402
 from kabsar.conversion import (ConversionError, average_power, conversions, crossings, decisions,  # noqa: E402
                                ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
@@ -106,6 +107,7 @@ def agreement(plot, found, trim, vdd, vref):
     print(f"model_trim_code = {model_trim}")
     print(f"model_trim_change = {abs(model_trim - trim)}")
     print(f"model_diff_lsb = {max(abs(code - entry) for code, entry in zip(codes, circuit))}")
+    print(f"retried_decks = {deckrun.retried(folder)}")
 
     lsb = 2 * vref / 2 ** BITS
     trials = [(ns * 1e-9, volts) for ns, volts in residues if ns * 1e-9 > found[0][0]]

@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from kabsar import deckrun  # noqa: E402
 from kabsar.trip_search import (ORDER, RESOLUTION_MV, SearchError, check_build, corner_temp,  # noqa: E402
                                 header_at, simulate, trim_step)
 
@@ -43,6 +44,7 @@ def report_cost(runs):
     print(f"mos_count = {runs[0].mos}")
     print(f"newton_per_us = {iterations / simulated:.1f}")
     print(f"cpu_s = {sum(run.cpu_s for run in runs):.1f}")
+    print(f"retried_decks = {deckrun.retried(os.environ['SIGNOFF_DIR'])}")
 
 
 def calibrate_and_search(folder, header, netlist, vdd):

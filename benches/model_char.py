@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kabsar import deckrun  # noqa: E402
 from kabsar.trip_search import SearchError, simulate, trim_step  # noqa: E402
 
 BITS = 10
@@ -29,18 +30,17 @@ def fail(message):
     raise CharacterisationError(message)
 
 
+# A characterisation deck that stops on a time step too small is run once
+# more with 1e14 Ohm from every node to ground, which adds under 10 fA.
+FALLBACK = ".options rshunt=1e14"
+
+
 def ngspice(folder, name, text, timeout=900):
     """Run one deck in folder and return its output; any error stops the characterisation."""
-    (folder / f"{name}.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice ran out of time on {name}.sp")
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode} on {name}.sp; see {folder / f'{name}.log'}")
+        output = deckrun.run(folder, name, text, FALLBACK, timeout)
+    except deckrun.DeckError as error:
+        fail(str(error))
     for line in output.splitlines():
         lowered = line.lower()
         if "error" in lowered and "no error" not in lowered:

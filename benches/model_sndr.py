@@ -13,6 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from kabsar import deckrun  # noqa: E402
 from kabsar.spectrum import SpectrumError, analyse  # noqa: E402
 from model_char import BITS, CharacterisationError, characterise, convert  # noqa: E402
 
@@ -67,6 +68,7 @@ def main():
         print(f"msb_units_{side} = {params[f'cap_{side}{BITS - 1}'] / units[side]:.4f}")
     print(f"unit_ff = {units['p'] * 1e15:.4f}")
     print(f"injection_mv = {(params['injection_n'] - params['injection_p']) / sum(params[f'cap_p{b}'] for b in range(BITS)) * 1e3:.4f}")
+    print(f"retried_decks = {deckrun.retried(folder)}")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     print(f"sndr_db = {figures.sndr_db:.3f}")

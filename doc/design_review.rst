@@ -10,7 +10,8 @@ were fixed in the plan. A second reading of the plan gave the cases R2-1 to R2-4
 reading of the first circuit (b0c538e) with short runs gave R3-1 to R3-5, and a reading of the
 extracted comparator (its wiring capacitance summed by node and side) gave R4-1 and R4-2, and a
 comparison of the real-number model with the whole circuit and a reading of the routed
-controller gave R5-1 to R5-3. Each
+controller gave R5-1 to R5-3, a reading of the release (76fd71f) with short runs gave R6-1 to
+R6-3, and a reading of the plan for the modes and the drawn DAC gave R7-1 to R7-5. Each
 row names the test or run that shows the finding closed and its state in the current tree. The comparator is
 now drawn and extracted. Unless a row says otherwise, its figures come from the signoff run of
 .ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
@@ -238,9 +239,10 @@ The table lists each finding with its failing case, severity and fix.
        firing comparator. The circuit is unchanged: its DC error at fast is 1 LSB, within the
        specification's 2.
      - adc_dc (model_diff_lsb, max_err_lsb); model_leakage in every model_sndr run
-     - accepted: the model now gives 11 for code 10 at fast and still 153 for code 153, so
-       model_agree is 1 LSB there (limit 1); the sndr row holds 59.48 dB at its worst fast
-       sample (signoff sim model_sndr on 5407375; doc/failures.md, failures 23 and 24)
+     - closed by R6-2: with the preamplifier's tail cut after the decision the transistors give
+       10 and 153 at fast, and model_agree is 0 LSB at every corner and sample ({CI}). Before,
+       the model gave 11 for code 10 at fast and still 153 for code 153, so model_agree was 1 LSB
+       there (signoff sim model_sndr on 5407375; doc/failures.md, failures 23 and 24)
    * - R5-2
      - The controller's testbench read the trim code on the edge of cal_done, which the RTL
        updates in the same step. On the routed netlist it failed 64 checks.
@@ -259,4 +261,90 @@ The table lists each finding with its failing case, severity and fix.
      - logic_flow (flow_setup_*, flow_hold_*); logic_tb checks that comp_clk rises only on a
        falling edge of a firing cycle
      - open: stated in the datasheet, section 9
-
+   * - R6-1
+     - model_agree compares codes of inputs placed at code centres without noise or mismatch, so
+       a model can misplace a transition by up to about 1.5 LSB and still agree; it did (R5-1).
+     - medium
+     - Project row model_residue: the model, characterised at the run's corner and sample,
+       converts the eight inputs again following the transistors' decisions, and its
+       differential top-plate voltage before each trial is compared with theirs (at most
+       0.5 LSB). The first runs missed at fast (0.52 LSB), from a gain error of 0.1% that grew
+       with the residue: the AC of model_array takes the comparator never fired, and the
+       parasitic of a top plate after an evaluation is larger. The model now takes each side's
+       parasitic from a step of its bottom plates with the comparator firing (model_gain).
+     - adc_dc (residue_diff_lsb, two samples at every corner); tests/faults/model_no_leakage.patch
+       by hand
+     - met: model_residue 0.060 to 0.076, 0.064 to 0.078 and 0.099 to 0.115 LSB at typ, slow and
+       fast ({CI}); model_agree 0 LSB at every corner and sample. The planted
+       tests/faults/model_no_leakage.patch, applied by hand to a copy, failed the row at fast
+       before the tail cut of R6-2 (0.54 LSB against 0.44 unpatched, fast sample 1, with the
+       model's AC parasitic), but on this tree it gives 0.14 LSB against 0.10 (fast sample 1 of
+       the sim run of 297aca6 characterised by 20d02d0) and does not fail it: the leakage that
+       it leaves out is now 0.34 nA. It stays as a listed miss
+   * - R6-2
+     - The preamplifier's input gates draw 3 to 10 nA at fast while its tail conducts, the whole
+       500 ns half cycle, against 0.28 nA of switch leakage; adc_dc ran no mismatch.
+     - high
+     - Two series pMOS in the tail path, gated by the latch's decision nodes, open the tail once
+       the latch has decided. conv_dc, conv_dc_typ, model_agree and power relocked with two
+       mismatch samples at every corner they name; project row droop (0.25 LSB).
+     - adc_dc (droop_lsb, max_err_lsb, two samples at every corner); comp_speed, comp_noise,
+       comp_cal
+     - met: droop 0.016, 0.003 and 0.19 LSB at typ, slow and fast, conv_dc 0 LSB in all six runs,
+       where the fast corner gave 1 LSB before ({CI}); the fast corner's gate current fell from
+       3.7 to 0.32 nA (doc/failures.md, failure 29). decision 16.1, 35.5 and 9.0 ns, noise 0.182,
+       0.125 and 0.293 mV rms, offset_cal within -0.76 to 0.66 mV, psrr 0 LSB
+   * - R6-3
+     - A step from +0.98 V to -0.98 V between samples kicks the top plates by about 1 V at the
+       start of tracking, past the rails; adc_dc's inputs rose in order.
+     - high
+     - See R7-1. adc_dc converts its eight inputs in an order that alternates sign and prints
+       top_min_v and top_max_v, held by the project rows top_low (-0.1 V) and top_high
+       (vref + 0.1 V). The first trial of a full-scale input also swung the top plate to
+       -0.36 V while the small plates' switches outran the MSB's: the reference switches now
+       scale with their plates and their nMOS are driven from vref (doc/failures.md, 26 and
+       27).
+     - adc_dc (top_min_v, top_max_v, two samples at every corner)
+     - met: top plates within -0.038 to 1.021 V at typ, -0.012 to 1.062 V at slow and -0.020 to
+       1.019 V at fast ({CI}); before, -0.357 V and +1.07 V at typ
+   * - R7-1
+     - Parking the bottom plates with the top plates floating splits the same kick into two
+       steps.
+     - high
+     - In cycle 0 the top plates return to vcm while every bottom plate, the dummy too, parks on
+       vcm through a third switch in kabsar_refsw and kabsar_refdum (mid[10:0]); tracking starts
+       in cycle 1.
+     - adc_dc (top_low, top_high); dac_settle (park_tau_ns, top_kick_mv); logic_tb and the
+       controller's testbench check cycle 0 and that a reset opens every switch
+     - closed: as R6-3; the park moves the MSB plate with a tau of 19 ns at slow and leaves the top
+       plate 22 mV below vss at the start of tracking (dac_settle at slow, signoff sim on
+       7870e22), 0.4 to 23.6 ns and -32 to +65 mV at the seven crossings (doc/crossings.md);
+       logic_tb 0 failures, logic_reset 0 unknown outputs
+   * - R7-2
+     - A free-running idle counter costs 0.15 uW or more at 1 MHz, so the planned power at
+       1 kS/s could not be met.
+     - medium
+     - A start input, so the chip's timer sets the rate (the reduced-rate mode).
+     - adc_rate and logic_flow's power figures
+     - open: the reduced-rate mode is not built yet
+   * - R7-3
+     - Tri-level switching of a 1024-unit array whose first step moves 512 units draws 3.34 pJ a
+       conversion on average, not the planned 2 pJ.
+     - medium
+     - Targets of 3.4 pJ and 0.7 uW.
+     - adc_tri's power
+     - open: the tri-level mode is not built yet
+   * - R7-4
+     - A 2.5 um cap_cmim has a 3.7 um Metal5 plate, so the planned 3.5 um pitch overlaps
+       neighbouring plates of different bits.
+     - medium
+     - A pitch of 3.94 um or more, about 18,000 um2 a side.
+     - the drawn DAC's DRC and LVS
+     - open: the DAC array is not drawn yet
+   * - R7-5
+     - Parking at the mid-scale code through vref draws 5.0 pJ a conversion on average.
+     - medium
+     - The park uses the vcm switches in both modes and draws no charge from vref.
+     - adc_dc (power, p_vref_uw)
+     - closed: the park draws from vcm, which delivered 0.0005 uW at typ against 0.68 uW from vref
+       ({CI})

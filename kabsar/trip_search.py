@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from kabsar import deckrun
 from kabsar.conversion import ConversionError, decisions
 from kabsar.offset import OffsetError, bisection_inputs, clock_rises, record_from_waveforms, trip_point
 from kabsar.rawfile import RawFileError, read
@@ -66,6 +66,13 @@ class SearchRun:
 # ============================================================================
 # Deck
 # ============================================================================
+# A search that still stops on a time step too small (a latch regenerating
+# from a nearly balanced input, about one deck in a hundred since the
+# preamplifier's tail is cut at the decision) is run again with a smaller xmu
+# and 1e14 Ohm from every node to ground, which adds under 10 fA anywhere.
+FALLBACK = ".options method=trap chgtol=1e-16 xmu=0.3 rshunt=1e14"
+
+
 def check_build():
     """The search's vvp file must exist and be newer than its sources."""
     if not SEARCH_VVP.exists():
@@ -253,7 +260,6 @@ def simulate(folder, name, header, netlist, names, vdd, held=None, timeout=1800)
         raise SearchError(f"{count} searches asked for, the search runs 1 to {len(ORDER)}")
     stop = stop_time(count)
     latch = latch_nodes(netlist)
-    (folder / f"{name}.sp").write_text(deck(name, header, netlist, count, held))
     for suffix in ("raw", "stats", "listing", "procstat"):
         stale = folder / f"{name}.{suffix}"
         if stale.exists():
@@ -261,14 +267,10 @@ def simulate(folder, name, header, netlist, names, vdd, held=None, timeout=1800)
 
     # ---- Simulation
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SearchError(f"ngspice ran out of time on {name}.sp") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SearchError(f"ngspice exited with {done.returncode}; see {folder / f'{name}.log'}")
-    for line in (done.stdout + done.stderr).splitlines():
+        output = deckrun.run(folder, name, deck(name, header, netlist, count, held), FALLBACK, timeout)
+    except deckrun.DeckError as error:
+        raise SearchError(str(error)) from None
+    for line in output.splitlines():
         if "error" in line.lower() and "no error" not in line.lower():
             raise SearchError(f"ngspice reported: {line.strip()}")
     try:

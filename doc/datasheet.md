@@ -192,9 +192,9 @@ model_sndr and comp_cal folders of those runs).
 
 ## 9. Open items
 
-signoff/pending is empty: every row of the specification is built and met at every corner in
-the runs above. The following are not covered, and are stated here so that they are not taken
-for covered.
+signoff/pending is empty: every row of the specification and every project row is built and
+met at every corner in the runs above. The following are not covered, and are stated here so
+that they are not taken for covered.
 
 - The DAC arrays, switches and control buffers are schematics. Only the comparator is drawn
   and extracted.
@@ -204,16 +204,26 @@ for covered.
   back-end deck), and the project writes no check that repeats one of signoff's, so no such
   script exists.
 - The model carries bit weights, kT/C, comparator offset, trim and noise, the top-plate
-  switch's charge injection, and the leakage of each top plate into its open switch and into the
-  firing comparator's input gates. It carries no DAC settling, no reference ripple, no
-  signal-dependent tracking of the input switches and no kickback of the comparator, so its
-  SNDR holds for inputs that are settled at the sampling instant.
-- The comparator's input gates leak nanoamperes while the preamplifier integrates, more than the
-  open top-plate switch (doc/design_review.rst, R5-1). This droop is what puts the two lowest
-  codes of adc_dc 1 LSB high at fast, where the model agrees within 1 LSB and not the 0.5 LSB
-  that was budgeted.
+  switch's charge injection, a large-signal top-plate parasitic, and the leakage of each top
+  plate into its open switch and into the firing comparator's input gates. It carries no DAC
+  settling, no reference ripple, no signal-dependent tracking of the input switches and no
+  kickback of the comparator, so its SNDR holds for inputs that are settled at the sampling
+  instant.
+- The trim range of ±15 mV in the budget is missed at the cold crossings and at the slow
+  corner: a full bank moves the trip point by 12.1 to 15.7 mV there (doc/crossings.md), because
+  the step is n kT/q times a capacitor ratio. The largest raw offset of the runs is 2.0 mV, so
+  the range still holds every part seen, and offset_cal is met at every corner and crossing.
+  At ss with bcs passives the step is 0.48 mV, under the budget's 0.5 mV, which only narrows
+  the residual offset.
+- The planted leakage-free model (tests/faults/model_no_leakage.patch) no longer fails the row
+  model_residue at fast, because the preamplifier's tail cut took the leakage that it leaves
+  out from 3.7 to 0.34 nA (doc/design_review.rst, R6-1).
 - The gate that makes comp_clk from the fire register and clk is not timed in the flow, because
   OpenSTA stopped when its clock-gating checks were turned on beside that generated clock. Fire
-  reaches the gate at least 0.31 ns (fast) and 0.76 ns (slow) after the clock edge in the
-  routed netlist.
+  reached the gate at least 0.31 ns (fast) and 0.76 ns (slow) after the clock edge in the
+  routed netlist of 5407375, read from its timing report; the routed netlist of this tree was not
+  read for it.
 - One RC extraction of the routed controller serves both timing corners.
+- Tri-level switching and the reduced rate for implant use are not built. The vcm switches and
+  the controller's mid[10:0] that the park of cycle 0 uses are the ones tri-level switching
+  will use.

@@ -389,3 +389,19 @@ model_sndr finished, and their figures matched those of Gear within one step of 
 Dropping the charge tolerance of 1e-16 instead let the comp_drift deck finish with a held
 offset of 0.367 mV against 0.523 mV, so it stays. Every search run prints its unresolved
 decisions, held at 0 by the rows cal_resolved and drift_resolved.
+
+## 36. Characterisation and search decks that stop on a time step
+
+The CI run of 7870e22 ended SIGNOFF FAIL on two runs that gave no figure, with every other row
+met. model_sndr at fast, sample 8, stopped in its leakage deck (Gear, with the charge tolerance
+of failure 34) on "timestep too small" at 3.508 us as its three comparators fired, and the held
+deck of comp_drift at slow, sample 4, stopped at 12.025 us with xmu at 0.4 (failure 35). Both
+stops come in a regeneration of the latch, which since the tail cut also switches the
+preamplifier's tail off. Settings that cured one deck stopped another: 1e14 Ohm from every node
+to ground (rshunt) cured both, but with it comp_cal at slow, sample 5, stopped, which had passed
+without it; xmu at 0.3 passed that one and failed the leakage deck. A deck that stops is
+therefore run once more with a fallback line (kabsar/deckrun.py): rshunt=1e14 for the
+characterisation decks, and xmu 0.3 with rshunt=1e14 for the searches. The shunt adds under
+10 fA to any node. Each bench prints retried_decks, the first log is kept as NAME.stopped.log,
+and a second stop fails the run. Both decks of the CI failure finished on their retry, and
+tests/test_deckrun.py checks the retry with a stand-in ngspice.
