@@ -13,7 +13,8 @@ comparison of the real-number model with the whole circuit and a reading of the 
 controller gave R5-1 to R5-3, a reading of the release (76fd71f) with short runs gave R6-1 to
 R6-3, and a reading of the plan for the modes and the drawn DAC gave R7-1 to R7-5. Each
 row names the test or run that shows the finding closed and its state in the current tree. The comparator is
-now drawn and extracted. Unless a row says otherwise, its figures come from the signoff run of
+now drawn and extracted. The rows R6-1 to R7-5 quote the signoff run of .ci/run on a clean clone
+of 79ea233. Unless a row says otherwise, the figures of the others come from the signoff run of
 .ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
 whole-circuit benches simulate the extracted comparator (capacitance only; the other blocks of
 the whole circuit are schematics) and comp_noise the schematic. The figures of that run against
@@ -240,7 +241,7 @@ The table lists each finding with its failing case, severity and fix.
        specification's 2.
      - adc_dc (model_diff_lsb, max_err_lsb); model_leakage in every model_sndr run
      - closed by R6-2: with the preamplifier's tail cut after the decision the transistors give
-       10 and 153 at fast, and model_agree is 0 LSB at every corner and sample ({CI}). Before,
+       10 and 153 at fast, and model_agree is 0 LSB at every corner and sample (CI run on 79ea233). Before,
        the model gave 11 for code 10 at fast and still 153 for code 153, so model_agree was 1 LSB
        there (signoff sim model_sndr on 5407375; doc/failures.md, failures 23 and 24)
    * - R5-2
@@ -275,7 +276,7 @@ The table lists each finding with its failing case, severity and fix.
      - adc_dc (residue_diff_lsb, two samples at every corner); tests/faults/model_no_leakage.patch
        by hand
      - met: model_residue 0.060 to 0.076, 0.064 to 0.078 and 0.099 to 0.115 LSB at typ, slow and
-       fast ({CI}); model_agree 0 LSB at every corner and sample. The planted
+       fast (CI run on 79ea233); model_agree 0 LSB at every corner and sample. The planted
        tests/faults/model_no_leakage.patch, applied by hand to a copy, failed the row at fast
        before the tail cut of R6-2 (0.54 LSB against 0.44 unpatched, fast sample 1, with the
        model's AC parasitic), but on this tree it gives 0.14 LSB against 0.10 (fast sample 1 of
@@ -291,7 +292,7 @@ The table lists each finding with its failing case, severity and fix.
      - adc_dc (droop_lsb, max_err_lsb, two samples at every corner); comp_speed, comp_noise,
        comp_cal
      - met: droop 0.016, 0.003 and 0.19 LSB at typ, slow and fast, conv_dc 0 LSB in all six runs,
-       where the fast corner gave 1 LSB before ({CI}); the fast corner's gate current fell from
+       where the fast corner gave 1 LSB before (CI run on 79ea233); the fast corner's gate current fell from
        3.7 to 0.32 nA (doc/failures.md, failure 29). decision 16.1, 35.5 and 9.0 ns, noise 0.182,
        0.125 and 0.293 mV rms, offset_cal within -0.76 to 0.66 mV, psrr 0 LSB
    * - R6-3
@@ -306,7 +307,7 @@ The table lists each finding with its failing case, severity and fix.
        27).
      - adc_dc (top_min_v, top_max_v, two samples at every corner)
      - met: top plates within -0.038 to 1.021 V at typ, -0.012 to 1.062 V at slow and -0.020 to
-       1.019 V at fast ({CI}); before, -0.357 V and +1.07 V at typ
+       1.019 V at fast (CI run on 79ea233); before, -0.357 V and +1.07 V at typ
    * - R7-1
      - Parking the bottom plates with the top plates floating splits the same kick into two
        steps.
@@ -347,4 +348,4 @@ The table lists each finding with its failing case, severity and fix.
      - The park uses the vcm switches in both modes and draws no charge from vref.
      - adc_dc (power, p_vref_uw)
      - closed: the park draws from vcm, which delivered 0.0005 uW at typ against 0.68 uW from vref
-       ({CI})
+       (CI run on 79ea233)

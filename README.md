@@ -44,116 +44,111 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 
 ## 2. Results
 
-Each figure below, except in the rows marked †, comes from the signoff run of `.ci/run` on a
-clean clone of commit d089d03 with an empty HOME. The comparator is drawn (section 2.2), and every bench that holds it
-simulates its extracted netlist (capacitance only): comp_cal, comp_drift, comp_speed and the
-whole-circuit benches adc_dc, adc_psrr and adc_reset. In the whole-circuit runs the other
-blocks (DAC, switches, buffers) are still schematics, which is why signoff reports those rows
-as met on the schematic. comp_noise stays on the schematic, as its row says. The Netlist column
-says which it is. The Bench column names the run behind each figure, with its number of
-mismatch samples a corner where it has any. Rows marked *project* are the project's own rows in
+Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit 79ea233
+with an empty HOME, unless its row is marked †. The comparator is drawn (section 2.2), and
+every bench that holds it simulates its extracted netlist (capacitance only): comp_cal,
+comp_drift, comp_speed, model_sndr's searches and the whole-circuit benches adc_dc, adc_psrr and
+adc_reset. In the whole-circuit runs the other blocks (DAC, switches, buffers) are still
+schematics, which is why signoff reports those rows as met on the schematic. comp_noise stays on
+the schematic, as its row says. The Bench column names the run behind each figure, with its
+number of mismatch samples a corner where it has any, and a range gives the least and greatest
+value over the samples. Rows marked *project* are the project's own rows in
 signoff/kabsar.toml, and the others are the specification's.
 
 | Row | Bench (runs a corner) | Netlist | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|---|---|
-| conv_dc: worst code error of eight inputs up to ±0.98 V | adc_dc (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 1 | met |
-| conv_dc_typ: the same at typ alone | adc_dc (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | | | met |
-| power over the conversions | adc_dc (1) | whole circuit, comparator extracted | ≤ 4 uW at typ | 1.08 | 1.03 | 1.64 | met |
+| conv_dc: worst code error of eight inputs up to ±0.98 V, in alternating sign | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| conv_dc_typ: the same at typ alone | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | | | met |
+| power over the conversions | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 4 uW at typ | 0.940 .. 0.941 | 0.957 .. 0.959 | 1.651 .. 1.663 | met |
+| model_agree: largest code difference of the model against the transistors on the eight inputs | adc_dc (2 samples) | model and whole circuit | ≤ 1 LSB | 0 | 0 | 0 | met |
 | psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | whole circuit, comparator extracted | ≤ 1 LSB | 0 | 0 | 0 | met |
-| offset_cal: offset after calibration | comp_cal (20 samples) | comparator extracted | ±2.5 mV | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | met |
-| offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | comparator extracted | ±1.5 mV | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | met |
-| noise: preamplifier input-referred noise at decision time | comp_noise (1) | comparator schematic | ≤ 0.5 mV rms | 0.183 | 0.125 | 0.294 | met |
-| decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | comparator extracted | ≤ 50 ns | 13.9 | 29.7 | 8.0 | met |
+| offset_cal: offset after calibration | comp_cal (20 samples) | comparator extracted | ±2.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
+| offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | comparator extracted | ±1.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
+| noise: preamplifier input-referred noise at decision time | comp_noise (1) | comparator schematic | ≤ 0.5 mV rms | 0.182 | 0.125 | 0.293 | met |
+| decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met |
+| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.41 | 60.62 | 59.67 | met |
+| sndr_stretch: the same (stretch) | model_sndr (10 samples) | model | ≥ 58 dB | 60.41 | 60.62 | 59.67 | met |
+| *project* sndr_nominal: the same on the part without mismatch | model_sndr (1) | model | ≥ 56 dB | 60.49 | 60.74 | 59.88 | met |
+| *project* top_low: lowest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≥ -0.1 V | -0.038 .. 0.007 | -0.012 .. 0.002 | -0.020 .. 0.016 | met |
+| *project* top_high: highest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 1.1 V | 0.990 .. 1.021 | 1.024 .. 1.062 | 0.993 .. 1.019 | met |
+| *project* droop: one top plate over the ten trials at ±0.98 V | adc_dc (2 samples) | model characterisation, comparator extracted | ≤ 0.25 LSB | 0.016 | 0.003 | 0.189 .. 0.190 | met |
+| *project* model_residue: model against transistors, differential top plate before each trial | adc_dc (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.060 .. 0.076 | 0.064 .. 0.078 | 0.099 .. 0.115 | met |
 | *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 .. 1 | met |
-| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 30 | 1 | 1 | 3 | met |
-| *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | comparator extracted | ±2.5 mV | -0.01 .. 0.60 | -0.05 .. 0.52 | -0.15 .. 0.48 | met |
-| *project* dc_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc (1) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* psrr_resolved: the same | adc_psrr (2 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* reset_resolved: the same | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 13.9 | 29.7 | 8.0 | met, SIGNOFF PASS |
-| model_agree: largest code difference of the model against the transistors on the eight inputs | adc_dc (1) † | model and whole circuit | ≤ 1 LSB | 0 | 0 | 1 | met |
-| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) † | model | ≥ 56 dB | 60.39 | 60.62 | 59.48 | met |
-| sndr_stretch: the same (stretch) | model_sndr (10 samples) † | model | ≥ 58 dB | 60.39 | 60.62 | 59.48 | met |
-| logic_bench: failed checks of the controller's bench around the model | logic_tb † | RTL and model | 0 | 0 | | | met |
-| logic_reset: unknown outputs after any reset | logic_reset † | RTL | 0 | 0 | | | met |
-| flow_route: routing violations | logic_flow † | routed controller | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow: worst slack, 5% derate | logic_flow † | routed controller | ≥ 0 ns | | 98.670, 0.412 | | met |
-| flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow † | routed controller | ≥ 0 ns | | | 99.351, 0.140 | met |
+| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 30 | 0 .. 1 | 0 .. 1 | 0 .. 1 | met |
+| *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | comparator extracted | ±2.5 mV | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | met |
+| *project* dc_resolved, psrr_resolved, reset_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc, adc_psrr (2 samples), adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* cal_resolved, drift_resolved: the same in the trip-point searches | comp_cal (20 samples), comp_drift (5 samples) | comparator extracted | 0 | 0 | 0 | 0 | met |
+| decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met, SIGNOFF PASS |
+| logic_bench: failed checks of the controller's bench around the model | logic_tb | RTL and model | 0 | 0 | | | met |
+| logic_reset: unknown outputs after any reset | logic_reset | RTL | 0 | 0 | | | met |
+| flow_route: routing violations | logic_flow | routed controller | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | 98.228, 0.383 | | met |
+| flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | | 99.286, 0.130 | met |
 
-Rows marked † were run with `signoff sim signoff/kabsar.toml BENCH` on commit 5407375, which
-added them; the other figures of that commit's benches are those of the d089d03 run, as its
-circuits are unchanged. The datasheet (doc/datasheet.md) gives every figure with its source and
-run, the power split, the areas and the curves. The SFDR of the model was 81.2 to 83.9, 80.5 to
-84.0 and 74.2 to 83.2 dB at typ, slow and fast.
+The datasheet (doc/datasheet.md) gives every figure with its source and run, the power split,
+the areas and the curves. The SFDR of the model was 80.4 to 83.5, 80.2 to 84.0 and 80.1 to
+84.1 dB at typ, slow and fast. The eight codes of adc_dc were exact at every corner and sample
+(1013, 10, 870, 153, 727, 296, 583 and 440 for +0.98, -0.98, +0.70, -0.70, +0.42, -0.42, +0.14
+and -0.14 V), with trim codes of -1 and 0. comp_cal found raw offsets of 0.91, 0.85 and 1.20 mV
+rms (largest 1.95 mV), trim codes of -3 to 2, and trim steps of 0.626 to 0.632, 0.533 to 0.538
+and 0.714 to 0.724 mV. Two decks of the run stopped on a time step too small and finished on
+their retry (retried_decks, doc/failures.md, failure 36): model_sndr at fast, sample 8, and
+comp_drift at slow, sample 4.
 
-The table below sets the figures that the drawn comparator moved against the schematic figures
-of the last runs before it (.ci/run on clean clones of ae44a7b and 791c2e0, which gave the same
-values: the same benches on the comparator's schematic with its estimated wire loads).
+The table below sets the figures that moved against the release before this one (.ci/run on
+a clean clone of 76fd71f, and signoff sim on 5407375 for the model's rows). The park of cycle
+0, the scaled and vref-driven reference switches and the preamplifier's tail cut are the
+changes in the circuit; adc_dc also gained mismatch samples and inputs of alternating sign.
 
-| Row or figure | typ: extracted / schematic | slow | fast |
+| Row or figure | typ: now / before | slow | fast |
 |---|---|---|---|
-| decision (tdec_ns) | 13.9 / 11.2 ns | 29.7 / 24.5 ns | 8.0 / 6.4 ns |
-| decision at code 0 (tdec_zero_ns) | 11.5 / 9.3 ns | 23.8 / 19.3 ns | 7.0 / 5.6 ns |
-| offset_cal (20 samples) | -0.73 .. 0.48 / -0.60 .. 0.70 mV | -0.32 .. 0.57 / -0.60 .. 0.54 mV | -0.63 .. 0.73 / -0.62 .. 0.74 mV |
-| trim step (comp_cal) | 0.63 / 0.69 .. 0.70 mV | 0.54 / 0.60 mV | 0.72 .. 0.73 / 0.76 .. 0.77 mV |
-| raw offset (comp_cal, rms of 20) | 0.75 / 0.93 mV | 0.64 / 0.93 mV | 1.12 / 1.17 mV |
-| trip points of the full banks (comp_speed) | +16.5, -16.75 / ±17.95 mV | +13.95, -14.1 / ±15.35 mV | +18.65, -19.2 / ±19.90 mV |
-| energy a decision (comp_speed) | 0.59 / 0.52 pJ | 0.43 / 0.36 pJ | 0.87 / 0.79 pJ |
-| offset_drift (5 samples) | -0.01 .. 0.60 / -0.87 .. 0.55 mV | -0.05 .. 0.52 / -0.88 .. 0.51 mV | -0.15 .. 0.48 / -0.49 .. 0.49 mV |
-| power (adc_dc) | 1.08 / 1.04 uW | 1.03 / 0.99 uW | 1.64 / 1.59 uW |
-| latch firing after the clock (adc_psrr, quiet) | 11.9 / 9.6 .. 9.7 ns | 24.2 .. 24.7 / 19.9 .. 20.2 ns | 7.1 .. 7.2 / 5.7 ns |
-| noise (comp_noise, schematic both times) | 0.183 / 0.179 mV rms | 0.125 / 0.122 | 0.294 / 0.288 |
+| conv_dc | 0 / 0 LSB | 0 / 0 | 0 / 1 |
+| model_agree | 0 / 0 LSB | 0 / 0 | 0 / 1 |
+| decision (tdec_ns) | 16.1 / 13.9 ns | 35.5 / 29.7 | 9.0 / 8.0 |
+| energy a decision (comp_speed) | 0.23 / 0.59 pJ | 0.20 / 0.43 | 0.31 / 0.87 |
+| power (adc_dc) | 0.94 / 1.08 uW | 0.96 / 1.03 | 1.66 / 1.64 |
+| leakage of a top plate 0.49 V from vcm, open switch and firing comparator (adc_dc's model_leakage; before: the same deck on c041d51) | 0.033 / 0.64 nA | 0.006 / 0.10 | 0.34 / 3.7 |
+| top plates, conversion of -0.98 V after +0.98 V | -0.04 .. 1.02 / -0.35 .. 1.08 V | -0.01 .. 1.06 / | -0.02 .. 1.02 / |
+| noise (comp_noise) | 0.182 / 0.183 mV rms | 0.125 / 0.125 | 0.293 / 0.294 |
+| sndr, worst sample | 60.41 / 60.39 dB | 60.62 / 60.62 | 59.67 / 59.48 |
 
-The layout adds about 33 fF of wiring to each preamplifier output, where the schematic
-estimated 3 fF, so the outputs integrate more slowly: the decision takes about 20% longer and
-the trim step is 8 to 10% smaller. The raw offset comes from a different set of draws, because the
-extracted netlist has one device a finger, each with its own mismatch draw, so its change is
-not a property of the layout. The comparator's trip point at trim
-code 0 without mismatch, which the schematic puts at 0 by symmetry, is -0.13, -0.08 and
--0.28 mV extracted (comp_speed's trip_zero_mv at typ, slow and fast): that is what the drawn
-asymmetries leave (doc/failures.md, failure 20). The noise moved only because the schematic
-lost its estimated wire loads.
+The decision takes longer because the two switches in the preamplifier's tail add resistance
+to it; the energy falls because the pair no longer conducts after the decision. The top plates of the
+release come from the review's run of the alternating sequence at typ (+1.19 V at ss, 1.08 V,
+85 C); no run of that sequence at slow or fast on 76fd71f was made here.
 
-Other figures of the same run (d089d03) are listed below. The eight codes of adc_dc were 10,
-153, 296, 440, 583, 727, 870 and 1013 at typ and slow, and 11, 154, 296, 440, 583, 727, 870 and
-1013 at fast, with trim code 0 at every corner. comp_cal found trim codes of -2 to 1 at typ and
-slow and -3 to 3 at fast. comp_noise integrated over 4.4, 12.5 and 1.6 ns, and its white-level
-estimate was 0.187, 0.126 and 0.308 mV rms. In its quiet conversion adc_psrr measured the
-comparator clock 3.5 to 3.7 ns after the controller's edge, and its edges under the wave
-landed 4.96 to 5.20 ns before the comparator clock, 4.70 to 5.05 ns after it and between -1.96
-and +2.76 ns of the firing. The quiet and wave calibrations ended at the same trim code in all
-six runs.
-
-No row uses topsw_leak or dac_settle, so signoff does not run them; their figures below are
-from the schematic comparator of those commits. `make topsw-leak`, run by
-hand on b786b2d, gave a leakage of the open top-plate switch of 0.013, 0.002 and 0.28 nA at
-typ, slow and fast with 0.49 V across it, which is 0.16 LSB of droop at fast over the ten
-trials (schematic). dac_settle, run by hand with signoff sim at slow on ae44a7b, gave an MSB
-time constant of 6.07 ns and a settling error of 0.0001 LSB.
+No row uses topsw_leak or dac_settle, so signoff does not run them; doc/crossings.md gives
+their figures at the seven crossings, and dac_settle at slow, run with signoff sim on 7870e22,
+gave an MSB tau of 5.65 ns, a park tau of 19.1 ns, a settling error of 0.0001 LSB and a top
+plate 22 mV below vss at the start of tracking (schematic).
 
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its MOS count, Newton iterations and CPU time from ngspice's
 own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the CI run
-on d089d03, one thread a run. The whole of `.ci/run` took 1477 s on 8 cores (978 s on 791c2e0
-with the comparator's schematic).
+on 79ea233, one thread a run. The whole of `.ci/run` took 1928 s on 8 cores, over the 30-minute
+aim by 128 s (2509 s on 76fd71f); signoff's spec group took 1695 s of it, its faults 160 s and
+signoff/kabsar_comp.toml about 70 s.
 
 | Bench | Simulated | typ | slow | fast | M MOS evaluations / us |
 |---|---|---|---|---|---|
-| adc_dc | 178 us | 439 s | 446 s | 420 s | 0.42 .. 0.44 |
-| adc_psrr, two samples | 192.6 us | 502, 502 s | 513, 517 s | 467, 481 s | 0.45 .. 0.48 |
-| adc_reset, three samples | 64.6 us | 128 .. 130 s | 124 .. 130 s | 124 .. 126 s | 0.34 .. 0.36 |
+| adc_dc, two samples | 178 us | 599, 586 s | 600, 598 s | 552, 552 s | 0.63 .. 0.67 |
+| adc_psrr, two samples | 192.6 us | 702, 692 s | 728, 716 s | 673, 659 s | 0.68 .. 0.72 |
+| adc_reset, three samples | 64.6 us | 174 .. 180 s | 176 .. 180 s | 156 .. 165 s | 0.50 .. 0.54 |
 
-The extracted comparator has one device a finger, so the circuit counts 477 MOS against 446
-with the schematic's multi-finger devices, and its 148 fF of coupling capacitance adds Newton
-iterations: each whole-circuit run took 10 to 15% more CPU than on 791c2e0. The slowest run,
-517 s, is under a third of signoff's 30-minute limit.
+The circuit counts 739 MOS against 477 before: the park's mid-level switches and their
+interlock add 16 MOS a bit, the vref-driven inverters of the nMOS switches 4 a bit, the dummy's
+switches 16 and the eleven mid buffers 44. The whole-circuit runs took 9207 s of CPU in all. The
+slowest, adc_psrr at slow, took 728 s, 40% of signoff's 30-minute limit and over the third that
+the project keeps to. adc_dc's posts add the model's characterisation and two model runs, about
+two minutes a run.
 
-Each run of model_sndr takes about 70 s of CPU, most of it in the comparator's three
-trip-point searches, and the 10 samples a corner of the sndr row take about 35 CPU minutes. The
-planted DAC fault reruns all thirty. adc_dc's model characterisation and conversion add about a
-minute to each of its runs, and logic_flow takes about 1.5 minutes of wall time on two cores.
+The comparator's trip-point searches now integrate trapezoidally without a step guard
+(kabsar/trip_search.py): a comp_cal run takes about 27 s of CPU against 54 s, a comp_drift run
+26 s against 47 s, and model_sndr, whose characterisation needs two searches instead of three,
+about 33 s against 60 s. The planted DAC fault reruns the three runs of sndr_nominal instead of
+the thirty of sndr.
 
 On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
 took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
@@ -183,7 +178,8 @@ right. From the bottom up:
   (inn, drain outp) is half of one input device, six fingers of 5 x 0.25 um, so both devices
   have their centroid on the axis. The common source is one Metal1 strap, and each drain
   strap crosses the whole row;
-- the preamplifier tail and the clock inverter's pMOS;
+- the preamplifier tail and the clock inverter's pMOS, with the two tail switches that the
+  latch's decision nodes open at the ends of the tail's row;
 - the StrongARM latch: input devices, cross-coupled pairs and output inverters mirrored about
   the same axis, with the tail on it. In its gate channel ln and lp each lie between a clk
   track and the other node, so both carry the same wiring load;
@@ -191,10 +187,10 @@ right. From the bottom up:
 
 Every port is labelled on metal in the top cell. In signoff/kabsar_comp.toml (kind analog) the
 cell passes the kit's KLayout DRC, LVS against spice/kabsar_comp.spice and extraction, and its
-decision row is met at every corner: SIGNOFF PASS in the CI run on d089d03. It measures
-4148 um2 (kabsar_comp.area_um2) and carries 148 fF of wiring capacitance
-(kabsar_comp.wiring_fF), 33.3 fF of it on each preamplifier output and 8.15 fF on each latch
-node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
+decision row is met at every corner: SIGNOFF PASS in the CI run on 79ea233. It measures
+4148 um2 (kabsar_comp.area_um2) and carries 152 fF of wiring capacitance
+(kabsar_comp.wiring_fF); on d089d03, before the tail switches, 33.3 fF of 148 fF was on each
+preamplifier output and 8.15 fF on each latch node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
 the script, and signoff's lvs check fails on it.
 
 ## 3. Use
@@ -263,7 +259,8 @@ signoff/kabsar_comp.toml (kind analog), which includes the locked
 signoff/kabsar_comp.limits.toml and runs DRC, LVS, extraction and the decision row on that cell
 alone. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
-and the run then ends SIGNOFF OPEN. The list is empty now. The stretch rows gate nothing:
+and the run then ends SIGNOFF OPEN. The list is empty now, and both configurations ended
+SIGNOFF PASS in the CI run on 79ea233. The stretch rows gate nothing:
 offset_cal_stretch is measured by comp_cal and sndr_stretch by model_sndr, and both are met.
 The planted faults are tests/faults/comp_tail_length.patch (row decision),
 tests/faults/dac_port_order.patch (row sndr_nominal, the model's SNDR on the part without

@@ -58,30 +58,32 @@ The macro is specified over the conditions below. The three corners of every tab
 
 ## 4. Characteristics
 
-The table gives every figure at every corner with its source and the run that made it. Runs
-named CI are the signoff run of `.ci/run` on a clean clone of commit d089d03, whose circuits
-and benches of these rows are those of this tree. Runs named sim are `signoff sim
-signoff/kabsar.toml BENCH` on the tree of commit 5407375 at all three corners; they run the
-same benches as the CI run of `make test`. A range gives the least and greatest value over the
-mismatch samples of a corner.
+The table gives every figure at every corner with its source and the run that made it. CI is
+the signoff run of `.ci/run` on a clean clone of commit 79ea233. A range gives the least and
+greatest value over the mismatch samples of a corner. No block contains a feedback amplifier or
+a self-biased circuit, so no stability or start-up row applies.
 
 | Parameter | Row | Source | Run | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | | 10 | 10 | 10 | bits |
-| DC error, eight inputs to ±0.98 V | conv_dc | extracted comparator, whole circuit | CI, adc_dc | 0 | 0 | 1 | ≤ 2 LSB |
-| Model against transistors, same eight codes | model_agree | model and whole circuit | sim, adc_dc | 0 | 0 | 1 | ≤ 1 LSB |
-| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | sim, model_sndr | 60.39 | 60.62 | 59.48 | ≥ 56 dB, stretch 58 dB |
-| SFDR (10 samples) | | model | sim, model_sndr | 81.2 .. 83.9 | 80.5 .. 84.0 | 74.2 .. 83.2 | dB |
-| ENOB, worst sample | | model | sim, model_sndr | 9.74 | 9.78 | 9.59 | bits |
+| DC error, eight inputs to ±0.98 V in alternating sign (2 samples) | conv_dc | extracted comparator, whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 2 LSB |
+| Model against transistors, same eight codes (2 samples) | model_agree | model and whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 1 LSB |
+| Model against transistors, differential top plate before each trial (2 samples) | model_residue | model and whole circuit | CI, adc_dc | 0.060 .. 0.076 | 0.064 .. 0.078 | 0.099 .. 0.115 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, inputs in alternating sign (2 samples) | top_low, top_high | extracted comparator, whole circuit | CI, adc_dc | -0.038 .. 1.021 | -0.012 .. 1.062 | -0.020 .. 1.019 | -0.1 to 1.1 V |
+| Droop of one top plate over the ten trials at ±0.98 V (2 samples) | droop | extracted comparator, model characterisation | CI, adc_dc | 0.016 | 0.003 | 0.19 | ≤ 0.25 LSB |
+| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | CI, model_sndr | 60.41 | 60.62 | 59.67 | ≥ 56 dB, stretch 58 dB |
+| SNDR, the same without mismatch | sndr_nominal | model | CI, model_sndr | 60.49 | 60.74 | 59.88 | ≥ 56 dB |
+| SFDR (10 samples) | | model | CI, model_sndr | 80.4 .. 83.5 | 80.2 .. 84.0 | 80.1 .. 84.1 | dB |
 | Code shift under 30 mVpp, 1 MHz on vdd (2 samples) | psrr | extracted comparator, whole circuit | CI, adc_psrr | 0 | 0 | 0 | ≤ 1 LSB |
-| Comparator offset before calibration, rms of 20 samples | | extracted | sim, comp_cal | 0.73 | 0.60 | 1.14 | mV |
-| Comparator offset after calibration (20 samples) | offset_cal | extracted | sim, comp_cal | -0.73 .. 0.48 | -0.32 .. 0.57 | -0.63 .. 0.73 | ±2.5 mV, stretch ±1.5 mV |
-| Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.01 .. 0.60 | -0.05 .. 0.52 | -0.15 .. 0.48 | ±2.5 mV |
-| Trim step | | extracted | sim, comp_cal | 0.63 | 0.54 | 0.72 .. 0.73 | mV |
-| Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.183 | 0.125 | 0.294 | ≤ 0.5 mV rms |
-| Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 13.9 | 29.7 | 8.0 | ≤ 50 ns |
-| Analog power over conversions at 50 kS/s | power | extracted comparator, whole circuit | sim, adc_dc | 1.08 | 1.03 | 1.64 | ≤ 4 uW at typ |
-| Routed controller power at 1 MHz | | routed logic | sim, logic_flow | | 3.45 | 5.00 | uW, reported |
+| Comparator offset before calibration, rms of 20 samples | | extracted | CI, comp_cal | 0.91 | 0.85 | 1.20 | mV |
+| Comparator offset after calibration (20 samples) | offset_cal | extracted | CI, comp_cal | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | ±2.5 mV, stretch ±1.5 mV |
+| Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | ±2.5 mV |
+| Trim step | | extracted | CI, comp_cal | 0.626 .. 0.632 | 0.533 .. 0.538 | 0.714 .. 0.724 | mV |
+| Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.182 | 0.125 | 0.293 | ≤ 0.5 mV rms |
+| Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 16.1 | 35.5 | 9.0 | ≤ 50 ns |
+| Comparator energy a decision | | extracted | CI, comp_speed | 0.23 | 0.20 | 0.31 | pJ |
+| Analog power over conversions at 50 kS/s (2 samples) | power | extracted comparator, whole circuit | CI, adc_dc | 0.940 .. 0.941 | 0.957 .. 0.959 | 1.651 .. 1.663 | ≤ 4 uW at typ |
+| Routed controller power at 1 MHz | | routed logic | CI, logic_flow | | 3.53 | 5.12 | uW, reported |
 | Trim code after a reset in mid-conversion, change (3 samples) | cal_after_reset | extracted comparator, whole circuit | CI, adc_reset | 0 | 0 | 0 | 0 |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
@@ -92,12 +94,12 @@ model takes that figure as the rms noise of each decision.
 The controller's own rows are met in the same tree: logic_tb counted 0 failures in its
 self-checking bench around the model, logic_reset counted 0 unknown outputs after any reset, and
 the stock OpenROAD flow routed it with 0 violations. The worst slacks with a 5% derate are
-given below (sim, logic_flow).
+given below (CI, logic_flow).
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow (1.08 V, 125 C Liberty) | 98.670 ns | 0.412 ns |
-| fast (1.32 V, -40 C Liberty) | 99.351 ns | 0.140 ns |
+| slow (1.08 V, 125 C Liberty) | 98.228 ns | 0.383 ns |
+| fast (1.32 V, -40 C Liberty) | 99.286 ns | 0.130 ns |
 
 ## 5. Operation
 
@@ -142,25 +144,27 @@ switch to the state of k = 0, clears the trim code and restarts the calibration.
 
 ## 6. Power
 
-The analog power over conversions at 50 kS/s is split by supply below (sim, adc_dc, extracted
-comparator in the whole circuit). Calibration is excluded.
+The analog power over conversions at 50 kS/s is split by supply below (CI, adc_dc, extracted
+comparator in the whole circuit, the higher of the two mismatch samples). Calibration is
+excluded. The park of cycle 0 draws from vcm, not from vref, and the preamplifier stops
+conducting at the decision, which took the vdd power at typ from 0.42 to 0.26 uW.
 
 | Supply | typ | slow | fast |
 |---|---|---|---|
-| vdd (comparator, switch drivers, control buffers) | 0.42 uW | 0.30 uW | 1.03 uW |
-| vref (DAC switching) | 0.66 uW | 0.73 uW | 0.61 uW |
-| vcm | 0.0003 uW | 0.0001 uW | 0.0001 uW |
-| Total | 1.08 uW | 1.03 uW | 1.64 uW |
+| vdd (comparator, switch drivers, control buffers) | 0.26 uW | 0.20 uW | 0.99 uW |
+| vref (DAC switching and the nMOS switch drive) | 0.68 uW | 0.74 uW | 0.65 uW |
+| vcm (park and top plates) | 0.0005 uW | 0.015 uW | 0.022 uW |
+| Total | 0.94 uW | 0.96 uW | 1.66 uW |
 
-The routed controller takes 3.45 uW at the slow Liberty corner and 5.00 uW at the fast one, from
+The routed controller takes 3.53 uW at the slow Liberty corner and 5.12 uW at the fast one, from
 a gate-level run of five conversions of the routed netlist whose switching OpenROAD's
-report_power reads (sim, logic_flow). Glitch power is not counted.
+report_power reads (CI, logic_flow). Glitch power is not counted.
 
 ## 7. Area
 
-The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI run on d089d03). The routed
-controller has 4473 um2 of cells in a core of 99.8 x 98.3 um, on a die of 135.1 x 135.1 um with
-the flow's power ring (sim, logic_flow). The DAC arrays and their switches are not drawn. At
+The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI). The routed controller has
+4719 um2 of cells in a core of 102.7 x 98.3 um, on a die of 138.4 x 138.4 um with the flow's
+power ring (CI, logic_flow). The DAC arrays and their switches are not drawn. At
 a pitch of 3.5 um for the 2.5 um units and a ring of dummies, each array is estimated at
 about 14,000 um2, and the 22 input switches, 10 reference switches, the dummy switch, the two
 top-plate switches and the control buffers at about 1,500 um2, so the macro is estimated near
@@ -187,8 +191,12 @@ The comparator's layout (doc/plot_layout.py):
 ![Layout](kabsar_comp_layout.png)
 
 The three curves of the model and comp_cal are drawn by `make plots` from the folders of a
-signoff run; those above come from the sim runs of section 4 (doc/plot_model.py with the
-model_sndr and comp_cal folders of those runs).
+signoff run; those above come from the CI run of section 4 (doc/plot_model.py with its
+model_sndr and comp_cal folders).
+
+The short benches were also run at the seven crossings of the ranges of process, supply,
+temperature and passives, outside CI (`make crossings` on 7870e22, whose circuits are those of
+79ea233). Every row is met at every crossing, and the figures are in doc/crossings.md.
 
 ## 9. Open items
 
