@@ -266,7 +266,13 @@ The planted faults are tests/faults/comp_tail_length.patch (row decision),
 tests/faults/dac_port_order.patch (row sndr_nominal, the model's SNDR on the part without
 mismatch, through the model's characterisation of the DAC netlist; three runs instead of the
 thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench) and, in
-signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). A post script of a deck is
+signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). Two more patches are
+applied by hand to a copy, because as signoff faults they would rerun six long runs each:
+tests/faults/psrr_supply_path.patch, which moves adc_psrr by 4 LSB (doc/failures.md, failure
+14), and tests/faults/model_no_leakage.patch, which drops the model's leakage term. The latter
+failed the row model_residue at fast before the preamplifier's tail cut, and no longer does on
+this tree (0.14 LSB against 0.10), because the leakage it leaves out is now 0.34 nA; it stays
+as a listed miss (doc/design_review.rst, R6-1). A post script of a deck is
 given SIGNOFF_HEADER, but signoff writes that file only for command benches, so adc_dc's post
 script takes the corner's model libraries from the run's own deck (run.sp) instead.
 
