@@ -17,7 +17,8 @@ from kabsar.conversion import (ConversionError, average_power, conversions, cros
                                ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
 from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics  # noqa: E402
-from model_char import BITS, LEAK_DV, CharacterisationError, characterise, convert, run_header  # noqa: E402
+from model_char import (BITS, LEAK_DV, CharacterisationError, array_capacitance, characterise,  # noqa: E402
+                        convert, run_header)
 
 PERIOD = 1e-6
 TRIALS = 10
@@ -125,8 +126,7 @@ def agreement(plot, found, trim, vdd, vref):
 
     # Droop of one top plate over the ten trials, from the leakage that the
     # characterisation measured at the plate voltages of a +-0.98 V input.
-    total = np.mean([params[f"parasitic_{side}"] + params[f"cap_{side}d"]
-                     + sum(params[f"cap_{side}{bit}"] for bit in range(BITS)) for side in "pn"])
+    total = np.mean([params[f"parasitic_{side}"] + array_capacitance(params, side) for side in "pn"])
     outer = max(abs(params["leak_i0"]), abs(params[f"leak_i{len(LEAK_DV) - 1}"]))
     print(f"leak_outer_na = {outer * 1e9:.4f}")
     print(f"droop_lsb = {outer * TRIALS * PERIOD / total / lsb:.4f}")

@@ -207,13 +207,18 @@ def parasitic_from_step(array, bottom_moved, top_moved, side="p"):
     return array / ratio - array
 
 
+def array_capacitance(params, side):
+    """Bits and dummy of one side's array, without the top plate's parasitic."""
+    return params[f"cap_{side}d"] + sum(params[f"cap_{side}{bit}"] for bit in range(BITS))
+
+
 def large_signal_parasitic(folder, header, netlist, params):
     """Top-plate parasitic of each side that gives the large-signal attenuation of model_gain."""
     text, names = gain_deck(header, netlist)
     values = printed(ngspice(folder, "model_gain", text), names, "model_gain")
     found = {}
     for side in "pn":
-        array = params[f"cap_{side}d"] + sum(params[f"cap_{side}{bit}"] for bit in range(BITS))
+        array = array_capacitance(params, side)
         found[f"parasitic_{side}"] = parasitic_from_step(
             array, values[f"bottom_after_{side}"] - values[f"bottom_before_{side}"],
             values[f"top_after_{side}"] - values[f"top_before_{side}"], side)
@@ -347,8 +352,7 @@ def run_header(folder):
 def characterise(folder, header, netlist, vdd, vcm, temp_c, with_noise):
     """Every model parameter from block runs at the header's corner and seed."""
     params = array_caps(folder, header, netlist)
-    totals = {side: params[f"parasitic_{side}"] + params[f"cap_{side}d"]
-              + sum(params[f"cap_{side}{bit}"] for bit in range(BITS)) for side in "pn"}
+    totals = {side: params[f"parasitic_{side}"] + array_capacitance(params, side) for side in "pn"}
     params.update(switch_figures(folder, header, netlist, totals, vcm))
     params.update(large_signal_parasitic(folder, header, netlist, params))
     params.update(comparator(folder, header, netlist, vdd))

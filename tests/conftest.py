@@ -2,6 +2,7 @@
 # conftest.py: shared fixtures of the measurement tests
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+
+
+def bench_module(name):
+    """A bench script of benches/ loaded as a module, for its tests."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

@@ -2,16 +2,13 @@
 # test_crossings_table.py: table of the crossing runs
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, bench_module
 
-spec = importlib.util.spec_from_file_location("crossings_table", ROOT / "benches/crossings_table.py")
-crossings_table = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(crossings_table)
+crossings_table = bench_module("crossings_table")
 
 CASE = CASES / "crossings"
 

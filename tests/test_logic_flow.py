@@ -2,16 +2,13 @@
 # test_logic_flow.py: report parsing of the OpenROAD flow bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import shutil
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, bench_module
 
-spec = importlib.util.spec_from_file_location("logic_flow", ROOT / "benches/logic_flow.py")
-logic_flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic_flow)
+logic_flow = bench_module("logic_flow")
 
 REPORTS = CASES / "logic_flow"
 

@@ -2,15 +2,12 @@
 # test_logic_sim.py: figure parsing of the logic bench runner
 # ----------------------------------------------------------------------------
 
-import importlib.util
 
 import pytest
 
-from conftest import ROOT
+from conftest import bench_module
 
-spec = importlib.util.spec_from_file_location("logic_sim", ROOT / "benches/logic_sim.py")
-logic_sim = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic_sim)
+logic_sim = bench_module("logic_sim")
 
 SUMMARY = "logic_tb ideal: offset +0.0000 mV, trim code 0, 0 resets, 0 of 11671 checks failed\n"
 FINISH = "benches/logic_tb.sv:427: $finish called at 596000000 (1ps)\n"
