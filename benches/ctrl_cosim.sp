@@ -13,14 +13,15 @@ Kabsar controller through d_cosim
 .model ctrl_out  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 .model ctrl_vvp  d_cosim simulation="ivlng" sim_args=["build/rtl/kabsar_ctrl_cosim.vvp"] delay=1n
 
-abridge_in [clk rst_n comp] [clk_d rst_n_d comp_d] ctrl_in
+abridge_in [clk rst_n comp tri start] [clk_d rst_n_d comp_d tri_d start_d] ctrl_in
 
-actrl [clk_d rst_n_d comp_d]
+actrl [clk_d rst_n_d comp_d tri_d start_d]
 + [samp_top_d samp_in_d ref_en_d
 +  dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
 +  comp_clk_d
 +  trim_p4_d trim_p3_d trim_p2_d trim_p1_d trim_p0_d
 +  trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d
++  mid10_d mid9_d mid8_d mid7_d mid6_d mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d
 +  data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d
 +  valid_d cal_done_d sampling_d] ctrl_vvp
 
@@ -30,6 +31,7 @@ abridge_out
 +  comp_clk_d
 +  trim_p4_d trim_p3_d trim_p2_d trim_p1_d trim_p0_d
 +  trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d
++  mid10_d mid9_d mid8_d mid7_d mid6_d mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d
 +  data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d
 +  valid_d cal_done_d sampling_d]
 + [samp_top samp_in ref_en
@@ -37,6 +39,7 @@ abridge_out
 +  comp_clk
 +  trim_p4 trim_p3 trim_p2 trim_p1 trim_p0
 +  trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++  mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 +  data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 +  valid cal_done sampling] ctrl_out
 
@@ -67,6 +70,17 @@ cl_trim_n3  trim_n3  0 5f
 cl_trim_n2  trim_n2  0 5f
 cl_trim_n1  trim_n1  0 5f
 cl_trim_n0  trim_n0  0 5f
+cl_mid10    mid10    0 5f
+cl_mid9     mid9     0 5f
+cl_mid8     mid8     0 5f
+cl_mid7     mid7     0 5f
+cl_mid6     mid6     0 5f
+cl_mid5     mid5     0 5f
+cl_mid4     mid4     0 5f
+cl_mid3     mid3     0 5f
+cl_mid2     mid2     0 5f
+cl_mid1     mid1     0 5f
+cl_mid0     mid0     0 5f
 cl_data9    data9    0 5f
 cl_data8    data8    0 5f
 cl_data7    data7    0 5f
@@ -87,6 +101,10 @@ cl_sampling sampling 0 5f
 * released in the low half, so c = 0 starts at 2.5 us.
 vclk   clk   0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 vrst_n rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
+
+* conventional mode, converting every 20 cycles
+vtri   tri   0 0
+vstart start 0 {vdd}
 
 * Comparator answers, changed in the low half of each firing cycle as the
 * SR latch would. Sign 1 and magnitude 1 0 1 1 0 (trim_p = 22), then the

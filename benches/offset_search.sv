@@ -41,8 +41,10 @@ module offset_search (
     wire [10:0] park;
     wire [12:0] status;
 
+    // Calibration is the same in both modes, so the controller runs
+    // conventional conversions with start tied high.
     kabsar_ctrl_cosim ctrl (
-        .inputs ({clk, rst_n, q}),
+        .inputs ({clk, rst_n, q, 1'b0, 1'b1}),
         .core   (core),
         .park   (park),
         .status (status)

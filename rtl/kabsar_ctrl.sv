@@ -8,6 +8,8 @@ module kabsar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic       tri_level,
+    input  logic       start,
     output logic       samp_top,
     output logic       samp_in,
     output logic       ref_en,
@@ -32,19 +34,24 @@ module kabsar_ctrl (
     localparam logic [4:0] TRACK_END = 5'd7;
     localparam logic [4:0] SAMPLE    = 5'd8;
     localparam logic [4:0] HOLD      = 5'd9;
+    localparam logic [4:0] TRI_SIGN  = 5'd10;
     localparam logic [4:0] CONV_LAST = 5'd19;
 
     localparam logic [9:0] MID_SCALE = 10'b10_0000_0000;
     localparam logic [4:0] TRIM_TOP  = 5'b1_0000;
     localparam logic [10:0] ALL_MID  = 11'h7ff;
+    localparam logic [9:0] BITS_MID  = 10'h3ff;
 
     logic [1:0] mode, mode_next;
     logic [4:0] cycle, cycle_next;
     logic       fire;
     logic       first_decision;
+    logic       tri_mode;
 
     // ---- Cycle counter
     // IDLE lasts from reset to the first rising edge, so c = 0 is a whole cycle.
+    // A conversion waits in k = 7 until a rising edge finds start high. No
+    // register changes while it waits, so the clock may stop at either level.
     always_comb begin
         mode_next  = mode;
         cycle_next = cycle + 5'd1;
@@ -61,6 +68,8 @@ module kabsar_ctrl (
             default:
                 if (cycle == CONV_LAST)
                     cycle_next = 5'd0;
+                else if (cycle == TRACK_END && !start)
+                    cycle_next = cycle;
         endcase
     end
 
@@ -73,6 +82,23 @@ module kabsar_ctrl (
     wire [4:0] trim_mask = TRIM_TOP >> (cycle - (CAL_SIGN + 5'd1));
     wire [9:0] dac_mask  = MID_SCALE >> (cycle - (HOLD + 5'd1));
     wire       trim_keep = comp == first_decision;
+
+    // ---- Bottom plates on vcm
+    // The park of k = 0 in both modes. In tri-level mode every plate is on vcm
+    // for the sign decision (k = 10), then bit 19 - k leaves vcm after its
+    // decision; bit 0 and the dummy stay.
+    logic [10:0] mid_next;
+    always_comb begin
+        mid_next = 11'd0;
+        if (converting_next && cycle_next == 5'd0)
+            mid_next = ALL_MID;
+        else if (converting_next && tri_mode && cycle_next >= TRI_SIGN)
+            mid_next = {1'b1, BITS_MID >> (cycle_next - TRI_SIGN)};
+    end
+
+    // In tri-level mode the reference switches stay off through the sign
+    // decision, because mid may rise only while ref_en is low.
+    wire [4:0] trial_first = tri_mode ? TRI_SIGN + 5'd1 : HOLD + 5'd1;
 
     // ---- Registers
     // Every switch control is a flop decoded from the next state, so no
@@ -91,6 +117,7 @@ module kabsar_ctrl (
             trim_p         <= 5'd0;
             trim_n         <= 5'd0;
             first_decision <= 1'b0;
+            tri_mode       <= 1'b0;
             cal_done       <= 1'b0;
             data           <= 10'd0;
             valid          <= 1'b0;
@@ -106,12 +133,16 @@ module kabsar_ctrl (
             // are off.
             samp_top <= calibrating_next || (converting_next && cycle_next <= TRACK_END);
             samp_in  <= converting_next && cycle_next != 5'd0 && cycle_next <= SAMPLE;
-            mid      <= (converting_next && cycle_next == 5'd0) ? ALL_MID : 11'd0;
-            ref_en   <= calibrating_next || (converting_next && cycle_next > HOLD);
+            mid      <= mid_next;
+            ref_en   <= calibrating_next || (converting_next && cycle_next >= trial_first);
             fire     <= (calibrating_next && cycle_next >= CAL_SIGN)
                         || (converting_next && cycle_next > HOLD);
             sampling <= converting_next && cycle_next >= HOLD;
             valid    <= converting && cycle == CONV_LAST;
+
+            // mode, read once after each reset
+            if (mode == IDLE)
+                tri_mode <= tri_level;
 
             // offset search: sign at s = 0, then five magnitude bits
             if (calibrating && cycle == CAL_SIGN) begin

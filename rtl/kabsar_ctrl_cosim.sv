@@ -6,13 +6,13 @@
 // the order declared here. The outputs are split in three ports because the
 // Icarus shim handles at most 32 bits a port.
 //
-//   Input vector (3 nodes)          Output vector (48 nodes)
+//   Input vector (5 nodes)          Output vector (48 nodes)
 //   node  port bit     signal       node    port bit          signal
-//   0     inputs[2]    clk          0       core[23]          samp_top
-//   1     inputs[1]    rst_n        1       core[22]          samp_in
-//   2     inputs[0]    comp         2       core[21]          ref_en
-//                                   3..12   core[20:11]       dac[9:0]
-//                                   13      core[10]          comp_clk
+//   0     inputs[4]    clk          0       core[23]          samp_top
+//   1     inputs[3]    rst_n        1       core[22]          samp_in
+//   2     inputs[2]    comp         2       core[21]          ref_en
+//   3     inputs[1]    tri_level    3..12   core[20:11]       dac[9:0]
+//   4     inputs[0]    start        13      core[10]          comp_clk
 //                                   14..18  core[9:5]         trim_p[4:0]
 //                                   19..23  core[4:0]         trim_n[4:0]
 //                                   24..34  park[10:0]        mid[10:0]
@@ -26,28 +26,30 @@
 `timescale 1ns / 1ps
 
 module kabsar_ctrl_cosim (
-    input  logic [2:0]  inputs,
+    input  logic [4:0]  inputs,
     output logic [23:0] core,
     output logic [10:0] park,
     output logic [12:0] status
 );
 
     kabsar_ctrl ctrl (
-        .clk      (inputs[2]),
-        .rst_n    (inputs[1]),
-        .comp     (inputs[0]),
-        .samp_top (core[23]),
-        .samp_in  (core[22]),
-        .ref_en   (core[21]),
-        .dac      (core[20:11]),
-        .mid      (park),
-        .comp_clk (core[10]),
-        .trim_p   (core[9:5]),
-        .trim_n   (core[4:0]),
-        .data     (status[12:3]),
-        .valid    (status[2]),
-        .cal_done (status[1]),
-        .sampling (status[0])
+        .clk       (inputs[4]),
+        .rst_n     (inputs[3]),
+        .comp      (inputs[2]),
+        .tri_level (inputs[1]),
+        .start     (inputs[0]),
+        .samp_top  (core[23]),
+        .samp_in   (core[22]),
+        .ref_en    (core[21]),
+        .dac       (core[20:11]),
+        .mid       (park),
+        .comp_clk  (core[10]),
+        .trim_p    (core[9:5]),
+        .trim_n    (core[4:0]),
+        .data      (status[12:3]),
+        .valid     (status[2]),
+        .cal_done  (status[1]),
+        .sampling  (status[0])
     );
 
 endmodule
