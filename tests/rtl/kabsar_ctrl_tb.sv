@@ -18,6 +18,8 @@ module kabsar_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       comp = 1'b0;
+    logic       tri_level = 1'b0;
+    logic       start = 1'b1;
     logic       samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
     logic [9:0] dac, data;
     logic [10:0] mid;
@@ -46,6 +48,7 @@ module kabsar_ctrl_tb;
     // Top plates at vcm give the comparator 0 V, otherwise the held input
     // less the trial level. comp follows the SR latch: it changes only when
     // comp_clk rises, and comp = 1 means the trip point is below the input.
+    // A plate with mid high sits on vcm and adds nothing to the trial level.
     real vos_raw = 0.0;
     real vin = 0.0;
     real vin_held = 0.0;
@@ -54,8 +57,13 @@ module kabsar_ctrl_tb;
         return vos_raw + TRIM_STEP * (real'(int'(trim_p)) - real'(int'(trim_n)));
     endfunction
 
-    function automatic real trial_level(input logic [9:0] code);
-        return real'(int'(code)) * VREF / 512.0 - VREF;
+    function automatic real trial_level(input logic [9:0] code, input logic [10:0] on_vcm);
+        real level;
+        level = on_vcm[10] ? 0.0 : -1.0;
+        for (int index = 0; index < 10; index++)
+            if (!on_vcm[index])
+                level += (code[index] ? 1.0 : -1.0) * real'(1 << index);
+        return level * VREF / 1024.0;
     endfunction
 
     function automatic int ideal_code(input real v);
@@ -73,17 +81,35 @@ module kabsar_ctrl_tb;
             vin_held = vin;
 
     always @(posedge comp_clk)
-        comp <= (samp_top ? 0.0 : vin_held - trial_level(dac)) > vos_trimmed();
+        comp <= (samp_top ? 0.0 : vin_held - trial_level(dac, mid)) > vos_trimmed();
 
     // ---- Expected sequence
     // cycle counts rising edges since reset release, -1 in reset and until
-    // the first edge, so 0 to 13 is the calibration.
+    // the first edge, so 0 to 13 is the calibration. It stays on k = 7 for
+    // each edge that finds start low there, and tri_expected takes the mode
+    // at the first edge.
     int cycle = -1;
+    int waited = 0;
+    bit tri_expected = 1'b0;
+
+    function automatic bit waiting_position(input int position);
+        return position >= CAL_CYCLES && (position - CAL_CYCLES) % CONV_CYCLES == 7;
+    endfunction
+
     always @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            cycle <= -1;
-        else
-            cycle <= cycle + 1;
+        if (!rst_n) begin
+            cycle  <= -1;
+            waited <= 0;
+        end else begin
+            if (cycle < 0)
+                tri_expected <= tri_level;
+            if (waiting_position(cycle) && !start)
+                waited <= waited + 1;
+            else begin
+                cycle  <= cycle + 1;
+                waited <= 0;
+            end
+        end
 
     int code_expected[$];
     int sign_first;
@@ -112,6 +138,16 @@ module kabsar_ctrl_tb;
               {where, ": status not cleared"});
         check(dac === MID_SCALE && data === 10'd0, {where, ": dac or data not at reset value"});
     endtask
+
+    // In tri-level mode every plate is on vcm for the sign decision, and bit
+    // 19 - k leaves vcm after its decision, down to bit 1.
+    function automatic logic [10:0] expected_mid(input int k);
+        if (k == 0)
+            return 11'h7ff;
+        if (!tri_expected || k < 10)
+            return 11'd0;
+        return {1'b1, 10'h3ff >> (k - 10)};
+    endfunction
 
     // every output sampled 250 ns after each clock edge
     task automatic check_cycle(input bit low_half);
@@ -149,9 +185,9 @@ module kabsar_ctrl_tb;
         end else begin
             firing = k >= 10;
             check(samp_top === (k <= 7), {where, ": samp_top"});
-            check(mid === (k == 0 ? 11'h7ff : 11'd0), {where, ": mid"});
+            check(mid === expected_mid(k), $sformatf("%s: mid %b, expected %b", where, mid, expected_mid(k)));
             check(samp_in === (k >= 1 && k <= 8), {where, ": samp_in"});
-            check(ref_en === (k >= 10), {where, ": ref_en"});
+            check(ref_en === (k >= (tri_expected ? 11 : 10)), {where, ": ref_en"});
             check(sampling === (k >= 9), {where, ": sampling"});
             check(valid === (k == 0 && conversion >= 1), {where, ": valid"});
             check(cal_done === 1'b1, {where, ": cal_done low after calibration"});
@@ -226,6 +262,7 @@ module kabsar_ctrl_tb;
                        -23.3e-3, 22.9e-3, -30e-3, 30e-3, -0.05e-3, 0.02e-3};
     real inputs[] = '{0.14, -0.42, 0.98, -0.98, 0.70, -0.14, 1.2, -1.2, 0.42, -0.70};
     int  run = 0;
+    bit  pulsed = 1'b0;
 
     // input centred in its code, so a residual offset under half an LSB
     // cannot move the result
@@ -237,27 +274,31 @@ module kabsar_ctrl_tb;
         return ($floor((v + VREF) / lsb) + 0.5) * lsb - VREF;
     endfunction
 
-    task automatic release_reset(input real after_falling_edge);
+    task automatic release_reset(input real after_falling_edge, input bit tri_mode = 1'b0,
+                                 input bit pulse = 1'b0);
         @(negedge clk);
         #(after_falling_edge);
         vos_raw = offsets[run % offsets.size()];
         trim_expected = expected_trim(vos_raw);
         code_expected.delete();
         run++;
+        tri_level = tri_mode;
+        pulsed = pulse;
         rst_n = 1'b1;
     endtask
 
     // assert reset in the given cycle, high or low half, then check the
     // switches at once and again before release
-    task automatic reset_at(input int target, input bit low_half, input real hold);
+    task automatic reset_at(input int target, input bit low_half, input real hold, input int after_waits = 0);
         string where;
-        wait (cycle == target);
+        wait (cycle == target && waited == after_waits);
         if (low_half)
             @(negedge clk);
         #(PERIOD / 8);
         rst_n = 1'b0;
         #1;
-        where = $sformatf("reset in cycle %0d %s half", target, low_half ? "low" : "high");
+        where = $sformatf("reset in cycle %0d %s half, %0d cycles waited", target, low_half ? "low" : "high",
+                          after_waits);
         check_reset_state(where);
         #(hold);
         check_reset_state({where, ", before release"});
@@ -267,6 +308,67 @@ module kabsar_ctrl_tb;
     always @(posedge samp_in)
         vin = code_centre(inputs[(run + code_expected.size()) % inputs.size()]);
 
+    // ---- Start and mode
+    // Pulsed, start stays low in k = 7 for 0, 3 or 6 edges and is then high
+    // for one edge. Pulses in every fifth position elsewhere, calibration
+    // included, must change nothing. tri_level flips in every k = 3 and must
+    // be ignored until the next reset.
+    function automatic int waits_wanted();
+        return 3 * (code_expected.size() % 3);
+    endfunction
+
+    always @(negedge clk) begin
+        #(PERIOD / 8);
+        if (!pulsed)
+            start = 1'b1;
+        else if (waiting_position(cycle))
+            start = waited >= waits_wanted();
+        else
+            start = cycle >= 0 && cycle % 5 == 2;
+        if (rst_n && pulsed && cycle >= CAL_CYCLES && (cycle - CAL_CYCLES) % CONV_CYCLES == 3)
+            tri_level = !tri_level;
+    end
+
+    // Nothing changes while the conversion waits.
+    logic [47:0] outputs_waiting;
+
+    always @(posedge clk) begin
+        #(PERIOD / 4 + 1);
+        if (rst_n && waiting_position(cycle)) begin
+            if (waited == 0)
+                outputs_waiting = {samp_top, samp_in, ref_en, dac, mid, comp_clk, trim_p, trim_n,
+                                   data, valid, cal_done, sampling};
+            else
+                check({samp_top, samp_in, ref_en, dac, mid, comp_clk, trim_p, trim_n,
+                       data, valid, cal_done, sampling} === outputs_waiting,
+                      $sformatf("cycle %0d: outputs moved in wait %0d", cycle, waited));
+        end
+    end
+
+    // ---- Watchdog
+    // No wait of the stimulus lasts over six edges, so a position held for
+    // twelve cycles, or a run past its time, is a controller that stopped.
+    localparam real RUN_LIMIT = 3.0e7;
+    realtime moved = 0.0;
+
+    always @(cycle)
+        moved = $realtime;
+
+    task automatic give_up(input string why);
+        check(1'b0, why);
+        $display("%0d passed, %0d failed", passed, failed);
+        $stop(0);
+    endtask
+
+    always @(posedge clk)
+        if (rst_n && $realtime - moved > 12 * PERIOD)
+            give_up($sformatf("position %0d held for twelve cycles", cycle));
+
+    initial begin
+        #(RUN_LIMIT);
+        give_up("the run outlasted its time");
+    end
+
     // a declared initial value makes no event, so the power-on reset
     // must be a falling edge
     initial begin
@@ -275,23 +377,37 @@ module kabsar_ctrl_tb;
         check_reset_state("power-on reset");
 
         // reset in every calibration cycle, then a full calibration and
-        // two conversions before the next reset
+        // two conversions before the next reset, in either mode
         for (int c = 0; c < CAL_CYCLES; c++)
             for (int half = 0; half < 2; half++) begin
-                release_reset(100.0 + 50.0 * half);
+                release_reset(100.0 + 50.0 * half, half);
                 reset_at(c, half, PERIOD * (1 + half) + 300.0);
-                release_reset(250.0);
+                release_reset(250.0, !half);
                 reset_at(CAL_CYCLES + 2 * CONV_CYCLES + 1, 1'b0, 700.0);
             end
 
-        // reset in every cycle of the second conversion
-        for (int k = 0; k < CONV_CYCLES; k++)
+        // reset in every cycle of the second conversion, both modes
+        for (int tri_mode = 0; tri_mode < 2; tri_mode++)
+            for (int k = 0; k < CONV_CYCLES; k++)
+                for (int half = 0; half < 2; half++) begin
+                    release_reset(300.0, tri_mode);
+                    reset_at(CAL_CYCLES + CONV_CYCLES + k, half, PERIOD * 2);
+                end
+
+        // pulsed start, then a reset during the wait of the third conversion
+        for (int tri_mode = 0; tri_mode < 2; tri_mode++)
             for (int half = 0; half < 2; half++) begin
-                release_reset(300.0);
-                reset_at(CAL_CYCLES + CONV_CYCLES + k, half, PERIOD * 2);
+                release_reset(150.0, tri_mode, 1'b1);
+                reset_at(CAL_CYCLES + 2 * CONV_CYCLES + 7, half, PERIOD * 2, 4);
             end
 
-        // long run for the free-running sequence
+        // free-running tri-level conversions
+        release_reset(350.0, 1'b1);
+        wait (cycle == CAL_CYCLES + 6 * CONV_CYCLES + 3);
+        check(code_expected.size() >= 6, "fewer than six tri-level conversions sampled");
+        reset_at(CAL_CYCLES + 6 * CONV_CYCLES + 4, 1'b0, 700.0);
+
+        // long conventional run for the free-running sequence
         release_reset(200.0);
         wait (cycle == CAL_CYCLES + 8 * CONV_CYCLES + 3);
         check(code_expected.size() >= 8, "fewer than eight conversions sampled");
