@@ -46,13 +46,27 @@ def write_params(path, params):
     write_model_params(path, params, seed=1)
 
 
+# Start patterns of the runs: tied high, or pulsed after waits in k = 7 with
+# the clock stopped in some of them
+PULSED_STEPS = [0.5, -10.5]
+
+
 def bench_cases():
-    """(name, model parameters, plusargs) of every logic_tb run."""
-    cases = [("ideal", ideal_params(), ["+exact"])]
-    for steps in OFFSET_STEPS:
-        cases.append((f"offset{steps:+.2f}", ideal_params() | {"vos_raw": steps * TRIM_STEP}, []))
-    for steps in SWEEP_STEPS:
-        cases.append((f"sweep{steps:+.2f}", ideal_params() | {"vos_raw": steps * TRIM_STEP}, ["+reset_sweep"]))
+    """(name, model parameters, plusargs) of every logic_tb run, in both modes."""
+    cases = []
+    for mode, flags in (("", []), ("tri_", ["+tri"])):
+        cases.append((f"{mode}ideal", ideal_params(), ["+exact"] + flags))
+        cases.append((f"{mode}ideal_pulsed", ideal_params(), ["+exact", "+pulsed"] + flags))
+        for steps in OFFSET_STEPS:
+            cases.append((f"{mode}offset{steps:+.2f}", ideal_params() | {"vos_raw": steps * TRIM_STEP}, flags))
+        for steps in PULSED_STEPS:
+            cases.append((f"{mode}pulsed{steps:+.2f}", ideal_params() | {"vos_raw": steps * TRIM_STEP},
+                          ["+pulsed"] + flags))
+        for steps in SWEEP_STEPS:
+            cases.append((f"{mode}sweep{steps:+.2f}", ideal_params() | {"vos_raw": steps * TRIM_STEP},
+                          ["+reset_sweep"] + flags))
+        cases.append((f"{mode}wait_reset", ideal_params() | {"vos_raw": 4.25 * TRIM_STEP},
+                      ["+wait_reset", "+pulsed"] + flags))
     return cases
 
 

@@ -23,6 +23,8 @@ module logic_tb;
     // ---- Controller and core
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
+    logic       tri_level = 1'b0;
+    logic       start = 1'b1;
     real        vinp  = VCM;
     real        vinn  = VCM;
     real        vref  = VREF;
@@ -35,8 +37,10 @@ module logic_tb;
     kabsar_ctrl  ctrl (.*);
     kabsar_model core (.*, .q (comp));
 
-    // rising edges at 500 + 1000 n, falling edges at 1000 n
-    always #(PERIOD / 2) clk = ~clk;
+    // rising edges at 500 + 1000 n, falling edges at 1000 n; a stopped clock
+    // keeps to that grid, so it restarts in phase
+    bit clock_running = 1'b1;
+    always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
     // ==========================================================================
     // Expected results
@@ -44,7 +48,7 @@ module logic_tb;
     real    vos_raw, trim_step, temp_k, temp_char_k, cap_array, parasitic;
     real    step, gain;
     int     trim_code, trim_magnitude;
-    bit     p_bank, saturated, exact, sweep;
+    bit     p_bank, saturated, exact, sweep, tri_case, pulsed, wait_reset;
     string  label;
     real    inputs [$];
 
@@ -191,14 +195,31 @@ module logic_tb;
 
     // ---- Position in the sequence
     // cycle counts rising edges since reset was released, -1 until the first,
-    // so 0 to 13 is the calibration and conversion n starts at 14 + 20 n.
-    int cycle = -1;
+    // so 0 to 13 is the calibration and conversion n starts at 14 + 20 n. It
+    // stays on k = 7 for every edge that finds start low there, and
+    // tri_expected takes the mode at the first edge.
+    int cycle  = -1;
+    int waited = 0;
+    bit tri_expected = 1'b0;
+
+    function automatic bit waiting_position(input int position);
+        return position >= CAL_CYCLES && (position - CAL_CYCLES) % CONV_CYCLES == 7;
+    endfunction
 
     always @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            cycle <= -1;
-        else
-            cycle <= cycle + 1;
+        if (!rst_n) begin
+            cycle  <= -1;
+            waited <= 0;
+        end else begin
+            if (cycle < 0)
+                tri_expected <= tri_level;
+            if (waiting_position(cycle) && !start)
+                waited <= waited + 1;
+            else begin
+                cycle  <= cycle + 1;
+                waited <= 0;
+            end
+        end
 
     function automatic bit firing(input int position);
         if (position < 0)
@@ -264,14 +285,24 @@ module logic_tb;
                             vos_raw * 1e3, residual * 1e3, step * 1e3));
     endtask
 
+    // In tri-level mode every plate is on vcm for the sign decision, and bit
+    // 19 - k leaves vcm after its decision, down to bit 1.
+    function automatic logic [10:0] expected_mid(input int k);
+        if (k == 0)
+            return 11'h7ff;
+        if (!tri_expected || k < 10)
+            return 11'd0;
+        return {1'b1, 10'h3ff >> (k - 10)};
+    endfunction
+
     task automatic check_conversion(input string where, input bit high_half);
         int k, conversion;
         k = (cycle - CAL_CYCLES) % CONV_CYCLES;
         conversion = (cycle - CAL_CYCLES) / CONV_CYCLES;
         check_bit(where, "samp_top", samp_top, k <= 7);
         check_bit(where, "samp_in", samp_in, k >= 1 && k <= 8);
-        check_bit(where, "ref_en", ref_en, k >= 10);
-        check_word(where, "mid", mid, k == 0 ? 11'h7ff : 11'd0);
+        check_bit(where, "ref_en", ref_en, k >= (tri_expected ? 11 : 10));
+        check_word(where, "mid", mid, expected_mid(k));
         check_bit(where, "comp_clk", comp_clk, !high_half && firing(cycle));
         check_bit(where, "sampling", sampling, k >= 9);
         check_bit(where, "valid", valid, k == 0 && conversion >= 1);
@@ -345,6 +376,53 @@ module logic_tb;
             apply(conversion_input((cycle - CAL_CYCLES) / CONV_CYCLES + 1));
     end
 
+    // ---- Start and mode
+    // Tied high, or pulsed: in conversion n start stays low in k = 7 for
+    // 0, 2 or 5 edges and is then high for one edge, and pulses in every
+    // fifth position elsewhere, calibration included, must change nothing.
+    // tri_level flips in every k = 3 and must be ignored until the next reset.
+    int waits [3] = '{0, 2, 5};
+
+    function automatic int waits_wanted(input int conversion);
+        return waits[conversion % 3];
+    endfunction
+
+    always @(negedge clk) begin
+        #(PERIOD / 8);
+        if (!pulsed)
+            start = 1'b1;
+        else if (waiting_position(cycle))
+            start = waited >= waits_wanted((cycle - CAL_CYCLES) / CONV_CYCLES);
+        else
+            start = cycle >= 0 && cycle % 5 == 2;
+        if (rst_n && cycle >= CAL_CYCLES && (cycle - CAL_CYCLES) % CONV_CYCLES == 3)
+            tri_level = !tri_level;
+    end
+
+    // In the long waits of a pulsed run the clock stops for four periods,
+    // low in one conversion and high in the next.
+    localparam int STOPPED_PERIODS = 4;
+
+    task automatic stop_clock(input int conversion);
+        if (pulsed && rst_n && waiting_position(cycle) && waited == 2 && conversion % 3 == 2) begin
+            clock_running = 1'b0;
+            #(STOPPED_PERIODS * PERIOD);
+            clock_running = 1'b1;
+        end
+    endtask
+
+    always @(negedge clk) begin
+        #(PERIOD / 8);
+        if (((cycle - CAL_CYCLES) / CONV_CYCLES) % 6 == 2)
+            stop_clock((cycle - CAL_CYCLES) / CONV_CYCLES);
+    end
+
+    always @(posedge clk) begin
+        #(PERIOD / 8);
+        if (((cycle - CAL_CYCLES) / CONV_CYCLES) % 6 == 5)
+            stop_clock((cycle - CAL_CYCLES) / CONV_CYCLES);
+    end
+
     // ==========================================================================
     // Sequence
     // ==========================================================================
@@ -357,6 +435,7 @@ module logic_tb;
         @(negedge clk);
         #(RELEASE_AT + 50.0 * (run % 6));
         apply(conversion_input(0));
+        tri_level = tri_case;
         rst_n = 1'b1;
     endtask
 
@@ -369,8 +448,8 @@ module logic_tb;
 
     // Reset RESET_AT after the edge that opens the chosen half, then hold it
     // over at least one rising edge.
-    task automatic reset_in(input int position, input bit high_half, input string where);
-        wait (cycle == position);
+    task automatic reset_in(input int position, input bit high_half, input string where, input int after_waits = 0);
+        wait (cycle == position && waited == after_waits);
         #((high_half ? 0.0 : PERIOD / 2) + RESET_AT);
         rst_n = 1'b0;
         resets = resets + 1;
@@ -403,6 +482,19 @@ module logic_tb;
             end
     endtask
 
+    // Reset in the longest wait of the third conversion, in either half, then
+    // three conversions before a plain reset.
+    task automatic reset_waiting();
+        int high_half;
+        for (high_half = 1; high_half >= 0; high_half = high_half - 1) begin
+            release_reset();
+            reset_in(CAL_CYCLES + 2 * CONV_CYCLES + 7, high_half[0],
+                     $sformatf("reset in the wait of k 7, %s half", high_half ? "high" : "low"), 3);
+            release_reset();
+            reset_in(CAL_CYCLES + 3 * CONV_CYCLES + 1, 1'b1, "reset after three conversions");
+        end
+    endtask
+
     // ---- Main
     initial begin
         read_params();
@@ -415,6 +507,9 @@ module logic_tb;
                     && high_at_zero(vos_raw + (trim_code + (p_bank ? 1 : -1)) * step) == high_at_zero(vos_raw);
         exact = $test$plusargs("exact");
         sweep = $test$plusargs("reset_sweep");
+        tri_case = $test$plusargs("tri");
+        pulsed = $test$plusargs("pulsed");
+        wait_reset = $test$plusargs("wait_reset");
         if (!$value$plusargs("case=%s", label))
             label = "logic_tb";
 
@@ -427,11 +522,14 @@ module logic_tb;
         #10 rst_n = 1'b0;
         if (sweep)
             reset_sweep();
+        else if (wait_reset)
+            reset_waiting();
         else
             convert_list();
 
-        $display("logic_tb %s: offset %+0.4f mV, trim code %0d, %0d resets, %0d of %0d checks failed",
-                 label, vos_raw * 1e3, trim_code, resets, failures, checks);
+        $display("logic_tb %s: %0s, start %0s, offset %+0.4f mV, trim code %0d, %0d resets, %0d of %0d checks failed",
+                 label, tri_case ? "tri-level" : "conventional", pulsed ? "pulsed" : "high", vos_raw * 1e3,
+                 trim_code, resets, failures, checks);
         $display("failures = %0d", failures);
         $finish;
     end
