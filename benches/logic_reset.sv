@@ -14,11 +14,14 @@ module logic_reset;
     localparam int  RUN_CYCLES  = 54;
 
     // ---- Controller
-    // rst_n and comp start unknown, as a pad and a comparator do at power-up.
+    // rst_n, comp, tri_level and start start unknown, as pads and a comparator
+    // do at power-up.
     logic       clk     = 1'b0;
     logic       running = 1'b0;
     logic       rst_n;
     logic       comp;
+    logic       tri_level;
+    logic       start;
     logic       samp_top, samp_in, ref_en, comp_clk, valid, cal_done, sampling;
     logic [9:0] dac, data;
     logic [10:0] mid;
@@ -38,23 +41,33 @@ module logic_reset;
         running = 1'b0;
     endtask
 
-    // ---- Comparator stand-in
-    // While reset is asserted comp wanders through x, 0 and 1. Out of reset a
-    // fresh 0 or 1 follows each falling edge, as the latch gives.
+    // ---- Comparator and chip stand-ins
+    // While reset is asserted comp, tri_level and start wander through x, 0
+    // and 1. Out of reset a fresh 0 or 1 of comp and start follows each
+    // falling edge, as the latch and the chip's timer give, and tri_level
+    // holds the level it had at release.
+    function automatic logic wandering();
+        case ($dist_uniform(seed, 0, 2))
+            0:       return 1'bx;
+            1:       return 1'b0;
+            default: return 1'b1;
+        endcase
+    endfunction
+
     task automatic wander();
         while (rst_n === 1'b0) begin
-            case ($dist_uniform(seed, 0, 2))
-                0:       comp = 1'bx;
-                1:       comp = 1'b0;
-                default: comp = 1'b1;
-            endcase
+            comp = wandering();
+            tri_level = wandering();
+            start = wandering();
             #($dist_uniform(seed, 40, 300));
         end
     endtask
 
     always @(negedge clk)
-        if (rst_n === 1'b1)
+        if (rst_n === 1'b1) begin
             #20 comp = $dist_uniform(seed, 0, 1);
+            start = $dist_uniform(seed, 0, 1);
+        end
 
     // ---- Output sampler
     // Icarus 13 misreads $isunknown of a concatenation, so the outputs are
@@ -101,6 +114,8 @@ module logic_reset;
 
     task automatic release_reset();
         comp = $dist_uniform(seed, 0, 1);
+        tri_level = $dist_uniform(seed, 0, 1);
+        start = $dist_uniform(seed, 0, 1);
         rst_n = 1'b1;
         #0.001 sample();
     endtask
