@@ -27,7 +27,10 @@ FLOW_MINUTES = 20
 TOOL_MINUTES = 5
 
 FLOW_VARIABLES = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "PLATFORM_DIR", "OPENROAD_EXE",
-                  "CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
+                  "CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "TYP_LIB_FILES"]
+
+# A conversion is 20 cycles of the 1 MHz clock.
+CONVERSION_NS = 20_000.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -95,17 +98,40 @@ def worst_slack(report, check):
     return min(map(float, slacks))
 
 
-def total_power(report):
-    """Total power in W of a report_power, whose parts must add up to it."""
+def power_parts(report):
+    """Dynamic, leakage and total power in W of a report_power, whose parts must add up to its total."""
     text = read_text(report)
     match = re.search(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+\S+%\s*$", text)
     if not match:
         raise ReportError(f"{report} has no readable total")
     internal, switching, leakage, total = map(float, match.groups())
     # The report prints three digits, so the parts may miss the total by rounding.
-    if total <= 0 or abs(internal + switching + leakage - total) > 0.01 * total:
+    if total <= 0 or min(internal, switching, leakage) < 0 \
+            or abs(internal + switching + leakage - total) > 0.01 * total:
         raise ReportError(f"{report}: parts {internal + switching + leakage:.3e} W against a total of {total:.3e} W")
-    return total
+    return internal + switching, leakage, total
+
+
+def total_power(report):
+    """Total power in W of a report_power."""
+    return power_parts(report)[2]
+
+
+def activity_window(log):
+    """Length in ns and conversions of the gate-level run's activity window.
+
+    The window must hold whole conversions with start high throughout, so that
+    its dynamic energy divided by its conversions is the energy a conversion."""
+    found = re.findall(rf"(?m)^activity_dump: window closed after ({NUMBER}) ns, (\d+) conversions, start (.*?)\s*$",
+                       read_text(log))
+    if len(found) != 1:
+        raise ReportError(f"{log} gives the activity window {len(found)} times, not once")
+    window_ns, conversions, start = float(found[0][0]), int(found[0][1]), found[0][2]
+    if start != "high throughout":
+        raise ReportError(f"{log}: start {start} during the activity window")
+    if conversions == 0 or abs(window_ns - conversions * CONVERSION_NS) > 1e-6 * window_ns:
+        raise ReportError(f"{log}: {conversions} conversions in {window_ns:g} ns are not whole conversions")
+    return window_ns, conversions
 
 
 def annotation(report):
@@ -202,16 +228,18 @@ def gate_activity(results, platform, folder):
     run(["iverilog", "-g2012", "-s", "kabsar_ctrl_tb", "-s", "activity_dump", "-o", program, TESTBENCH,
          results / "6_final.v", platform / "verilog/sg13g2_stdcell.v", ACTIVITY_DUMP],
         folder / "activity_build.log", TOOL_MINUTES)
-    run(["vvp", "-n", program], folder / "activity_sim.log", TOOL_MINUTES, cwd=folder)
-    if "activity_dump: window closed" not in (folder / "activity_sim.log").read_text():
-        fail(f"the gate-level run ended before its activity window closed; see {folder / 'activity_sim.log'}")
-    return folder / "activity.vcd"
+    log = folder / "activity_sim.log"
+    run(["vvp", "-n", program], log, TOOL_MINUTES, cwd=folder)
+    if "activity_dump: window closed" not in log.read_text():
+        fail(f"the gate-level run ended before its activity window closed; see {log}")
+    return folder / "activity.vcd", log
 
 
 def corner_reports(variables, vcd, reports, folder):
     shutil.rmtree(reports, ignore_errors=True)
     reports.mkdir()
-    env = os.environ | {name: variables[name] for name in ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR")}
+    env = os.environ | {name: variables[name]
+                        for name in ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "TYP_LIB_FILES", "RESULTS_DIR")}
     env |= {"CORNER_REPORT_DIR": str(reports), "CONTROLLER_SDC": str(CONTROLLER_SDC), "ACTIVITY_VCD": str(vcd)}
     log = folder / "corner_report.log"
     run([variables["OPENROAD_EXE"], "-no_init", "-no_splash", "-threads", NUM_CORES, "-exit", CORNER_REPORT],
@@ -223,7 +251,7 @@ def corner_reports(variables, vcd, reports, folder):
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(variables, reports):
+def figures(variables, reports, activity_log):
     """Every figure of the bench, or ReportError if any report is missing or unreadable."""
     logs, flow_reports, results = (Path(variables[name]) for name in ("LOG_DIR", "REPORTS_DIR", "RESULTS_DIR"))
     corners = variables["CORNERS"].split()
@@ -253,6 +281,13 @@ def figures(variables, reports):
     for corner in corners:
         found[f"power_{corner}_uw"] = total_power(reports / f"power_{corner}.rpt") * 1e6
     found["power_uw"] = max(found[f"power_{corner}_uw"] for corner in corners)
+
+    # ---- Energy a conversion and leakage, typical Liberty
+    window_ns, conversions = activity_window(activity_log)
+    dynamic, leakage, total = power_parts(reports / "power_typ.rpt")
+    found["power_typ_uw"] = total * 1e6
+    found["energy_typ_pj"] = dynamic * window_ns * 1e-9 / conversions * 1e12
+    found["leakage_typ_nw"] = leakage * 1e9
     return found
 
 
@@ -271,14 +306,14 @@ def main():
 
     variables = flow_variables(flow_home, work, folder)
     wall, cpu = run_flow(flow_home, work, folder)
-    vcd = gate_activity(Path(variables["RESULTS_DIR"]), Path(variables["PLATFORM_DIR"]), folder)
+    vcd, activity_log = gate_activity(Path(variables["RESULTS_DIR"]), Path(variables["PLATFORM_DIR"]), folder)
     reports = folder / "corners"
     log = corner_reports(variables, vcd, reports, folder)
 
     try:
         if warnings := timer_warnings(log):
             raise ReportError(f"the timer warned while reading the constraints: {warnings[0]}; see {log}")
-        found = figures(variables, reports)
+        found = figures(variables, reports, activity_log)
     except ReportError as error:
         fail(str(error))
 
@@ -290,8 +325,10 @@ def main():
     print(f"core_area_um2 = {found['core_area_um2']:.1f}")
     for part in ("core_width", "core_height", "die_width", "die_height"):
         print(f"{part}_um = {found[f'{part}_um']:.2f}")
-    for name in ("power_slow_uw", "power_fast_uw", "power_uw"):
+    for name in ("power_slow_uw", "power_fast_uw", "power_uw", "power_typ_uw"):
         print(f"{name} = {found[name]:.3f}")
+    print(f"energy_typ_pj = {found['energy_typ_pj']:.2f}")
+    print(f"leakage_typ_nw = {found['leakage_typ_nw']:.2f}")
     print(f"flow_wall_s = {wall:.1f}")
     print(f"flow_cpu_s = {cpu:.1f}")
 

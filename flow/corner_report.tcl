@@ -5,8 +5,10 @@
 set reports $::env(CORNER_REPORT_DIR)
 
 # ---- Design
-define_corners {*}$::env(CORNERS)
-foreach corner $::env(CORNERS) {
+# The typical corner is for power only; timing is judged at slow and fast.
+set power_corners [concat $::env(CORNERS) typ]
+define_corners {*}$power_corners
+foreach corner $power_corners {
     foreach library $::env([string toupper $corner]_LIB_FILES) {
         read_liberty -corner $corner $library
     }
@@ -34,5 +36,7 @@ foreach corner $::env(CORNERS) {
         > $reports/setup_$corner.rpt
     report_checks -path_delay min -scenes $corner -group_path_count 1 -format end -digits 3 \
         > $reports/hold_$corner.rpt
+}
+foreach corner $power_corners {
     report_power -corner $corner > $reports/power_$corner.rpt
 }

@@ -43,6 +43,13 @@ set_load 0.005 [get_ports comp_clk]
 set_input_delay -clock clk -clock_fall -max 100.0 [get_ports comp]
 set_input_delay -clock clk -clock_fall -min 0.0   [get_ports comp]
 
+# ---- Chip inputs
+# start and tri_level come from the chip's logic, launched on the rising edge
+# and settled within a fifth of the period, as the status outputs are taken.
+set chip_inputs [get_ports {tri_level start}]
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $chip_inputs
+set_input_delay -clock clk -min 0.0 $chip_inputs
+
 # ---- Reset
 # rst_n is asynchronous. Its release is bounded to a tenth of the period and
 # its removal check is dropped, because no clock launches it.
