@@ -170,6 +170,13 @@ def floorplan(report):
     return boxes["die"], boxes["core"]
 
 
+def conversion_energy(power_report, activity_log):
+    """Dynamic energy a conversion in pJ over the activity window, and leakage in nW."""
+    window_ns, conversions = activity_window(activity_log)
+    dynamic, leakage, _ = power_parts(power_report)
+    return dynamic * window_ns * 1e-9 / conversions * 1e12, leakage * 1e9
+
+
 # ----------------------------------------------------------------------------
 # Tools
 # ----------------------------------------------------------------------------
@@ -283,11 +290,8 @@ def figures(variables, reports, activity_log):
     found["power_uw"] = max(found[f"power_{corner}_uw"] for corner in corners)
 
     # ---- Energy a conversion and leakage, typical Liberty
-    window_ns, conversions = activity_window(activity_log)
-    dynamic, leakage, total = power_parts(reports / "power_typ.rpt")
-    found["power_typ_uw"] = total * 1e6
-    found["energy_typ_pj"] = dynamic * window_ns * 1e-9 / conversions * 1e12
-    found["leakage_typ_nw"] = leakage * 1e9
+    found["power_typ_uw"] = total_power(reports / "power_typ.rpt") * 1e6
+    found["energy_typ_pj"], found["leakage_typ_nw"] = conversion_energy(reports / "power_typ.rpt", activity_log)
     return found
 
 

@@ -100,27 +100,36 @@ module kabsar_ctrl (
     // decision, because mid may rise only while ref_en is low.
     wire [4:0] trial_first = tri_mode ? TRI_SIGN + 5'd1 : HOLD + 5'd1;
 
-    // ---- Registers
+    // ---- Clock gates
+    // Registers that hold for most cycles take their clock through the kit's
+    // integrated clock gate, which passes an edge only when its enable was
+    // high before it. The enables below cover every edge at which the
+    // ungated registers would change.
+    wire hold_enable = !converting;
+    wire data_enable = converting && cycle == CONV_LAST;
+    wire dac_enable  = converting && cycle >= HOLD;
+    wire mid_enable  = converting_next && (cycle_next <= 5'd1 || (tri_mode && cycle_next >= TRI_SIGN));
+
+    logic hold_clk, data_clk, dac_clk, mid_clk;
+
+    kabsar_clock_gate hold_gate (.clk, .enable (hold_enable), .gated (hold_clk));
+    kabsar_clock_gate data_gate (.clk, .enable (data_enable), .gated (data_clk));
+    kabsar_clock_gate dac_gate  (.clk, .enable (dac_enable),  .gated (dac_clk));
+    kabsar_clock_gate mid_gate  (.clk, .enable (mid_enable),  .gated (mid_clk));
+
+    // ---- Sequence and switch registers
     // Every switch control is a flop decoded from the next state, so no
     // decoder glitch reaches a switch gate in the core.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode           <= IDLE;
-            cycle          <= 5'd0;
-            samp_top       <= 1'b0;
-            samp_in        <= 1'b0;
-            ref_en         <= 1'b0;
-            fire           <= 1'b0;
-            sampling       <= 1'b0;
-            dac            <= MID_SCALE;
-            mid            <= 11'd0;
-            trim_p         <= 5'd0;
-            trim_n         <= 5'd0;
-            first_decision <= 1'b0;
-            tri_mode       <= 1'b0;
-            cal_done       <= 1'b0;
-            data           <= 10'd0;
-            valid          <= 1'b0;
+            mode     <= IDLE;
+            cycle    <= 5'd0;
+            samp_top <= 1'b0;
+            samp_in  <= 1'b0;
+            ref_en   <= 1'b0;
+            fire     <= 1'b0;
+            sampling <= 1'b0;
+            valid    <= 1'b0;
         end else begin
             mode  <= mode_next;
             cycle <= cycle_next;
@@ -133,18 +142,34 @@ module kabsar_ctrl (
             // are off.
             samp_top <= calibrating_next || (converting_next && cycle_next <= TRACK_END);
             samp_in  <= converting_next && cycle_next != 5'd0 && cycle_next <= SAMPLE;
-            mid      <= mid_next;
             ref_en   <= calibrating_next || (converting_next && cycle_next >= trial_first);
             fire     <= (calibrating_next && cycle_next >= CAL_SIGN)
                         || (converting_next && cycle_next > HOLD);
             sampling <= converting_next && cycle_next >= HOLD;
             valid    <= converting && cycle == CONV_LAST;
+        end
+    end
 
-            // mode, read once after each reset
+    always_ff @(posedge mid_clk or negedge rst_n)
+        if (!rst_n)
+            mid <= 11'd0;
+        else
+            mid <= mid_next;
+
+    // ---- Mode and offset search
+    // The mode is read once after each reset. The search takes the sign at
+    // s = 0, then five magnitude bits.
+    always_ff @(posedge hold_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tri_mode       <= 1'b0;
+            first_decision <= 1'b0;
+            trim_p         <= 5'd0;
+            trim_n         <= 5'd0;
+            cal_done       <= 1'b0;
+        end else begin
             if (mode == IDLE)
                 tri_mode <= tri_level;
 
-            // offset search: sign at s = 0, then five magnitude bits
             if (calibrating && cycle == CAL_SIGN) begin
                 first_decision <= comp;
                 if (comp)
@@ -159,18 +184,25 @@ module kabsar_ctrl (
             end
             if (calibrating && cycle == CAL_LAST)
                 cal_done <= 1'b1;
-
-            // successive approximation, bit 9 tried first
-            if (calibrating_next)
-                dac <= MID_SCALE;
-            else if (converting && cycle == HOLD)
-                dac <= MID_SCALE;
-            else if (converting && cycle > HOLD)
-                dac <= (comp ? dac : dac & ~dac_mask) | (dac_mask >> 1);
-            if (converting && cycle == CONV_LAST)
-                data <= {dac[9:1], comp};
         end
     end
+
+    // ---- Successive approximation
+    // Bit 9 is tried first. The reset value is the mid-scale code that
+    // calibration needs, so the register is clocked only from k = 9 on.
+    always_ff @(posedge dac_clk or negedge rst_n)
+        if (!rst_n)
+            dac <= MID_SCALE;
+        else if (cycle == HOLD)
+            dac <= MID_SCALE;
+        else
+            dac <= (comp ? dac : dac & ~dac_mask) | (dac_mask >> 1);
+
+    always_ff @(posedge data_clk or negedge rst_n)
+        if (!rst_n)
+            data <= 10'd0;
+        else
+            data <= {dac[9:1], comp};
 
     // ---- Comparator clock
     // fire changes just after the rising edge, when ~clk is already low, so
@@ -178,5 +210,32 @@ module kabsar_ctrl (
     // comp_clk therefore rises with the falling edge and falls with the next
     // rising edge, while the comparator's SR latch holds comp for sampling.
     assign comp_clk = fire & ~clk;
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// kabsar_clock_gate: latch-based clock gate
+// ----------------------------------------------------------------------------
+// Synthesis takes the kit's integrated clock gate with its scan enable tied
+// low. Simulation of the RTL takes the same function: a latch open while clk
+// is low, and an AND.
+module kabsar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sg13g2_slgcp_1 latch_and (.GCLK (gated), .GATE (enable), .SCE (1'b0), .CLK (clk));
+`else
+    logic open;
+
+    always_latch
+        if (!clk)
+            open <= enable;
+
+    assign gated = clk & open;
+`endif
 
 endmodule

@@ -40,6 +40,24 @@ def test_power_total():
     assert logic_flow.total_power(REPORTS / "power.rpt") == pytest.approx(3.54e-6)
 
 
+def test_power_parts():
+    dynamic, leakage, total = logic_flow.power_parts(REPORTS / "power.rpt")
+    assert dynamic == pytest.approx(3.29e-6)
+    assert leakage == pytest.approx(2.50e-7)
+    assert total == pytest.approx(3.54e-6)
+
+
+def test_activity_window():
+    assert logic_flow.activity_window(REPORTS / "activity_sim.log") == (100000.0, 5)
+
+
+def test_conversion_energy():
+    # 3.29 uW of dynamic power over 100 us holding five conversions
+    energy, leakage = logic_flow.conversion_energy(REPORTS / "power.rpt", REPORTS / "activity_sim.log")
+    assert energy == pytest.approx(65.8)
+    assert leakage == pytest.approx(250.0)
+
+
 def test_route_violations():
     assert logic_flow.route_violations(REPORTS / "route.json", REPORTS / "route_drc.rpt") == 2
 
@@ -64,6 +82,8 @@ def test_floorplan():
 @pytest.mark.parametrize("read", [
     lambda folder: logic_flow.worst_slack(folder / "setup_slow.rpt", "setup"),
     lambda folder: logic_flow.total_power(folder / "power_fast.rpt"),
+    lambda folder: logic_flow.power_parts(folder / "power_typ.rpt"),
+    lambda folder: logic_flow.activity_window(folder / "activity_missing.log"),
     lambda folder: logic_flow.annotation(folder / "activity_missing.rpt"),
     lambda folder: logic_flow.floorplan(folder / "floorplan_missing.rpt"),
     lambda folder: logic_flow.route_violations(folder / "route.json", folder / "5_route_drc.rpt"),
@@ -148,3 +168,31 @@ def test_constraint_warning_found(reports):
     log = reports / "corner_report.log"
     log.write_text(log.read_text() + "[WARNING STA-0138] clock arg 'clock' clock not found.\n")
     assert logic_flow.timer_warnings(log) == ["STA-0138 clock arg 'clock' clock not found."]
+
+
+def test_negative_power_part_raises(reports):
+    garble(reports / "power.rpt", "Total                  2.65e-06   6.40e-07   2.50e-07",
+           "Total                  2.65e-06   6.40e-07  -2.50e-07")
+    with pytest.raises(logic_flow.ReportError):
+        logic_flow.power_parts(reports / "power.rpt")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("start high throughout", "start fell"),
+    ("5 conversions", "4 conversions"),
+    ("5 conversions", "0 conversions"),
+    ("100000 ns", "100500 ns"),
+    ("100000 ns", "1e5x ns"),
+    ("window closed after", "window shut after"),
+])
+def test_activity_window_garbled_raises(reports, old, new):
+    garble(reports / "activity_sim.log", old, new)
+    with pytest.raises(logic_flow.ReportError):
+        logic_flow.activity_window(reports / "activity_sim.log")
+
+
+def test_activity_window_twice_raises(reports):
+    log = reports / "activity_sim.log"
+    log.write_text(log.read_text() * 2)
+    with pytest.raises(logic_flow.ReportError):
+        logic_flow.activity_window(log)

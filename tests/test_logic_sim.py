@@ -49,3 +49,14 @@ def test_params_are_complete(tmp_path):
     assert len(names) == len(set(names)) == 43
     with pytest.raises(logic_sim.LogicSimError):
         logic_sim.write_params(path, {"vos_raw": 0.0})
+
+
+def test_cases_cover_both_modes_and_start_patterns():
+    cases = {name: plusargs for name, _, plusargs in logic_sim.bench_cases()}
+    assert len(cases) == len(logic_sim.bench_cases())
+    for mode in ("", "tri_"):
+        assert ("+tri" in cases[f"{mode}ideal"]) == (mode == "tri_")
+        assert "+exact" in cases[f"{mode}ideal_pulsed"] and "+pulsed" in cases[f"{mode}ideal_pulsed"]
+        assert {"+wait_reset", "+pulsed"} <= set(cases[f"{mode}wait_reset"])
+        assert "+reset_sweep" in cases[f"{mode}sweep+13.50"]
+    assert sum("+tri" in plusargs for plusargs in cases.values()) == len(cases) // 2
