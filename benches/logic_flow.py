@@ -170,6 +170,11 @@ def floorplan(report):
     return boxes["die"], boxes["core"]
 
 
+def testbench_failures(log):
+    """Failed checks that the controller's testbench printed in the gate-level run."""
+    return len(re.findall(r"(?m)^FAIL ", read_text(log)))
+
+
 def conversion_energy(power_report, activity_log):
     """Dynamic energy a conversion in pJ over the activity window, and leakage in nW."""
     window_ns, conversions = activity_window(activity_log)
@@ -228,7 +233,8 @@ def run_flow(flow_home, work, folder):
 # Power is taken at the switching of a zero-delay run of the routed netlist in
 # the controller's own testbench, over five free-running conversions, so every
 # pin toggles as it does at 50 kS/s and no input activity is assumed. Glitches
-# are not counted.
+# are not counted. The testbench checks the routed netlist, clock gates
+# included, up to the end of the window, and any failed check stops the bench.
 def gate_activity(results, platform, folder):
     """A VCD of the routed netlist converting in the controller's own testbench."""
     program = folder / "activity.vvp"
@@ -239,6 +245,8 @@ def gate_activity(results, platform, folder):
     run(["vvp", "-n", program], log, TOOL_MINUTES, cwd=folder)
     if "activity_dump: window closed" not in log.read_text():
         fail(f"the gate-level run ended before its activity window closed; see {log}")
+    if failed := testbench_failures(log):
+        fail(f"the routed netlist failed {failed} checks of the controller's testbench; see {log}")
     return folder / "activity.vcd", log
 
 

@@ -196,3 +196,10 @@ def test_activity_window_twice_raises(reports):
     log.write_text(log.read_text() * 2)
     with pytest.raises(logic_flow.ReportError):
         logic_flow.activity_window(log)
+
+
+def test_testbench_failures_counted(reports):
+    log = reports / "activity_sim.log"
+    assert logic_flow.testbench_failures(log) == 0
+    log.write_text("FAIL at 1500 ns: cycle 0 high half: calibration switch state\n" * 2 + log.read_text())
+    assert logic_flow.testbench_failures(log) == 2
