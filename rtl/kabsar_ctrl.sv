@@ -86,7 +86,7 @@ module kabsar_ctrl (
     // ---- Bottom plates on vcm
     // The park of k = 0 in both modes. In tri-level mode every plate is on vcm
     // for the sign decision (k = 10), then bit 19 - k leaves vcm after its
-    // decision; bit 0 and the dummy stay.
+    // decision. Bit 0 and the dummy stay.
     logic [10:0] mid_next;
     always_comb begin
         mid_next = 11'd0;
@@ -214,9 +214,9 @@ module kabsar_ctrl (
 endmodule
 
 
-// ----------------------------------------------------------------------------
-// kabsar_clock_gate: latch-based clock gate
-// ----------------------------------------------------------------------------
+// ============================================================================
+// Clock gate
+// ============================================================================
 // Synthesis takes the kit's integrated clock gate with its scan enable tied
 // low. Simulation of the RTL takes the same function: a latch open while clk
 // is low, and an AND.
