@@ -83,7 +83,7 @@ $(MODEL_VVP): model/kabsar_model_tb.sv model/kabsar_model.sv rtl/kabsar_ctrl.sv
 	$(IVERILOG) $(IVFLAGS) -s kabsar_model_tb -o $@ $^
 
 # ---- Benches at one corner (CORNER=typ|slow|fast)
-BENCHES := adc_dc adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak \
+BENCHES := adc_dc adc_tri adc_rate adc_psrr adc_reset comp_cal comp_drift comp_noise comp_speed dac_settle topsw_leak \
            model_sndr logic_tb logic_reset logic_flow
 
 .PHONY: $(BENCHES)
@@ -141,8 +141,18 @@ test: pytest rtl-test signoff
 pytest: $(PYREADY)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed
+# once all have finished.
 signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
+	@mkdir -p build/verdicts && rm -f build/verdicts/*
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config >build/verdicts/$$name.log 2>&1; echo $$? >build/verdicts/$$name.rc; } & \
+	done; wait
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    cat build/verdicts/$$name.log; \
+	    [ "$$(cat build/verdicts/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff: $$config did not pass"; status=1; }; \
+	done; exit $$status

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * adc_fixture.spice: references, clock, macro and logic of every whole-circuit bench
 * ----------------------------------------------------------------------------
-* The including deck supplies vdd, rst_src and the inputs vinp_src and vinn_src.
+* The including deck supplies vdd, the clock clk_src, rst_src, the mode pins tri_src and
+* start_src, and the inputs vinp_src and vinn_src.
 
 .include ../spice/kabsar_core.spice
 .include kabsar_logic.spice
@@ -13,13 +14,15 @@ vvcm  vcm_src  0 {vcm}
 rref  vref_src vref 100
 rcm   vcm_src  vcm  100
 
-* ---- Clock and reset
-* Rising edges at 0.5 us + n us.
-vclk  clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk  clk_src clk   100
-rrst  rst_src rst_n 100
-cclk  clk   0 5f
-crst  rst_n 0 5f
+* ---- Clock, reset and mode pins
+rclk   clk_src   clk   100
+rrst   rst_src   rst_n 100
+rtri   tri_src   tri   100
+rstart start_src start 100
+cclk   clk   0 5f
+crst   rst_n 0 5f
+ctri   tri   0 5f
+cstart start 0 5f
 
 * ---- Integration
 * Trapezoidal integration with no step guard. Gear with long steps damped the latch's
@@ -37,7 +40,7 @@ rinn  vinn_src vinn 1k
 xcore vinp vinn vref vcm samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + comp_clk trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0 q vdd 0 kabsar_core
-xlogic clk rst_n q samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk
+xlogic clk rst_n q tri start samp_top samp_in ref_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 comp_clk
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done sampling kabsar_logic

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 from kabsar import deckrun  # noqa: E402
-from kabsar.conversion import (ConversionError, average_power, conversions, crossings, decisions,  # noqa: E402
+from kabsar.conversion import (ConversionError, average_power, clock_stop, conversions, crossings, decisions,  # noqa: E402
                                ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import read  # noqa: E402
 from kabsar.simcost import cpu_seconds, evaluations_per_us, mos_count, newton_per_us, statistics  # noqa: E402
@@ -65,11 +65,11 @@ def calibrations(plot, vdd):
     return [(instant, trim_code(plot, instant + 0.5 * PERIOD, vdd)) for instant in done]
 
 
-# ---- adc_dc: eight DC inputs, error and power
-def dc():
-    plot, vdd, vref = run("adc_dc")
+# ---- adc_dc and adc_tri: eight DC inputs, error and power
+def dc(bench="adc_dc", tri=False):
+    plot, vdd, vref = run(bench)
     found = conversions(plot, vdd, vref)
-    expect(found, 8, "adc_dc")
+    expect(found, 8, bench)
     for index, (_, _, code) in enumerate(found):
         print(f"code_{index} = {code}")
     print(f"max_err_lsb = {worst_error(found, vref)}")
@@ -83,10 +83,10 @@ def dc():
     lowest, highest = plate_extremes(plot, vdd)
     print(f"top_min_v = {lowest:.4f}")
     print(f"top_max_v = {highest:.4f}")
-    agreement(plot, found, code, vdd, vref)
+    agreement(plot, found, code, vdd, vref, bench, tri)
 
 
-def agreement(plot, found, trim, vdd, vref):
+def agreement(plot, found, trim, vdd, vref, bench, tri):
     """The model, characterised at this corner and sample, converts the same eight inputs.
 
     The transient has no device noise, so the model runs without comparator
@@ -99,10 +99,11 @@ def agreement(plot, found, trim, vdd, vref):
     try:
         header = run_header(folder)
         params = characterise(folder, header, os.environ["SIGNOFF_NETLIST"], vdd, vcm, temp_c, with_noise=False)
-        codes, model_trim = convert(folder, params, 1, inputs, vref, vcm)
-        _, _, residues = convert(folder, params, 1, inputs, vref, vcm, name="model_follow", follow=circuit)
+        codes, model_trim = convert(folder, params, 1, inputs, vref, vcm, tri=tri)
+        _, _, residues = convert(folder, params, 1, inputs, vref, vcm, name="model_follow", follow=circuit,
+                                 tri=tri)
     except CharacterisationError as error:
-        sys.exit(f"adc_dc: {error}")
+        sys.exit(f"{bench}: {error}")
     for index, code in enumerate(codes):
         print(f"model_code_{index} = {code}")
     print(f"model_trim_code = {model_trim}")
@@ -113,11 +114,11 @@ def agreement(plot, found, trim, vdd, vref):
     lsb = 2 * vref / 2 ** BITS
     trials = [(ns * 1e-9, volts) for ns, volts in residues if ns * 1e-9 > found[0][0]]
     if len(trials) != TRIALS * len(found):
-        sys.exit(f"adc_dc: the model made {len(trials)} trials after the first sample, {TRIALS * len(found)} expected")
+        sys.exit(f"{bench}: the model made {len(trials)} trials after the first sample, {TRIALS * len(found)} expected")
     try:
         gaps = residue_gaps(plot, trials)
     except ConversionError as error:
-        sys.exit(f"adc_dc: {error}")
+        sys.exit(f"{bench}: {error}")
     worst = int(np.argmax(gaps))
     print(f"residue_diff_mv = {gaps[worst] * 1e3:.4f}")
     print(f"residue_diff_lsb = {gaps[worst] / lsb:.4f}")
@@ -130,6 +131,39 @@ def agreement(plot, found, trim, vdd, vref):
     outer = max(abs(params["leak_i0"]), abs(params[f"leak_i{len(LEAK_DV) - 1}"]))
     print(f"leak_outer_na = {outer * 1e9:.4f}")
     print(f"droop_lsb = {outer * TRIALS * PERIOD / total / lsb:.4f}")
+
+
+# ---- adc_rate: two conversions around a wait with the clock stopped
+def rate():
+    plot, vdd, vref = run("adc_rate")
+    found = conversions(plot, vdd, vref)
+    expect(found, 2, "adc_rate")
+    for index, (_, _, code) in enumerate(found):
+        print(f"code_{index} = {code}")
+    print(f"max_err_lsb = {worst_error(found, vref)}")
+
+    # Energy of conversion 0, from its park to the park of the next, and the
+    # power of the core in the wait, from 10 us after the clock stops to 1 us
+    # before it restarts.
+    supplies = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
+    start, _ = calibrations(plot, vdd)[0]
+    energy = average_power(plot, supplies, start, start + 20 * PERIOD) * 20 * PERIOD
+    try:
+        stopped, restarted = clock_stop(plot, vdd)
+    except ConversionError as error:
+        sys.exit(f"adc_rate: {error}")
+    if restarted - stopped < 50 * PERIOD:
+        sys.exit(f"adc_rate: the clock never stopped (longest gap {(restarted - stopped) * 1e6:.2f} us)")
+    waited = (stopped + 10 * PERIOD, restarted - PERIOD)
+    static = average_power(plot, supplies, *waited)
+    print(f"clock_gap_us = {(restarted - stopped) * 1e6:.3f}")
+    print(f"e_conv_pj = {energy * 1e12:.3f}")
+    print(f"p_wait_nw = {static * 1e9:.3f}")
+    # A source that draws a few pW back reads -0.000 at this resolution, so each
+    # part is rounded before it is printed.
+    for name, supply in zip(("vdd", "vref", "vcm"), supplies):
+        print(f"p_wait_{name}_nw = {round(average_power(plot, [supply], *waited) * 1e9, 3) + 0.0:.3f}")
+    print(f"p_1ks_nw = {(energy * 1e3 + static) * 1e9:.3f}")
 
 
 # ---- adc_reset: code after a reset in mid-conversion, and a conversion after it
@@ -190,4 +224,5 @@ def psrr():
 
 
 if __name__ == "__main__":
-    {"dc": dc, "reset": reset, "psrr": psrr}[sys.argv[1]]()
+    {"dc": dc, "tri": lambda: dc("adc_tri", tri=True), "rate": rate, "reset": reset,
+     "psrr": psrr}[sys.argv[1]]()

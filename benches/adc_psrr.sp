@@ -19,6 +19,12 @@ Kabsar whole circuit: code movement under a square wave on vdd
 * Reset at 157.1 us restarts the calibration under the wave at the phase of conversion 5
 * (from 157.5 us), and one more conversion follows it.
 
+* ---- Clock and mode
+* Rising edges at 0.5 us + n us, conventional switching, start tied high
+vclk   clk_src   0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+vtri   tri_src   0 0
+vstart start_src 0 {vdd}
+
 * ---- Supply
 * 30 mVpp about vdd with 2 ns edges: a step of -15 mV from 36.5 us and 30 mV pulses of
 * 500 ns, one source a segment. The control section sets each segment's delay once the

@@ -9,6 +9,12 @@ Kabsar whole circuit: reset in mid-conversion, calibrate again, convert
 .param lsb={2*vref/1024}
 .param vd={1013.5*lsb-vref}
 
+* ---- Clock and mode
+* Rising edges at 0.5 us + n us, conventional switching, start tied high
+vclk   clk_src   0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+vtri   tri_src   0 0
+vstart start_src 0 {vdd}
+
 * ---- Supply and reset
 * The first calibration runs from 2.5 us and the conversion of +0.98 V from
 * 16.5 us. Reset is asserted at 28.6 us, in the high half of k = 12, with the

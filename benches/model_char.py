@@ -392,8 +392,10 @@ def write_params(path, params, seed):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def convert(folder, params, seed, inputs, vref, vcm, name="model", follow=None):
+def convert(folder, params, seed, inputs, vref, vcm, name="model", follow=None, tri=False):
     """Codes and trim codes of the controller RTL and the model converting the inputs, one a conversion.
+
+    tri selects the controller's tri-level switching.
 
     With follow, a list of codes, the conversions take those codes' decisions in
     place of the model's comparator, and the differential top-plate voltage
@@ -414,6 +416,8 @@ def convert(folder, params, seed, inputs, vref, vcm, name="model", follow=None):
     if follow is not None:
         (folder / f"{name}.follow").write_text("".join(f"{int(code)}\n" for code in follow))
         extra = [f"+follow={name}.follow", f"+residues={name}.residues"]
+    if tri:
+        extra.append("+tri")
     done = subprocess.run(["vvp", "-N", str(vvp), f"+model_params={name}.params", f"+inputs={name}.inputs",
                            f"+codes={name}.codes", f"+vref={vref:g}", f"+vcm={vcm:g}"] + extra, cwd=folder,
                           capture_output=True, text=True, timeout=600)

@@ -43,18 +43,21 @@ def main():
     except CharacterisationError as error:
         sys.exit(f"model_sndr: {error}")
 
-    # ---- Sine on the model
+    # ---- Sine on the model, in both modes with the same noise draws
     amplitude = vref * 10 ** (LEVEL_DBFS / 20)
     index = np.arange(SAMPLES)
     inputs = amplitude * np.sin(2 * np.pi * CYCLES * index / SAMPLES + PHASE)
     try:
         codes, trim = convert(folder, params, NOISE_SEED_BASE + seed, inputs, vref, vcm)
+        codes_tri, trim_tri = convert(folder, params, NOISE_SEED_BASE + seed, inputs, vref, vcm, name="model_tri",
+                                      tri=True)
     except CharacterisationError as error:
         sys.exit(f"model_sndr: {error}")
 
     # ---- Figures
     try:
         figures = analyse(np.array(codes), CYCLES)
+        figures_tri = analyse(np.array(codes_tri), CYCLES)
     except SpectrumError as error:
         sys.exit(f"model_sndr: {error}")
     # the MSB against the array's mean unit, so bit 0's own draw does not enter
@@ -74,6 +77,12 @@ def main():
     print(f"sndr_db = {figures.sndr_db:.3f}")
     print(f"sfdr_db = {figures.sfdr_db:.3f}")
     print(f"enob = {figures.enob:.3f}")
+    print(f"trim_code_tri = {trim_tri}")
+    print(f"code_min_tri = {min(codes_tri)}")
+    print(f"code_max_tri = {max(codes_tri)}")
+    print(f"sndr_tri_db = {figures_tri.sndr_db:.3f}")
+    print(f"sfdr_tri_db = {figures_tri.sfdr_db:.3f}")
+    print(f"enob_tri = {figures_tri.enob:.3f}")
 
 
 if __name__ == "__main__":

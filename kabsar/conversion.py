@@ -115,6 +115,15 @@ def residue_gaps(plot, trials, plates=("v(xcore.topp)", "v(xcore.topn)")):
     return [abs(volts - float(np.interp(instant, time, difference))) for instant, volts in trials]
 
 
+def clock_stop(plot, vdd, clock="v(clk)"):
+    """The rising clock edges on either side of the longest stretch without one."""
+    edges = crossings(plot[plot.scale], plot[clock], vdd / 2)
+    if edges.size < 2:
+        raise ConversionError(f"{clock} has {edges.size} rising edges, too few for a stop")
+    longest = int(np.argmax(np.diff(edges)))
+    return float(edges[longest]), float(edges[longest + 1])
+
+
 # ---- Power
 def average_power(plot, supplies, start, stop):
     """Mean power delivered into the macro's pins between start and stop.

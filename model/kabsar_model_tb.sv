@@ -18,6 +18,13 @@ module kabsar_model_tb;
     end
     initial #2200 rst_n = 1'b1;
 
+    // ---- Mode
+    // +tri selects tri-level switching; start is tied high, so a conversion
+    // runs every 20 cycles.
+    logic tri_level = 1'b0;
+    logic start = 1'b1;
+    initial if ($test$plusargs("tri")) tri_level = 1'b1;
+
     // ---- Core
     real        vinp, vinn, vref, vcm;
     logic       samp_top, samp_in, ref_en, comp_clk, comp, decision;
@@ -27,7 +34,7 @@ module kabsar_model_tb;
     logic       valid, cal_done, sampling;
 
     kabsar_ctrl ctrl (
-        .clk, .rst_n, .comp, .samp_top, .samp_in, .ref_en, .dac, .mid, .comp_clk,
+        .clk, .rst_n, .comp, .tri_level, .start, .samp_top, .samp_in, .ref_en, .dac, .mid, .comp_clk,
         .trim_p, .trim_n, .data, .valid, .cal_done, .sampling
     );
 

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from kabsar.conversion import (ConversionError, average_power, code_centre, conversions, crossings, decisions,
-                               ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
+from kabsar.conversion import (ConversionError, average_power, clock_stop, code_centre, conversions, crossings,
+                               decisions, ideal_code, plate_extremes, residue_gaps, trim_code, worst_error)
 from kabsar.rawfile import Plot
 
 VDD, VREF = 1.2, 1.0
@@ -201,3 +201,26 @@ def test_residue_gaps_refuse_a_trial_outside_the_run():
         residue_gaps(plate_run(), [(50e-6, 0.0)])
     with pytest.raises(ConversionError):
         residue_gaps(plate_run(), [])
+
+
+def clock_plot(rising_edges_us):
+    """A 1.2 V clock of 100 ns high pulses whose rising edges lie at the given instants."""
+    time = np.arange(0, 200e-6, 10e-9)
+    clock = np.zeros_like(time)
+    for edge in rising_edges_us:
+        clock[(time >= edge * 1e-6) & (time < edge * 1e-6 + 100e-9)] = VDD
+    plot = Plot("clock", "Transient Analysis", "time")
+    plot.vectors = {"time": time, "v(clk)": clock}
+    return plot
+
+
+def test_clock_stop_finds_the_longest_gap():
+    edges = [0.5 + n for n in range(47)] + [147.5 + n for n in range(10)]
+    stopped, restarted = clock_stop(clock_plot(edges), VDD)
+    assert stopped == pytest.approx(46.5e-6, abs=20e-9)
+    assert restarted == pytest.approx(147.5e-6, abs=20e-9)
+
+
+def test_clock_stop_needs_two_edges():
+    with pytest.raises(ConversionError):
+        clock_stop(clock_plot([3.5]), VDD)
