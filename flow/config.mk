@@ -12,6 +12,11 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/kabsar_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/kabsar_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# ---- Synthesis
+# At 1 MHz the paths have about 98 ns of slack, so cells are mapped for area,
+# which also lowers the leakage that dominates at reduced rates.
+export ABC_AREA = 1
+
 # ---- Corners
 # Timing repair sees both corners, not only the typical Liberty of synthesis.
 # SLOW_LIB_FILES and FAST_LIB_FILES are the platform's.
@@ -27,6 +32,11 @@ export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 # Liberty's fanout limit of 8 holds on the clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# The 4x buffers that the flow chose for the clock tree and the port buffers held
+# a third of the controller's leakage at the typical corner.
+export CTS_BUF_LIST      = sg13g2_buf_1
+export DONT_BUFFER_PORTS = 1
 
 # ---- Route
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -405,3 +405,29 @@ characterisation decks, and xmu 0.3 with rshunt=1e14 for the searches. The shunt
 10 fA to any node. Each bench prints retried_decks, the first log is kept as NAME.stopped.log,
 and a second stop fails the run. Both decks of the CI failure finished on their retry, and
 tests/test_deckrun.py checks the retry with a stand-in ngspice.
+
+## 37. A mode pin named tri
+
+The plan named the tri-level mode pin tri, which is a net type and so a reserved word of
+Verilog and SystemVerilog, and Icarus rejected the controller with a syntax error. The pin is
+tri_level in the RTL, the d_cosim wrapper and the datasheet.
+
+## 38. Controller energy rose with the tri-level mode
+
+With the tri-level mode the eleven mid flops, which synthesis had merged into one while they
+always held the same value, became eleven, and the tri register was added. The routed
+controller took 105 pJ a conversion at the typical Liberty corner against 81 pJ before. The
+registers that hold (trim, first decision, cal_done, mode, data, dac and mid) are now clocked
+through the kit's integrated clock gates (sg13g2_slgcp_1), which gave 58.7 pJ, with 114 nW of
+leakage against 79 nW before (logic_flow on the controller branch).
+
+## 39. Logic leakage at a reduced rate
+
+At 1 kS/s with the clock stopped between conversions, the controller's leakage outweighs its
+switching: 114 nW of leakage against 58.7 nW of dynamic power, so the macro stood near 200 nW
+against a target of 150 nW. The flow's port buffers and the 4x clock-tree buffers held a third
+of the leakage. Without port buffers and with the clock tree built from 1x buffers, the
+routed controller took 47.6 pJ a conversion and leaked 83 nW, with the slacks still positive
+at slow and fast. Mapping for area in synthesis then gave 45.2 pJ and 82.8 nW (logic_flow with
+signoff sim on each configuration). The 58 flops leak 30 nW of the rest, and the kit's library
+has one threshold voltage and no flop of lower leakage.
