@@ -267,3 +267,47 @@ def test_parasitic_refuses_a_wrong_step():
         parasitic_from_step(10e-12, GAIN_STEP / 2, GAIN_STEP / 2 * 0.97)
     with pytest.raises(CharacterisationError):
         parasitic_from_step(10e-12, GAIN_STEP, -GAIN_STEP * 0.97)
+
+
+# ---- Tri-level switching
+def tri_oracle(params, difference):
+    """Tri-level search on the charge equations: undecided plates, bit 0 and the dummy on vcm."""
+    vinp, vinn = VCM + difference / 2, VCM - difference / 2
+    code = 0
+
+    def top(side, decided):
+        vin = vinp if side == "p" else vinn
+        moved = params[f"cap_{side}d"] * (VCM - vin) + params[f"cap_{side}0"] * (VCM - vin)
+        for k in range(1, BITS):
+            if k in decided:
+                on = (code >> k) & 1
+                level = VREF * on if side == "p" else VREF * (1 - on)
+            else:
+                level = VCM
+            moved += params[f"cap_{side}{k}"] * (level - vin)
+        return VCM + (moved + params[f"injection_{side}"]) / total(params, side)
+
+    decided = set()
+    for bit in range(BITS - 1, -1, -1):
+        if top("n", decided) - top("p", decided) > params["vos_raw"]:
+            code |= 1 << bit
+        decided.add(bit)
+    return code
+
+
+def test_tri_level_ideal_codes_match_conventional(tmp_path):
+    codes = [0, 1, 10, 255, 256, 511, 512, 513, 767, 1013, 1022, 1023]
+    inputs = list(code_centre(codes, VREF))
+    found, trim = convert(tmp_path, ideal(), 1, inputs, VREF, VCM, tri=True)
+    assert found == codes
+    assert trim == 0
+
+
+def test_tri_level_weights(tmp_path):
+    # a short MSB moves the transitions of the two modes differently
+    params = ideal(cap_p9=496 * UNIT, cap_n9=496 * UNIT, cap_p8=250 * UNIT, cap_n8=262 * UNIT)
+    inputs = np.linspace(-0.9, 0.9, 19)
+    found, _ = convert(tmp_path, params, 1, inputs, VREF, VCM, tri=True)
+    assert found == [tri_oracle(params, vd) for vd in inputs]
+    conventional, _ = convert(tmp_path, params, 1, inputs, VREF, VCM)
+    assert found != conventional
