@@ -26,7 +26,13 @@ crst  rst_n 0 5f
 * regeneration while its nodes were balanced and left decisions unresolved; each whole-circuit
 * bench prints unresolved_decisions from the saved latch nodes, so such a decision cannot pass
 * unseen. The low charge tolerance cured time steps too small at fast when the bottom plates
-* switch.
+* switch, and without it a balanced calibration decision at typ fired 19 ns late (nominal
+* part). XSPICE cuts the truncation tolerance of the whole circuit from 7 to 1 because the
+* controller is an A device, and every deck raises it to 3 (xtrtol) beside its tran line.
+* In hand runs of sample 1 on 773969d (comparator extracted) that took 27 to 30% fewer Newton
+* iterations, kept every code and trim code and moved no firing time by more than 0.15 ns. A
+* tolerance of 4 made calibration decisions at slow fire up to 0.35 ns early, and 7 left one
+* at fast 6 ns late.
 .options method=trap chgtol=1e-16
 
 * ---- Inputs

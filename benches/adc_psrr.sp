@@ -52,6 +52,8 @@ save vinp_src vinn_src vdd samp_top samp_in valid cal_done
 * At the stop ngspice prints "Too many iterations without convergence", the
 * message left by the first operating-point attempt that gmin stepping then
 * solved. The run goes on from there.
+* truncation tolerance, as the fixture explains
+set xtrtol=3
 stop when time = 36.45u
 tran 10n 192.6u 0 100n
 

@@ -32,6 +32,8 @@ save vinp_src vinn_src samp_top samp_in valid cal_done xcore.topp xcore.topn
 + xcore.cc xcore.xcomp.xlat_ln xcore.xcomp.xlat_lp
 * Every clock, control and input edge is a breakpoint, so the 100 ns step bound
 * only acts where nothing switches.
+* truncation tolerance, as the fixture explains
+set xtrtol=3
 tran 10n 64.6u 0 100n
 
 * ---- Cost
