@@ -37,6 +37,8 @@ save vinp_src vinn_src vdd vref vcm clk start samp_top samp_in valid cal_done
 + trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + xcore.cc xcore.xcomp.xlat_ln xcore.xcomp.xlat_lp xcore.topp xcore.topn
 + i(vsup) i(vvref) i(vvcm)
+* truncation tolerance, as the fixture explains
+set xtrtol=3
 tran 10n 161u 0 100n
 
 * ---- Cost

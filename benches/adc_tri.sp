@@ -33,6 +33,8 @@ save vinp_src vinn_src vdd vref vcm samp_top samp_in valid cal_done
 + i(vsup) i(vvref) i(vvcm)
 * Every clock, control and input edge is a breakpoint, so the 100 ns step bound
 * only acts where nothing switches.
+* truncation tolerance, as the fixture explains
+set xtrtol=3
 tran 10n 178u 0 100n
 
 * ---- Cost

@@ -42,6 +42,7 @@ vlo lo_l 0 pwl(0 0 9.5u 0 9.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
 vmid mid_l 0 pwl(0 0 15u 0 15.001u {vdd} 16u {vdd} 16.001u 0)
 xbst st_l st_b st vdd 0 kabsar_ctlbuf drive=1
 xbsi si_l si_b si vdd 0 kabsar_ctlbuf drive=2
+xbsn si_b sn_b sn vdd 0 kabsar_ctlbuf drive=4
 xbre re_l re_b re vdd 0 kabsar_ctlbuf drive=2
 xbd9 b9_l bn9 bp9 vdd 0 kabsar_ctlbuf drive=1
 xblo lo_l bnlo bplo vdd 0 kabsar_ctlbuf drive=1
@@ -50,32 +51,32 @@ xbmid mid_l mnb mn vdd 0 kabsar_ctlbuf drive=1
 * ---- P side
 xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld kabsar_dac
 xtop top vcm st vdd 0 kabsar_topsw
-xin9 vin pl9 si vdd 0 kabsar_tgate
-xin8 vin pl8 si vdd 0 kabsar_tgate
-xin7 vin pl7 si vdd 0 kabsar_tgate
-xin6 vin pl6 si vdd 0 kabsar_tgate
-xin5 vin pl5 si vdd 0 kabsar_tgate
-xin4 vin pl4 si vdd 0 kabsar_tgate
-xin3 vin pl3 si vdd 0 kabsar_tgate
-xin2 vin pl2 si vdd 0 kabsar_tgate
-xin1 vin pl1 si vdd 0 kabsar_tgate
-xin0 vin pl0 si vdd 0 kabsar_tgate
-xind vin pld si vdd 0 kabsar_tgate
+xin9 vin pl9 si sn vdd 0 kabsar_tgate
+xin8 vin pl8 si sn vdd 0 kabsar_tgate
+xin7 vin pl7 si sn vdd 0 kabsar_tgate
+xin6 vin pl6 si sn vdd 0 kabsar_tgate
+xin5 vin pl5 si sn vdd 0 kabsar_tgate
+xin4 vin pl4 si sn vdd 0 kabsar_tgate
+xin3 vin pl3 si sn vdd 0 kabsar_tgate
+xin2 vin pl2 si sn vdd 0 kabsar_tgate
+xin1 vin pl1 si sn vdd 0 kabsar_tgate
+xin0 vin pl0 si sn vdd 0 kabsar_tgate
+xind vin pld si sn vdd 0 kabsar_tgate
 
 * ---- N side
 xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
 xtopn topn vcm st vdd 0 kabsar_topsw
-xinn9 vinn pln9 si vdd 0 kabsar_tgate
-xinn8 vinn pln8 si vdd 0 kabsar_tgate
-xinn7 vinn pln7 si vdd 0 kabsar_tgate
-xinn6 vinn pln6 si vdd 0 kabsar_tgate
-xinn5 vinn pln5 si vdd 0 kabsar_tgate
-xinn4 vinn pln4 si vdd 0 kabsar_tgate
-xinn3 vinn pln3 si vdd 0 kabsar_tgate
-xinn2 vinn pln2 si vdd 0 kabsar_tgate
-xinn1 vinn pln1 si vdd 0 kabsar_tgate
-xinn0 vinn pln0 si vdd 0 kabsar_tgate
-xinnd vinn plnd si vdd 0 kabsar_tgate
+xinn9 vinn pln9 si sn vdd 0 kabsar_tgate
+xinn8 vinn pln8 si sn vdd 0 kabsar_tgate
+xinn7 vinn pln7 si sn vdd 0 kabsar_tgate
+xinn6 vinn pln6 si sn vdd 0 kabsar_tgate
+xinn5 vinn pln5 si sn vdd 0 kabsar_tgate
+xinn4 vinn pln4 si sn vdd 0 kabsar_tgate
+xinn3 vinn pln3 si sn vdd 0 kabsar_tgate
+xinn2 vinn pln2 si sn vdd 0 kabsar_tgate
+xinn1 vinn pln1 si sn vdd 0 kabsar_tgate
+xinn0 vinn pln0 si sn vdd 0 kabsar_tgate
+xinnd vinn plnd si sn vdd 0 kabsar_tgate
 
 * ---- Reference and mid-level switches
 * scaled with their plates, as in the core

@@ -244,7 +244,8 @@ def leakage_deck(header, netlist):
     lines += MID_LEVEL + [
              "ven off 0 0",
              "vtz tz 0 0",
-             "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)"] + FIRING + [
+             "vpre pre 0 pwl(0 {vdd} 200n {vdd} 201n 0)",
+             "vpreb preb 0 pwl(0 0 200n 0 201n {vdd})"] + FIRING + [
              "* three comparators firing at once stopped a slow run on a time step too small at vcm",
              ".options chgtol=1e-16"]
     plates = []
@@ -252,7 +253,7 @@ def leakage_deck(header, netlist):
         for sign, name in ((1, f"hi{pair}"), (-1, f"lo{pair}")):
             lines += [f"vp{name} psrc{name} 0 {{vcm + {sign * dv:g}}}",
                       f"xrp{name} psrc{name} p{name} 0 rsil w=1u l=13u",
-                      f"xpre{name} p{name} {name} pre vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u",
+                      f"xpre{name} p{name} {name} pre preb vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u",
                       f"xsw{name} {name} cm off vdd 0 kabsar_topsw",
                       f"xdac{name} {name} {bottoms} kabsar_dac"]
             plates.append((name, sign * dv))

@@ -33,15 +33,16 @@ vsenlo senlo 0 0
 * The precharge sources stay on, so the open bench switches have no voltage
 * across them and add only their junctions, kept small by minimum devices.
 vpre pre 0 pulse(0 {vdd} 0 1n 1n 2u 1)
+vpreb preb 0 pulse({vdd} 0 0 1n 1n 2u 1)
 vphi phisrc 0 {vcm+0.49}
 vplo plosrc 0 {vcm-0.49}
 vpon ponsrc 0 {vcm-0.02}
 xrphi phisrc phi 0 rsil w=1u l=13u
 xrplo plosrc plo 0 rsil w=1u l=13u
 xrpon ponsrc pon 0 rsil w=1u l=13u
-xphi phi tophi pre vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u
-xplo plo toplo pre vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u
-xpon pon topon pre vdd 0 kabsar_tgate
+xphi phi tophi pre preb vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u
+xplo plo toplo pre preb vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u
+xpon pon topon pre preb vdd 0 kabsar_tgate
 
 .options reltol=1e-5 vntol=1e-9 abstol=1e-16 chgtol=1e-18
 

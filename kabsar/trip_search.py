@@ -175,6 +175,7 @@ abridge_code [{" ".join(f"{b}_d" for b in CODE_BITS)} search1_d search0_d cal_do
 set num_threads=1
 set filetype=binary
 save {waves}
+set xtrtol=3
 tran 0.1n {stop_time(count) * 1e9:g}n 0 5n
 
 * ---- Cost

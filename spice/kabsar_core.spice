@@ -17,6 +17,9 @@
 * Each control from the logic enters through its own inverter pair on the analog vdd.
 xbst samp_top st_b st  vdd vss kabsar_ctlbuf drive=1
 xbsi samp_in  si_b si  vdd vss kabsar_ctlbuf drive=2
+* One complement drives the pMOS of all 22 input switches (about 0.4 pF of
+* gate), one stage behind si as a local inverter would be.
+xbsn si_b     sn_b sn  vdd vss kabsar_ctlbuf drive=4
 xbre ref_en   re_b re  vdd vss kabsar_ctlbuf drive=2
 xbcc comp_clk cc_b cc  vdd vss kabsar_ctlbuf drive=4
 xbd9 dac9 bn9 bp9 vdd vss kabsar_ctlbuf drive=1
@@ -54,32 +57,32 @@ xbm0 mid0 mb0 mn0 vdd vss kabsar_ctlbuf drive=1
 * ---- P side
 xdacp topp plp9 plp8 plp7 plp6 plp5 plp4 plp3 plp2 plp1 plp0 plpd kabsar_dac
 xtopp topp vcm st vdd vss kabsar_topsw
-xinp9 vinp plp9 si vdd vss kabsar_tgate
-xinp8 vinp plp8 si vdd vss kabsar_tgate
-xinp7 vinp plp7 si vdd vss kabsar_tgate
-xinp6 vinp plp6 si vdd vss kabsar_tgate
-xinp5 vinp plp5 si vdd vss kabsar_tgate
-xinp4 vinp plp4 si vdd vss kabsar_tgate
-xinp3 vinp plp3 si vdd vss kabsar_tgate
-xinp2 vinp plp2 si vdd vss kabsar_tgate
-xinp1 vinp plp1 si vdd vss kabsar_tgate
-xinp0 vinp plp0 si vdd vss kabsar_tgate
-xinpd vinp plpd si vdd vss kabsar_tgate
+xinp9 vinp plp9 si sn vdd vss kabsar_tgate
+xinp8 vinp plp8 si sn vdd vss kabsar_tgate
+xinp7 vinp plp7 si sn vdd vss kabsar_tgate
+xinp6 vinp plp6 si sn vdd vss kabsar_tgate
+xinp5 vinp plp5 si sn vdd vss kabsar_tgate
+xinp4 vinp plp4 si sn vdd vss kabsar_tgate
+xinp3 vinp plp3 si sn vdd vss kabsar_tgate
+xinp2 vinp plp2 si sn vdd vss kabsar_tgate
+xinp1 vinp plp1 si sn vdd vss kabsar_tgate
+xinp0 vinp plp0 si sn vdd vss kabsar_tgate
+xinpd vinp plpd si sn vdd vss kabsar_tgate
 
 * ---- N side
 xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
 xtopn topn vcm st vdd vss kabsar_topsw
-xinn9 vinn pln9 si vdd vss kabsar_tgate
-xinn8 vinn pln8 si vdd vss kabsar_tgate
-xinn7 vinn pln7 si vdd vss kabsar_tgate
-xinn6 vinn pln6 si vdd vss kabsar_tgate
-xinn5 vinn pln5 si vdd vss kabsar_tgate
-xinn4 vinn pln4 si vdd vss kabsar_tgate
-xinn3 vinn pln3 si vdd vss kabsar_tgate
-xinn2 vinn pln2 si vdd vss kabsar_tgate
-xinn1 vinn pln1 si vdd vss kabsar_tgate
-xinn0 vinn pln0 si vdd vss kabsar_tgate
-xinnd vinn plnd si vdd vss kabsar_tgate
+xinn9 vinn pln9 si sn vdd vss kabsar_tgate
+xinn8 vinn pln8 si sn vdd vss kabsar_tgate
+xinn7 vinn pln7 si sn vdd vss kabsar_tgate
+xinn6 vinn pln6 si sn vdd vss kabsar_tgate
+xinn5 vinn pln5 si sn vdd vss kabsar_tgate
+xinn4 vinn pln4 si sn vdd vss kabsar_tgate
+xinn3 vinn pln3 si sn vdd vss kabsar_tgate
+xinn2 vinn pln2 si sn vdd vss kabsar_tgate
+xinn1 vinn pln1 si sn vdd vss kabsar_tgate
+xinn0 vinn pln0 si sn vdd vss kabsar_tgate
+xinnd vinn plnd si sn vdd vss kabsar_tgate
 
 * ---- Reference and mid-level switches
 * Each bit drives its plates on both sides, P to vref and N to vss when set,

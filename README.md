@@ -26,7 +26,7 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 
 | Cell | File | Contents |
 |---|---|---|
-| kabsar_tgate | spice/kabsar_tgate.spice | CMOS transmission gate, input switch of each bottom plate |
+| kabsar_tgate | spice/kabsar_tgate.spice | CMOS transmission gate, input switch of each bottom plate, its enable complement shared by the bank |
 | kabsar_topsw | spice/kabsar_topsw.spice | top-plate switch to vcm: pMOS with a stack of two short nMOS |
 | kabsar_refsw | spice/kabsar_refsw.spice | interlocked drive of one bit's P and N bottom plates to vref, vss or vcm, switches scaled with the plate |
 | kabsar_refdum | spice/kabsar_refdum.spice | interlocked switches of the dummy plates (P to vss, N to vref, both to vcm) |
@@ -208,8 +208,8 @@ typical corner and its conversion of the same eight inputs. CI runs `bash .ci/ru
 installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
 of each whole-circuit run, signoff/pending and its own wall time, and fails on SIGNOFF FAIL or
 ERROR.
-One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_psrr, adc_reset,
-comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak, model_sndr, logic_tb,
+One bench runs at one corner with `make BENCH CORNER=slow` (adc_dc, adc_tri, adc_rate,
+adc_psrr, adc_reset, comp_cal, comp_drift, comp_noise, comp_speed, dac_settle, topsw_leak, model_sndr, logic_tb,
 logic_reset, logic_flow), and `make topsw-leak` prints the leakage of the open top-plate switch
 at every corner. `make plots` draws the datasheet's curves of the model and the comparator's
 offsets from the folders of the last signoff run (doc/plot_model.py). `make crossings` runs

@@ -11,6 +11,11 @@ exit from reset by two 5-bit banks of switched cap_cmim on the preamplifier outp
 controller sets by a successive-approximation search on the comparator's own decisions. A
 conversion takes 20 cycles of a 1 MHz clock.
 
+Two modes extend the default of conventional switching at 50 kS/s (section 6). With tri_level
+high the DAC uses tri-level (vcm-based) switching, which draws about a quarter of the reference
+energy. The start pin holds each conversion at the end of tracking until the chip's own timer
+asks for it, so the macro runs at any lower rate and its clock may stop between conversions.
+
 Every figure in this datasheet names its source, in one of three kinds:
 
 | Source | Meaning |
@@ -34,6 +39,8 @@ comparator output q) stay inside it.
 | vss | ground | 0 V | |
 | clk | input | CMOS | 1 MHz conversion clock |
 | rst_n | input | CMOS, active low, asynchronous | stops any conversion; calibration starts when it is released |
+| tri_level | input | CMOS, static | 0: conventional switching; 1: tri-level switching. Read at the first rising clock edge after rst_n is released |
+| start | input | CMOS, synchronous to clk | a conversion leaves tracking at the first rising edge in cycle 7 with start high; tie high for 50 kS/s |
 | data[9:0] | output | CMOS | code of the last conversion, straight binary, 512 at 0 V |
 | valid | output | CMOS | high for cycle 0 after each conversion, while data is new |
 | cal_done | output | CMOS | high from the end of the calibration until the next reset |
@@ -126,7 +133,7 @@ comparator fires in the low half of each trial cycle.
 | k | samp_top | samp_in | ref_en | mid[10:0] | comp_clk | Event |
 |---|---|---|---|---|---|---|
 | 0 | 1 | 0 | 0 | all high | low | last bit read, data and valid out; top plates to vcm, every bottom plate parked on vcm |
-| 1 to 7 | 1 | 1 | 0 | low | low | track |
+| 1 to 7 | 1 | 1 | 0 | low | low | track; k = 7 repeats until a rising edge finds start high |
 | 8 | 0 | 1 | 0 | low | low | top plates open: the sampling instant |
 | 9 | 0 | 0 | 0 | low | low | input switches open, sampling rises |
 | 10 to 19 | 0 | 0 | 1 | low | high in the low half | trial of bit 19 - k |
@@ -142,7 +149,85 @@ The ideal transfer is code = clamp(floor((vinp - vinn + vref) 512 / vref), 0, 10
 transition from 511 to 512 lies at 0 V and one LSB is 1.953 mV. A reset at any time opens every
 switch to the state of k = 0, clears the trim code and restarts the calibration.
 
-## 6. Power
+## 6. Modes
+
+### 6.1 Tri-level switching
+
+With tri_level high, tracking and sampling are those of conventional switching. In k = 10 every
+bottom plate goes to vcm, so each top plate stands at 2 vcm - vin and the sign is decided with
+no switching. After decision d(i) the capacitor of 2^i units leaves vcm, to vref on the side
+whose top plate is lower and to vss on the other, so the first step moves 512 units by vref/2 and
+the last moves 2 units before d0. The 1-unit capacitor and the dummy stay on vcm. The trial
+levels are those of conventional switching, so the code is the same ten decisions and the
+transfer function of section 5.2 holds unchanged. vref supplies only the upward moves.
+
+| k | ref_en | mid[10:0] | Event |
+|---|---|---|---|
+| 0 to 9 | as conventional | as conventional | park, track, sample, hold |
+| 10 | 0 | all high | every plate on vcm, sign decided |
+| 11 to 19 | 1 | bits 19 - k and below, and the dummy | bit 20 - k leaves vcm after its decision, then the trial of bit 19 - k |
+
+The mode is read once after each reset, so a change of mode takes a reset and with it a new
+calibration. The vcm switches of each plate are those that park the plates in cycle 0, and
+their interlock lets a plate leave vcm while ref_en is high. mid may rise only while ref_en is
+low, which the controller keeps in k = 10.
+
+### 6.2 On-demand conversion
+
+The controller waits in k = 7, the last cycle of tracking, until a rising clock edge finds start
+high, and that edge starts the sample. start is read only in k = 7, so a level held through a
+conversion does nothing to it, and a pulse high at one rising edge of the wait is enough. While
+the macro waits, the input and top-plate switches stay closed, the comparator is in reset and
+no register changes, so the chip may stop clk at either level and restart it. The edge that
+finds start high opens the top plates, which is the sampling instant, and valid rises 12
+cycles later. Tied high, start gives a conversion every 20 cycles.
+
+### 6.3 Figures of the modes
+
+The modes have rows of the project's own in signoff/kabsar.toml, run as the default is. adc_tri
+is adc_dc with tri_level high (calibration, the eight inputs in alternating sign, two mismatch
+samples a corner, the model beside it). adc_rate converts +0.70 V, waits 100.5 us in tracking
+with the clock stopped, and converts -0.42 V when start rises. model_sndr converts the sine of
+the sndr row in both modes from one characterisation.
+
+| Parameter | Row | Source | Run | typ | slow | fast | Limit |
+|---|---|---|---|---|---|---|---|
+| DC error, tri-level, eight inputs (2 samples) | tri_conv_dc | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 2 LSB |
+| Model against transistors, tri-level (2 samples) | tri_model_agree | model and whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 1 LSB |
+| Model against transistors, top plate before each trial, tri-level (2 samples) | tri_model_residue | model and whole circuit | CI, adc_tri | 0.054 .. 0.068 | 0.050 .. 0.066 | 0.069 .. 0.072 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, tri-level (2 samples) | tri_top_low, tri_top_high | extracted comparator, whole circuit | CI, adc_tri | 0.010 .. 0.985 | -0.012 .. 0.984 | 0.013 .. 0.985 | -0.1 to 1.1 V |
+| Unresolved decisions, tri-level (2 samples) | tri_resolved | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | 0 |
+| Analog power at 50 kS/s, tri-level (2 samples) | tri_power | extracted comparator, whole circuit | CI, adc_tri | 0.427 .. 0.428 | 0.395 .. 0.396 | 1.188 .. 1.202 | ≤ 0.8 uW at typ |
+| vref power at 50 kS/s, tri-level | | extracted comparator, whole circuit | CI, adc_tri | 0.167 | 0.182 | 0.161 | uW |
+| SNDR, tri-level, worst of 10 samples | sndr_tri | model | CI, model_sndr | 60.40 | | | ≥ 56 dB |
+| DC error before and after the wait | rate_conv | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | ≤ 2 LSB |
+| Unresolved decisions, on-demand | rate_resolved | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | 0 |
+| Analog energy of a conversion, conventional | | extracted comparator, whole circuit | CI, adc_rate | 15.0 | 14.8 | 29.6 | pJ |
+| Static power of the waiting core | | extracted comparator, whole circuit | CI, adc_rate | 11.2 | 0.57 | 636 | nW |
+
+The vref power of tri-level switching at typ, 0.167 uW, is 3.35 pJ a conversion against 13.4 pJ
+of conventional switching over the same eight inputs. The static power is taken from the
+transient in the wait, from 10 us after the clock stops to 1 us before it restarts, and is
+nearly all leakage of the core's devices on vdd, which grows by three decades from slow (-20 C)
+to fast (85 C).
+
+### 6.4 Power by mode and rate
+
+The energy of a conversion does not depend on the rate when the clock stops between
+conversions, so the power at a rate fs is E fs + P_static, with E the analog energy and the
+routed controller's energy of a conversion, and P_static the leakage of the waiting core and of
+the controller. The table gives both at typ.
+
+| Term | Conventional | Tri-level | Source |
+|---|---|---|---|
+| Analog energy of a conversion | 15.0 pJ | 8.6 pJ | adc_rate; adc_tri's power over 20 us |
+| Controller energy of a conversion | 45.2 pJ | 45.2 pJ | logic_flow, typical Liberty, conventional conversions |
+| Static power of the waiting core | 11.2 nW | 11.2 nW | adc_rate |
+| Controller leakage | 82.8 nW | 82.8 nW | logic_flow, typical Liberty |
+| Power at 50 kS/s | 3.1 uW | 2.8 uW | |
+| Power at 1 kS/s | 154 nW | 148 nW | |
+
+## 7. Power
 
 The analog power over conversions at 50 kS/s is split by supply below (CI, adc_dc, extracted
 comparator in the whole circuit, the higher of the two mismatch samples). Calibration is
@@ -160,7 +245,7 @@ The routed controller takes 3.53 uW at the slow Liberty corner and 5.12 uW at th
 a gate-level run of five conversions of the routed netlist whose switching OpenROAD's
 report_power reads (CI, logic_flow). Glitch power is not counted.
 
-## 7. Area
+## 8. Area
 
 The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI). The routed controller has
 4719 um2 of cells in a core of 102.7 x 98.3 um, on a die of 138.4 x 138.4 um with the flow's
@@ -170,7 +255,7 @@ about 14,000 um2, and the 22 input switches, 10 reference switches, the dummy sw
 top-plate switches and the control buffers at about 1,500 um2, so the macro is estimated near
 0.05 mm2.
 
-## 8. Curves
+## 9. Curves
 
 The output spectrum of the model at the worst sample of the worst corner:
 
@@ -198,7 +283,7 @@ The short benches were also run at the seven crossings of the ranges of process,
 temperature and passives, outside CI (`make crossings` on 7870e22, whose circuits are those of
 79ea233). Every row is met at every crossing, and the figures are in doc/crossings.md.
 
-## 9. Open items
+## 10. Open items
 
 signoff/pending is empty: every row of the specification and every project row is built and
 met at every corner in the runs above. The following are not covered, and are stated here so

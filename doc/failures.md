@@ -431,3 +431,26 @@ routed controller took 47.6 pJ a conversion and leaked 83 nW, with the slacks st
 at slow and fast. Mapping for area in synthesis then gave 45.2 pJ and 82.8 nW (logic_flow with
 signoff sim on each configuration). The 58 flops leak 30 nW of the rest, and the kit's library
 has one threshold voltage and no flop of lower leakage.
+
+## 40. Whole-circuit runs over the CI aim with the modes
+
+The two modes add nine whole-circuit runs of about 570 and 180 s of CPU, which would have taken
+CI near 2,200 s on 8 cores against its aim of 1,800 s. Counted with `rusage` at stops in four
+trial cycles, 91% of the Newton iterations fell in the 20 ns after each clock edge and after
+each comparator clock, where the switching reference drivers, buffers and latch held the step
+at 5 to 10 ps. The cause is XSPICE, which lowers the truncation tolerance of the whole circuit
+from 7 to 1 whenever it holds an A device, here the d_cosim controller. Every whole-circuit deck
+and the trip-point searches now raise it to 3 (xtrtol):
+
+- On sample 1 of adc_dc, adc_psrr and adc_reset, 27 to 30% fewer Newton iterations, the same
+  codes and trim codes, and no firing time moved by more than 0.15 ns (hand runs on 773969d
+  against the CI run of 79ea233). The power at fast moved by 0.09%.
+- On comp_cal's 60 runs, 27% fewer, the same trim codes, and the offsets within one step of
+  the search (0.016 mV).
+
+A tolerance of 4 made calibration decisions at slow fire up to 0.35 ns early, and 7 left one at
+fast 6 ns late. The charge tolerance of 1e-16 stays: with the default, one calibration decision
+at typ fired 19 ns late and the trim code changed. The print step, the step bound, edges of
+0.2 ns on the logic bridges and trapezoidal damping each changed the count by 4% or less.
+The 22 input switches also share one enable complement from a buffer in place of an inverter
+each, which takes the core from 739 to 699 MOS.
