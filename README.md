@@ -241,13 +241,18 @@ comparator's inputs with more capacitance than the AC of a comparator that never
 Taken from the AC, the model's top plates moved 0.1% more than the transistors' and missed the
 row model_residue at fast (doc/failures.md, failure 33).
 
-model_sndr then runs the controller RTL around the model in Icarus on the -1 dBFS sine, about
-35 s of CPU a run. adc_dc runs the same characterisation without noise, since its transient has
-none, and converts its own eight inputs on the model twice: once with the model's own
-decisions, for model_agree, and once following the transistors' decisions (+follow), so that
-both sets of top plates take the same path. The model then records its differential top-plate
-voltage before every decision (+residues), and adc_dc compares it with the transistors' at the
-same instants (row model_residue).
+A plate whose mid bit is high sits on vcm in the model as in the core, so tri-level switching
+needs no equation of its own: the testbench's +tri sets the controller's tri_level pin, and the
+same top-plate equation follows the plates as they leave vcm one bit at a time.
+
+model_sndr then runs the controller RTL around the model in Icarus on the -1 dBFS sine in both
+modes from one characterisation, about 45 s of CPU a run. adc_dc and adc_tri run the same
+characterisation without noise, since their transients have none, and convert their own eight
+inputs on the model twice: once with the model's own decisions, for model_agree and
+tri_model_agree, and once following the transistors' decisions (+follow), so that both sets of
+top plates take the same path. The model then records its differential top-plate voltage
+before every decision (+residues), which is compared with the transistors' at the same instants
+(rows model_residue and tri_model_residue).
 
 ## 4. Sign-off
 
