@@ -35,8 +35,9 @@ cstart start 0 5f
 * In hand runs of sample 1 on 773969d (comparator extracted) that took 27 to 30% fewer Newton
 * iterations, kept every code and trim code and moved no firing time by more than 0.15 ns. A
 * tolerance of 4 made calibration decisions at slow fire up to 0.35 ns early, and 7 left one
-* at fast 6 ns late.
-.options method=trap chgtol=1e-16
+* at fast 6 ns late. With that tolerance one regeneration at slow stopped on a time step too
+* small, and trapezoidal damping of 0.4 (xmu), as in the trip-point searches, carried it through.
+.options method=trap chgtol=1e-16 xmu=0.4
 
 * ---- Inputs
 rinp  vinp_src vinp 1k

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kabsar.simcost import CostError, cpu_seconds, evaluations_per_us, mos_count, statistics  # noqa: E402
 
-BENCHES = ("adc_dc", "adc_psrr", "adc_reset")
+BENCHES = ("adc_dc", "adc_tri", "adc_rate", "adc_psrr", "adc_reset")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

@@ -317,6 +317,8 @@ that they are not taken for covered.
   routed netlist of 5407375, read from its timing report; the routed netlist of this tree was not
   read for it.
 - One RC extraction of the routed controller serves both timing corners.
-- Tri-level switching and the reduced rate for implant use are not built. The vcm switches and
-  the controller's mid[10:0] that the park of cycle 0 uses are the ones tri-level switching
-  will use.
+- The power at 1 kS/s in conventional mode misses the plan's target of 150 nW (section 6.4).
+  The controller's leakage is over half of it, and the kit's library has one threshold voltage
+  and no flop of lower leakage (doc/failures.md, failure 39).
+- The controller's energy is taken from conventional conversions only. Tri-level conversions
+  clock the same registers, with the mid register written in ten cycles instead of two.

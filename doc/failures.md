@@ -454,3 +454,14 @@ at typ fired 19 ns late and the trim code changed. The print step, the step boun
 0.2 ns on the logic bridges and trapezoidal damping each changed the count by 4% or less.
 The 22 input switches also share one enable complement from a buffer in place of an inverter
 each, which takes the core from 739 to 699 MOS.
+
+## 41. Whole-circuit run stopped in a regeneration at slow
+
+The CI run of 6941b09 ended SIGNOFF FAIL on one run that gave no figure, with every other row
+met and a wall time of 1759 s: adc_tri at slow, sample 1, stopped on "timestep too small" at
+171.022 us, 22 ns into the comparator's regeneration in k = 14 of the last conversion. The stop
+is repeatable from the run's own deck. It came with the truncation tolerance of 3 (failure 40)
+and the shared input-switch complement. Rerun to 172 us with one change each, the deck finished
+with a tolerance of 2, with rshunt=1e14, with trapezoidal damping (xmu) of 0.45 or 0.4, and with
+a charge tolerance of 5e-17. The fixture now sets xmu=0.4, as the trip-point searches do, which
+costs no Newton iterations (failure 40) and moved no firing time by more than 0.034 ns there.
