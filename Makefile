@@ -49,16 +49,19 @@ $(SEARCH_VVP): benches/offset_search.sv rtl/kabsar_ctrl_cosim.sv rtl/kabsar_ctrl
 	@mkdir -p $(dir $@)
 	$(IVERILOG) $(IVFLAGS) -s offset_search -o $@ $^
 
-# ---- Comparator layout
-# layout/kabsar_comp.tcl places the kit's Magic device generators; the top cell and
-# the generated device cells go to build/layout. Magic exits 0 even when a script
-# stops on an error, so the log must end with the script's own last line.
-MAGIC   ?= magic
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT  := build/layout/kabsar_comp.mag
+# ---- Comparator and DAC layouts
+# layout/kabsar_comp.tcl and layout/kabsar_dac.tcl place the kit's Magic device
+# generators; the top cells and the generated device cells go to build/layout.
+# Magic exits 0 even when a script stops on an error, so the log must end with
+# the script's own last line.
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout/kabsar_comp.mag
+DAC_LAYOUT := build/layout/kabsar_dac.mag
+DAC_UNITS  := build/lvs/kabsar_dac.spice
 
 .PHONY: layout layout-png
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
 
 $(LAYOUT): layout/kabsar_comp.tcl
 	rm -rf build/layout && mkdir -p build/layout
@@ -66,10 +69,22 @@ $(LAYOUT): layout/kabsar_comp.tcl
 	@grep -q '^kabsar_comp: layout written' build/layout.log || { cat build/layout.log; echo "layout: the script did not finish"; exit 1; }
 	@! grep -q 'Error' build/layout.log || { cat build/layout.log; echo "layout: Magic reported an error"; exit 1; }
 
-# The datasheet's picture of the layout, from the GDS that signoff extract writes
-layout-png: $(LAYOUT)
+# The comparator's rule empties build/layout, so the array is drawn after it.
+$(DAC_LAYOUT): layout/kabsar_dac.tcl $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout_dac.log 2>&1 || { cat build/layout_dac.log; exit 1; }
+	@grep -q '^kabsar_dac: layout written' build/layout_dac.log || { cat build/layout_dac.log; echo "layout: the script did not finish"; exit 1; }
+	@! grep -q 'Error' build/layout_dac.log || { cat build/layout_dac.log; echo "layout: Magic reported an error"; exit 1; }
+
+# Unit-level netlist of the drawn array, the schematic of its LVS
+$(DAC_UNITS): spice/gen_dac.py
+	$(PYTHON) $< --units $@
+
+# The datasheet's pictures of the layouts, from the GDS that signoff extract writes
+layout-png: $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
 	signoff extract signoff/kabsar_comp.toml kabsar_comp
 	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_comp.gds doc/kabsar_comp_layout.png
+	signoff extract signoff/kabsar_dac.toml kabsar_dac
+	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_dac.gds doc/kabsar_dac_layout.png --size 600 600
 
 # ---- Real-number model
 # The benches compile the model with the controller in their own run folders;
@@ -143,7 +158,7 @@ pytest: $(PYREADY)
 
 # The configurations run side by side, each into its own log, which is printed
 # once all have finished.
-signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT)
+signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
 	@mkdir -p build/verdicts && rm -f build/verdicts/*
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
