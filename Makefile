@@ -84,7 +84,7 @@ layout-png: $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
 	signoff extract signoff/kabsar_comp.toml kabsar_comp
 	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_comp.gds doc/kabsar_comp_layout.png
 	signoff extract signoff/kabsar_dac.toml kabsar_dac
-	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_dac.gds doc/kabsar_dac_layout.png --size 600 600
+	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_dac.gds doc/kabsar_dac_layout.png --size 560 600
 
 # ---- Real-number model
 # The benches compile the model with the controller in their own run folders;
