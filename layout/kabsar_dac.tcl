@@ -4,8 +4,8 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/kabsar_dac.tcl
-# Layers: Metal3 bottom-plate buses, Metal4 column lines, Metal5 bottom plates,
-# TopMetal1 top plates.
+# Layers: Metal3 column lines, Metal4 via pads and bottom-plate buses, Metal5
+# bottom plates, TopMetal1 top plates.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -63,12 +63,15 @@ proc pin {name layer x y} {
 # pair whose number has t trailing zeros belongs to bit 9 - t, so each bit is
 # a regular lattice over the whole array. Pair 0 touches the centre and holds
 # bit 0 (upper unit) and the dummy (lower unit).
+# Rows are scrambled by bits 2 and 3 of x because a plain interleave puts only
+# bits 9 and 8 in the outer rows. Those units face the vss ring and couple less
+# to the top plate, which left bit 8 0.11 units light in the extracted layout.
 proc bit_of {i j} {
     set half [expr {$::N / 2}]
     set lower [expr {$j < $half}]
     if {$lower} { set i [expr {$::N - 1 - $i}]; set j [expr {$::N - 1 - $j}] }
     set x [expr {$i ^ $half}]
-    set y [expr {$j - $half}]
+    set y [expr {($j - $half) ^ (($x >> 2) & 3)}]
     set pair 0
     for {set b 0} {$b < 5} {incr b} {
         set pair [expr {$pair | ((($x >> $b) & 1) << (2 * $b)) | ((($y >> $b) & 1) << (2 * $b + 1))}]
@@ -159,9 +162,11 @@ foreach i [list 0 [expr {$N - 1}]] {
 # ============================================================================
 # Bottom plates
 # ============================================================================
-# Each column carries one Metal4 line for every net that it holds, under the
-# plates, from that net's bus below the array up to its last unit. A Via4 in
-# the plate's margin below the MIM drops each unit onto its line.
+# Each column carries one Metal3 line for every net that it holds, under the
+# plates, from that net's bus below the array up to its last unit. A Via4 and
+# Via3 stack in the plate's margin below the MIM drops each unit onto its line.
+# Metal3 rather than Metal4 keeps the lines further from the top plate where
+# they cross the gaps between rows.
 set ybus {}
 set k 0
 foreach net $nets {
@@ -188,20 +193,25 @@ for {set i 0} {$i < $N} {incr i} {
         set x [expr {[sx $i] - 1.5 + 0.6 * $slot}]
         set yb [dict get $ybus $net]
         # the line runs 0.12 um past its last via, so that the via has an endcap
-        wv metal4 $x [expr {$yb - 0.2}] [expr {[sx $top_j] - $Ylink + 0.25}]
+        wv metal3 $x [expr {$yb - 0.2}] [expr {[sx $top_j] - $Ylink + 0.25}]
         cut via3 $x $yb
         for {set j 0} {$j < $N} {incr j} {
-            if {$site($i,$j) eq $net} { cut via4 $x [expr {[sx $j] - $Ylink}] }
+            if {$site($i,$j) eq $net} {
+                set y [expr {[sx $j] - $Ylink}]
+                r metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+                cut via3 $x $y
+                cut via4 $x $y
+            }
         }
         incr slot
     }
 }
 
-# Buses on Metal3, ports at their left ends
+# Buses on Metal4, ports at their left ends
 foreach net $nets {
     set y [dict get $ybus $net]
-    wh metal3 $y $xbus_lo $xbus_hi $Bwidth
-    pin $net metal3 [expr {$xbus_lo + 0.3}] $y
+    wh metal4 $y $xbus_lo $xbus_hi $Bwidth
+    pin $net metal4 [expr {$xbus_lo + 0.3}] $y
 }
 
 # ============================================================================
