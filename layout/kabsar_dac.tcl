@@ -125,12 +125,11 @@ for {set i -1} {$i <= $N} {incr i} {
 # so both plates of every ring unit are vss. TopVia1 joins the two in the
 # band, clear of any MIM.
 set lo    [expr {[sx -1] - $Hplate}]
-set hi    [expr {[sx $N] + $Hplate}]
 set inner [expr {[sx 0] - $Hplate - 0.24}]
 set outer [expr {$lo - $Band}]
 set top_pad_in [expr {[sx 0] - $P + $Hpad}]
 foreach side {-1 1} {
-    # bottom and top sides, then left and right
+    # one horizontal and one vertical side
     set a [expr {$side < 0 ? $outer : -$outer}]
     set b [expr {$side < 0 ? $inner : -$inner}]
     r metal5 $outer $a [expr {-$outer}] $b
