@@ -90,3 +90,17 @@ def sine_density(codes, bits=BITS):
     centre = 1 + amplitude * low
     transitions = centre - amplitude * np.cos(pi * np.cumsum(counts[:-1]) / total)
     return _figures(np.diff(transitions), amplitude=amplitude, offset=centre - 2 ** (bits - 1))
+
+
+# ---- Bit weights
+def weight_linearity(weights, bits=BITS):
+    """DNL and INL in LSB of the inner codes of a binary DAC whose bit i weighs weights[i], LSB first.
+
+    The transition into code n lies at the DAC's level for n, the sum of the weights of its set
+    bits, so each inner code's width is the step between two neighbouring levels."""
+    weights = np.asarray(weights, float)
+    if weights.shape != (bits,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise LinearityError(f"{bits} positive bit weights are needed, not {weights.tolist()}")
+    codes = np.arange(2 ** bits)
+    levels = ((codes[:, None] >> np.arange(bits)) & 1) @ weights
+    return _figures(np.diff(levels[1:]))

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabsar.linearity import LinearityError, code_density, histogram, sine_density
+from kabsar.linearity import LinearityError, code_density, histogram, sine_density, weight_linearity
 
 DENSITY   = 40.7      # ramp samples per LSB
 LENGTH    = 2 ** 18   # sine samples
@@ -182,3 +182,34 @@ def test_histogram_counts_every_code():
     codes = np.concatenate((np.tile(np.arange(1024), 4), np.full(1024, 7)))
     counts = histogram(codes)
     assert counts.size == 1024 and counts[7] == 1028 and counts[8] == 4
+
+
+# ---- Bit weights
+def test_ideal_weights_have_no_dnl():
+    found = weight_linearity(2.0 ** np.arange(10))
+    assert found.worst_dnl == pytest.approx(0, abs=1e-12)
+    assert found.worst_inl == pytest.approx(0, abs=1e-12)
+
+
+def test_short_msb_misses_the_middle_code():
+    weights = 2.0 ** np.arange(10)
+    weights[9] = 511
+    found = weight_linearity(weights)
+    assert found.worst_dnl_code == 511
+    assert found.dnl[510] == pytest.approx(-1, abs=0.01)
+    assert found.missing == [511]
+
+
+def test_long_bit_widens_its_transition():
+    weights = 2.0 ** np.arange(10)
+    weights[5] = 32.25
+    found = weight_linearity(weights)
+    assert found.worst_dnl == pytest.approx(0.25, abs=0.01)
+    assert found.worst_dnl_code % 32 == 31
+
+
+def test_weights_must_be_ten_positive_numbers():
+    with pytest.raises(LinearityError):
+        weight_linearity([1, 2, 4])
+    with pytest.raises(LinearityError):
+        weight_linearity([1, 2, 4, 8, 16, 32, 64, 128, 256, -512])
