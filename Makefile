@@ -58,10 +58,10 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := build/layout/kabsar_comp.mag
 DAC_LAYOUT := build/layout/kabsar_dac.mag
-DAC_UNITS  := build/lvs/kabsar_dac.spice
+DAC_MERGED := build/extracted/kabsar_dac_merged.spice
 
 .PHONY: layout layout-png
-layout: $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
+layout: $(LAYOUT) $(DAC_LAYOUT) $(DAC_MERGED)
 
 $(LAYOUT): layout/kabsar_comp.tcl
 	rm -rf build/layout && mkdir -p build/layout
@@ -75,12 +75,14 @@ $(DAC_LAYOUT): layout/kabsar_dac.tcl $(LAYOUT)
 	@grep -q '^kabsar_dac: layout written' build/layout_dac.log || { cat build/layout_dac.log; echo "layout: the script did not finish"; exit 1; }
 	@! grep -q 'Error' build/layout_dac.log || { cat build/layout_dac.log; echo "layout: Magic reported an error"; exit 1; }
 
-# Unit-level netlist of the drawn array, the schematic of its LVS
-$(DAC_UNITS): spice/gen_dac.py
-	$(PYTHON) $< --units $@
+# The netlist of the drawn array that kabsar.toml simulates: signoff's extraction
+# with each bottom plate's units merged into one cap_cmim (spice/gen_dac.py).
+$(DAC_MERGED): $(DAC_LAYOUT) spice/kabsar_dac.spice spice/gen_dac.py
+	signoff extract signoff/kabsar_dac.toml kabsar_dac
+	$(PYTHON) spice/gen_dac.py --merge build/extracted/kabsar_dac.spice $@
 
 # The datasheet's pictures of the layouts, from the GDS that signoff extract writes
-layout-png: $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
+layout-png: $(LAYOUT) $(DAC_LAYOUT)
 	signoff extract signoff/kabsar_comp.toml kabsar_comp
 	$(PYTHON_EXE) doc/plot_layout.py build/extracted/kabsar_comp.gds doc/kabsar_comp_layout.png
 	signoff extract signoff/kabsar_dac.toml kabsar_dac
@@ -158,7 +160,7 @@ pytest: $(PYREADY)
 
 # The configurations run side by side, each into its own log, which is printed
 # once all have finished.
-signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT) $(DAC_LAYOUT) $(DAC_UNITS)
+signoff: rtl $(SEARCH_VVP) $(PYREADY) $(LAYOUT) $(DAC_LAYOUT) $(DAC_MERGED)
 	@mkdir -p build/verdicts && rm -f build/verdicts/*
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

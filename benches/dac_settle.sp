@@ -49,7 +49,7 @@ xblo lo_l bnlo bplo vdd 0 kabsar_ctlbuf drive=1
 xbmid mid_l mnb mn vdd 0 kabsar_ctlbuf drive=1
 
 * ---- P side
-xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld kabsar_dac
+xdac top pl9 pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0 pld 0 kabsar_dac
 xtop top vcm st vdd 0 kabsar_topsw
 xin9 vin pl9 si sn vdd 0 kabsar_tgate
 xin8 vin pl8 si sn vdd 0 kabsar_tgate
@@ -64,7 +64,7 @@ xin0 vin pl0 si sn vdd 0 kabsar_tgate
 xind vin pld si sn vdd 0 kabsar_tgate
 
 * ---- N side
-xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
+xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd 0 kabsar_dac
 xtopn topn vcm st vdd 0 kabsar_topsw
 xinn9 vinn pln9 si sn vdd 0 kabsar_tgate
 xinn8 vinn pln8 si sn vdd 0 kabsar_tgate

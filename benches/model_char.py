@@ -97,7 +97,7 @@ def array_deck(header, netlist):
     lines = deck_head("model_array: bit capacitances of both DAC arrays", header, netlist)
     lines += ["vcm cm 0 {vcm}", "ven en 0 0", "vck ck 0 0", "vtz tz 0 0", ""]
     for side in "pn":
-        lines.append(f"xdac{side} top{side} {' '.join(f'{side}{b}' for b in bottoms)} kabsar_dac")
+        lines.append(f"xdac{side} top{side} {' '.join(f'{side}{b}' for b in bottoms)} 0 kabsar_dac")
         lines.append(f"xsw{side} top{side} cm en vdd 0 kabsar_topsw")
         lines.append(f"vt{side} top{side} 0 dc {{vcm}} ac 0")
         for bottom in bottoms:
@@ -144,8 +144,8 @@ def injection_deck(header, netlist):
     bottoms = " ".join(["cm"] * (BITS + 1))
     lines = deck_head("model_injection: charge injection of the opening top-plate switches", header, netlist)
     lines += MID_LEVEL + OPENING + [
-             f"xdacp injp {bottoms} kabsar_dac",
-             f"xdacn injn {bottoms} kabsar_dac",
+             f"xdacp injp {bottoms} 0 kabsar_dac",
+             f"xdacn injn {bottoms} 0 kabsar_dac",
              "xswp injp cm st vdd 0 kabsar_topsw",
              "xswn injn cm st vdd 0 kabsar_topsw",
              "", ".control", "set num_threads=1", "save v(injp) v(injn)", "tran 1n 600n 0 5n"]
@@ -179,7 +179,7 @@ def gain_deck(header, netlist):
         step = f"{{vcm + {sign * GAIN_STEP:g}}}"
         lines += [f"vb{side} bsrc{side} 0 pwl(0 {{vcm}} {GAIN_AT * 1e9:g}n {{vcm}} {GAIN_AT * 1e9 + 1:g}n {step})",
                   f"xrb{side} bsrc{side} b{side} 0 rsil w=1u l=13u",
-                  f"xdac{side} top{side} {' '.join([f'b{side}'] * (BITS + 1))} kabsar_dac",
+                  f"xdac{side} top{side} {' '.join([f'b{side}'] * (BITS + 1))} 0 kabsar_dac",
                   f"xsw{side} top{side} cm st vdd 0 kabsar_topsw"]
     lines += ["xcomp topn topp ck " + " ".join(["tz"] * 10) + " q vdd 0 kabsar_comp",
               ".options chgtol=1e-16",
@@ -255,7 +255,7 @@ def leakage_deck(header, netlist):
                       f"xrp{name} psrc{name} p{name} 0 rsil w=1u l=13u",
                       f"xpre{name} p{name} {name} pre preb vdd 0 kabsar_tgate nw=0.3u nl=0.13u pw=0.3u pl=0.13u",
                       f"xsw{name} {name} cm off vdd 0 kabsar_topsw",
-                      f"xdac{name} {name} {bottoms} kabsar_dac"]
+                      f"xdac{name} {name} {bottoms} 0 kabsar_dac"]
             plates.append((name, sign * dv))
         lines.append(f"xcomp{pair} hi{pair} lo{pair} ck " + " ".join(["tz"] * 10) + f" q{pair} vdd 0 kabsar_comp")
     lines += ["", ".control", "set num_threads=1",

@@ -4,7 +4,7 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/kabsar_dac.tcl
-# Layers: Metal3 column lines, Metal4 via pads and bottom-plate buses, Metal5
+# Layers: Metal2 and Metal3 column lines, Metal4 via pads and bottom-plate buses, Metal5
 # bottom plates, TopMetal1 top plates.
 
 set out_dir build/layout
@@ -17,7 +17,8 @@ box 0 0 0 0
 # Floorplan (um)
 # ============================================================================
 set N      32      ;# matrix side in units
-set P      3.94    ;# unit pitch: 3.7 um Metal5 plate and the 0.24 um wide-line space
+set P      4.2     ;# unit pitch: 3.7 um Metal5 plate and a 0.5 um space, twice the
+                    ;# 0.24 um wide-line space, which cut plate-to-plate coupling of bits
 set Hplate 1.85    ;# half of the Metal5 plate
 set Hpad   1.05    ;# half of the TopMetal1 pad that the generator draws
 set Band   2.0     ;# vss band outside the ring
@@ -39,6 +40,8 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc wv {layer x y1 y2 {w 0.26}} { set h [expr {$w / 2.0}]; r $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+# Metal3 landing between a Via2 and a Via3 of a Metal2 line
+proc m3pad {x y} { r metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] }
 proc wh {layer y x1 x2 {w 0.30}} { set h [expr {$w / 2.0}]; r $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
 proc cut {layer x y {h 0.13}} { r $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 # TopVia1 with TopMetal1 at its minimum width of 1.64 um
@@ -161,16 +164,27 @@ foreach i [list 0 [expr {$N - 1}]] {
 # ============================================================================
 # Bottom plates
 # ============================================================================
-# Each column carries one Metal3 line for every net that it holds, under the
-# plates, from that net's bus below the array up to its last unit. A Via4 and
-# Via3 stack in the plate's margin below the MIM drops each unit onto its line.
-# Metal3 rather than Metal4 keeps the lines further from the top plate where
-# they cross the gaps between rows.
+# Each column carries one line for every net that it holds, under the plates,
+# from that net's bus below the array up to its last unit. A Via4 and Via3
+# stack (and a Via2 for a Metal2 line) in the plate's margin below the MIM
+# drops each unit onto its line. Metal3 and Metal2 rather than Metal4 keep the
+# lines further from the top plate where they cross the gaps between rows.
+# Neighbouring lines alternate between Metal3 and Metal2, so that lines of one
+# layer are 1.2 um apart: side by side on one layer at 0.6 um, the lines of
+# different bits coupled about 1 pF to each other, which the reference
+# recharges whenever two bits switch apart.
 set ybus {}
 set k 0
 foreach net $nets {
     dict set ybus $net [expr {$outer - $Bus0 - $k * $Bpitch}]
     incr k
+}
+# vss plane on Metal4 under the whole array, joined to the ring's Metal5
+set plo [expr {[sx -1] - 0.6}]
+r metal4 $plo $plo [expr {-$plo}] [expr {-$plo}]
+for {set j 0} {$j <= $N} {incr j} {
+    set y [expr {[sx $j] - $P / 2.0}]
+    foreach i [list -1 $N] { cut via4 [sx $i] $y; cut via4 $y [sx $i] }
 }
 set xbus_lo [expr {$outer}]
 set xbus_hi [expr {[sx [expr {$N - 1}]] + $Hplate}]
@@ -192,12 +206,17 @@ for {set i 0} {$i < $N} {incr i} {
         set x [expr {[sx $i] - 1.5 + 0.6 * $slot}]
         set yb [dict get $ybus $net]
         # the line runs 0.12 um past its last via, so that the via has an endcap
-        wv metal3 $x [expr {$yb - 0.2}] [expr {[sx $top_j] - $Ylink + 0.25}]
+        set lay [expr {$slot % 2 ? "metal2" : "metal3"}]
+        wv $lay $x [expr {$yb - 0.2}] [expr {[sx $top_j] - $Ylink + 0.25}]
+        if {$lay eq "metal2"} { m3pad $x $yb; cut via2 $x $yb }
         cut via3 $x $yb
         for {set j 0} {$j < $N} {incr j} {
             if {$site($i,$j) eq $net} {
                 set y [expr {[sx $j] - $Ylink}]
-                r metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+                box [expr {$x - 0.49}]um [expr {$y - 0.45}]um [expr {$x + 0.49}]um [expr {$y + 0.45}]um
+                erase metal4
+                r metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+                if {$lay eq "metal2"} { m3pad $x $y; cut via2 $x $y }
                 cut via3 $x $y
                 cut via4 $x $y
             }

@@ -55,7 +55,7 @@ xbm1 mid1 mb1 mn1 vdd vss kabsar_ctlbuf drive=1
 xbm0 mid0 mb0 mn0 vdd vss kabsar_ctlbuf drive=1
 
 * ---- P side
-xdacp topp plp9 plp8 plp7 plp6 plp5 plp4 plp3 plp2 plp1 plp0 plpd kabsar_dac
+xdacp topp plp9 plp8 plp7 plp6 plp5 plp4 plp3 plp2 plp1 plp0 plpd vss kabsar_dac
 xtopp topp vcm st vdd vss kabsar_topsw
 xinp9 vinp plp9 si sn vdd vss kabsar_tgate
 xinp8 vinp plp8 si sn vdd vss kabsar_tgate
@@ -70,7 +70,7 @@ xinp0 vinp plp0 si sn vdd vss kabsar_tgate
 xinpd vinp plpd si sn vdd vss kabsar_tgate
 
 * ---- N side
-xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd kabsar_dac
+xdacn topn pln9 pln8 pln7 pln6 pln5 pln4 pln3 pln2 pln1 pln0 plnd vss kabsar_dac
 xtopn topn vcm st vdd vss kabsar_topsw
 xinn9 vinn pln9 si sn vdd vss kabsar_tgate
 xinn8 vinn pln8 si sn vdd vss kabsar_tgate

@@ -148,6 +148,8 @@ def test_dummy_units():
 
 
 def test_every_plate_has_one_driver():
-    plates = [nodes[1:] for nodes, cell in CORE.values() if cell == "kabsar_dac"]
+    arrays = [nodes for nodes, cell in CORE.values() if cell == "kabsar_dac"]
+    assert all(nodes[-1] == "vss" for nodes in arrays)
+    plates = [nodes[1:-1] for nodes in arrays]
     driven = [node for nodes, cell in CORE.values() if cell in ("kabsar_refsw", "kabsar_refdum") for node in nodes[:2]]
     assert sorted(driven) == sorted(node for side in plates for node in side)

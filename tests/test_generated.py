@@ -14,25 +14,8 @@ def test_dac_netlist_is_current(tmp_path):
     assert fresh.read_text() == (ROOT / "spice" / "kabsar_dac.spice").read_text()
 
 
-def test_dac_bits_have_the_area_and_edge_of_their_units():
+def test_dac_netlist_has_every_unit_and_ring_dummy():
     text = (ROOT / "spice" / "kabsar_dac.spice").read_text()
-    caps = [line.split() for line in text.splitlines() if line.lower().startswith("x")]
-    assert all(words[1] == "top" and words[3] == "cap_cmim" for words in caps)
-    sizes = {words[2]: [float(word.split("=")[1].rstrip("u")) for word in words[4:6]] for words in caps}
-    units = {f"b{bit}": 2 ** bit for bit in range(10)} | {"bd": 1}
-    assert sorted(sizes) == sorted(units) and len(caps) == len(units)
-    for plate, (width, length) in sizes.items():
-        count = units[plate]
-        assert abs(width * length - 6.25 * count) < 1e-5 * 6.25 * count, plate
-        assert abs(2 * (width + length) - 10.0 * count) < 1e-5 * 10.0 * count, plate
-        assert min(width, length) >= 1.14, plate
-    assert " m=" not in text
-
-
-def test_dac_unit_netlist_has_every_unit_and_ring_dummy(tmp_path):
-    units = tmp_path / "kabsar_dac.spice"
-    subprocess.run([sys.executable, str(ROOT / "spice" / "gen_dac.py"), "--units", str(units)], check=True)
-    text = units.read_text()
     caps = [line.split() for line in text.splitlines() if line.lower().startswith("x")]
     assert all(words[3:] == ["cap_cmim", "w=2.5u", "l=2.5u"] for words in caps)
     plates = {}
