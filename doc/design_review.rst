@@ -14,7 +14,7 @@ controller gave R5-1 to R5-3, a reading of the release (76fd71f) with short runs
 R6-3, and a reading of the plan for the modes and the drawn DAC gave R7-1 to R7-5. Each
 row names the test or run that shows the finding closed and its state in the current tree. The comparator is
 now drawn and extracted. The rows R6-1 to R7-5 quote the signoff run of .ci/run on a clean clone
-of 79ea233. Unless a row says otherwise, the figures of the others come from the signoff run of
+of 79ea233, and R7-2 and R7-3 that of 1b24a94, in which the modes are built. Unless a row says otherwise, the figures of the others come from the signoff run of
 .ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
 whole-circuit benches simulate the extracted comparator (capacitance only; the other blocks of
 the whole circuit are schematics) and comp_noise the schematic. The figures of that run against
@@ -325,16 +325,25 @@ The table lists each finding with its failing case, severity and fix.
      - A free-running idle counter costs 0.15 uW or more at 1 MHz, so the planned power at
        1 kS/s could not be met.
      - medium
-     - A start input, so the chip's timer sets the rate (the reduced-rate mode).
-     - adc_rate and logic_flow's power figures
-     - open: the reduced-rate mode is not built yet
+     - A start input, so the chip's timer sets the rate and may stop the clock while the macro
+       waits in k = 7 (the reduced-rate mode), and the registers that hold are clock-gated.
+     - adc_rate (rate_conv, e_conv_pj, p_wait_nw); logic_flow (energy_typ_pj, leakage_typ_nw);
+       logic_tb and the controller's testbench (start held high, pulsed, rising in a conversion,
+       a reset in the wait)
+     - closed as a mode: codes exact after a wait of 100.5 us with the clock stopped at every
+       corner; at typ 15.1 pJ and 10.5 nW analog, 45.2 pJ and 82.8 nW of routed logic (CI run on
+       1b24a94). At 1 kS/s that is 147.1 nW in tri-level mode and 153.6 nW in conventional mode,
+       which misses the target of 150 nW and stands in signoff/pending after three recorded
+       attempts on the logic's leakage (Kabsar design failures, notes 38 and 39)
    * - R7-3
      - Tri-level switching of a 1024-unit array whose first step moves 512 units draws 3.34 pJ a
        conversion on average, not the planned 2 pJ.
      - medium
      - Targets of 3.4 pJ and 0.7 uW.
-     - adc_tri's power
-     - open: the tri-level mode is not built yet
+     - adc_tri's power (row tri_power, p_vref_uw)
+     - closed: 0.428 uW at typ, of which vref 0.171 uW, 3.4 pJ a conversion, against 0.946 uW
+       and 13.8 pJ in conventional mode over the same eight inputs; codes exact at every corner
+       and sample (CI run on 1b24a94)
    * - R7-4
      - A 2.5 um cap_cmim has a 3.7 um Metal5 plate, so the planned 3.5 um pitch overlaps
        neighbouring plates of different bits.

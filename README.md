@@ -44,11 +44,11 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 
 ## 2. Results
 
-Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit 79ea233
+Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit 1b24a94
 with an empty HOME, unless its row is marked †. The comparator is drawn (section 2.2), and
 every bench that holds it simulates its extracted netlist (capacitance only): comp_cal,
-comp_drift, comp_speed, model_sndr's searches and the whole-circuit benches adc_dc, adc_psrr and
-adc_reset. In the whole-circuit runs the other blocks (DAC, switches, buffers) are still
+comp_drift, comp_speed, model_sndr's searches and the whole-circuit benches adc_dc, adc_tri,
+adc_rate, adc_psrr and adc_reset. In the whole-circuit runs the other blocks (DAC, switches, buffers) are still
 schematics, which is why signoff reports those rows as met on the schematic. comp_noise stays on
 the schematic, as its row says. The Bench column names the run behind each figure, with its
 number of mismatch samples a corner where it has any, and a range gives the least and greatest
@@ -59,96 +59,109 @@ signoff/kabsar.toml, and the others are the specification's.
 |---|---|---|---|---|---|---|---|
 | conv_dc: worst code error of eight inputs up to ±0.98 V, in alternating sign | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
 | conv_dc_typ: the same at typ alone | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | | | met |
-| power over the conversions | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 4 uW at typ | 0.940 .. 0.941 | 0.957 .. 0.959 | 1.651 .. 1.663 | met |
+| power over the conversions | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 4 uW at typ | 0.946 | 0.965 | 1.626 .. 1.647 | met |
 | model_agree: largest code difference of the model against the transistors on the eight inputs | adc_dc (2 samples) | model and whole circuit | ≤ 1 LSB | 0 | 0 | 0 | met |
 | psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | whole circuit, comparator extracted | ≤ 1 LSB | 0 | 0 | 0 | met |
 | offset_cal: offset after calibration | comp_cal (20 samples) | comparator extracted | ±2.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
 | offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | comparator extracted | ±1.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
 | noise: preamplifier input-referred noise at decision time | comp_noise (1) | comparator schematic | ≤ 0.5 mV rms | 0.182 | 0.125 | 0.293 | met |
 | decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met |
-| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.41 | 60.62 | 59.67 | met |
-| sndr_stretch: the same (stretch) | model_sndr (10 samples) | model | ≥ 58 dB | 60.41 | 60.62 | 59.67 | met |
+| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.41 | 60.62 | 59.68 | met |
+| sndr_stretch: the same (stretch) | model_sndr (10 samples) | model | ≥ 58 dB | 60.41 | 60.62 | 59.68 | met |
 | *project* sndr_nominal: the same on the part without mismatch | model_sndr (1) | model | ≥ 56 dB | 60.49 | 60.74 | 59.88 | met |
-| *project* top_low: lowest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≥ -0.1 V | -0.038 .. 0.007 | -0.012 .. 0.002 | -0.020 .. 0.016 | met |
-| *project* top_high: highest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 1.1 V | 0.990 .. 1.021 | 1.024 .. 1.062 | 0.993 .. 1.019 | met |
-| *project* droop: one top plate over the ten trials at ±0.98 V | adc_dc (2 samples) | model characterisation, comparator extracted | ≤ 0.25 LSB | 0.016 | 0.003 | 0.189 .. 0.190 | met |
-| *project* model_residue: model against transistors, differential top plate before each trial | adc_dc (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.060 .. 0.076 | 0.064 .. 0.078 | 0.099 .. 0.115 | met |
+| *project* top_low: lowest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≥ -0.1 V | -0.029 .. 0.003 | -0.015 .. -0.014 | -0.005 .. 0.012 | met |
+| *project* top_high: highest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 1.1 V | 0.992 .. 1.000 | 1.030 .. 1.038 | 0.998 .. 1.004 | met |
+| *project* droop: one top plate over the ten trials at ±0.98 V | adc_dc (2 samples) | model characterisation, comparator extracted | ≤ 0.25 LSB | 0.016 | 0.003 | 0.162 .. 0.184 | met |
+| *project* model_residue: model against transistors, differential top plate before each trial | adc_dc (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.072 .. 0.094 | 0.070 .. 0.094 | 0.104 .. 0.146 | met |
 | *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
 | *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
 | *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 30 | 0 .. 1 | 0 .. 1 | 0 .. 1 | met |
 | *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | comparator extracted | ±2.5 mV | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | met |
 | *project* dc_resolved, psrr_resolved, reset_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc, adc_psrr (2 samples), adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* tri_conv_dc: worst code error of the eight inputs, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* tri_model_agree: model against transistors, tri-level mode | adc_tri (2 samples) | model and whole circuit | ≤ 1 LSB | 0 | 0 | 0 | met |
+| *project* tri_model_residue: differential top plate before each trial, tri-level mode | adc_tri (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.065 | 0.062 .. 0.067 | 0.067 .. 0.092 | met |
+| *project* tri_top_low, tri_top_high: top plates from the first tracking on, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | -0.1 to 1.1 V | 0.011 .. 0.985 | -0.015 .. 0.984 | 0.013 .. 0.985 | met |
+| *project* tri_resolved: decisions still balanced, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* tri_power: analog power at 50 kS/s, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | ≤ 0.8 uW at typ | 0.428 | | | met |
+| *project* sndr_tri: the sndr row's sine in tri-level mode, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.40 | 60.63 | 59.65 | met |
+| *project* rate_conv: codes before and after a wait of 100 us with the clock stopped | adc_rate (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* rate_resolved: decisions still balanced, on-demand conversion | adc_rate (1) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
 | *project* cal_resolved, drift_resolved: the same in the trip-point searches | comp_cal (20 samples), comp_drift (5 samples) | comparator extracted | 0 | 0 | 0 | 0 | met |
 | decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met, SIGNOFF PASS |
 | logic_bench: failed checks of the controller's bench around the model | logic_tb | RTL and model | 0 | 0 | | | met |
 | logic_reset: unknown outputs after any reset | logic_reset | RTL | 0 | 0 | | | met |
 | flow_route: routing violations | logic_flow | routed controller | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | 98.228, 0.383 | | met |
-| flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | | 99.286, 0.130 | met |
+| flow_setup_slow, flow_hold_slow: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | 98.399, 0.342 | | met |
+| flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | | 99.236, 0.109 | met |
 
 The datasheet (doc/datasheet.md) gives every figure with its source and run, the power split,
-the areas and the curves. The SFDR of the model was 80.4 to 83.5, 80.2 to 84.0 and 80.1 to
-84.1 dB at typ, slow and fast. The eight codes of adc_dc were exact at every corner and sample
-(1013, 10, 870, 153, 727, 296, 583 and 440 for +0.98, -0.98, +0.70, -0.70, +0.42, -0.42, +0.14
-and -0.14 V), with trim codes of -1 and 0. comp_cal found raw offsets of 0.91, 0.85 and 1.20 mV
-rms (largest 1.95 mV), trim codes of -3 to 2, and trim steps of 0.626 to 0.632, 0.533 to 0.538
-and 0.714 to 0.724 mV. Two decks of the run stopped on a time step too small and finished on
-their retry (retried_decks, doc/failures.md, failure 36): model_sndr at fast, sample 8, and
-comp_drift at slow, sample 4.
+the modes, the areas and the curves. The SFDR of the model was 80.5 to 83.5, 80.2 to 84.0 and
+80.5 to 84.2 dB at typ, slow and fast (tri-level mode: 80.3 to 83.5, 79.8 to 84.1 and 80.7 to
+84.3 dB). The eight codes of adc_dc and of adc_tri were exact at every corner and sample (1013,
+10, 870, 153, 727, 296, 583 and 440 for +0.98, -0.98, +0.70, -0.70, +0.42, -0.42, +0.14 and
+-0.14 V), with trim codes of -1 and 0, and adc_rate converted 870 and 296 at every corner.
+comp_cal found raw offsets of 0.91, 0.85 and 1.20 mV rms (largest 1.95 mV), trim codes of -3 to
+2, and trim steps of 0.625 to 0.631, 0.533 to 0.538 and 0.713 to 0.724 mV. No deck of the run
+was retried (retried_decks 0 in every run).
 
-The table below sets the figures that moved against the release before this one (.ci/run on
-a clean clone of 76fd71f, and signoff sim on 5407375 for the model's rows). The park of cycle
-0, the scaled and vref-driven reference switches and the preamplifier's tail cut are the
-changes in the circuit; adc_dc also gained mismatch samples and inputs of alternating sign.
+The table below sets the figures that moved against the CI run of 79ea233. Between the two, the
+input switches came to share one enable complement, the controller gained the modes and clock
+gates, and every whole-circuit deck and trip-point search runs with a truncation tolerance of 3
+and the fixture with trapezoidal damping of 0.4 (Kabsar design failures, notes 40 and 41). The
+codes, trim codes and every row of the specification held.
 
 | Row or figure | typ: now / before | slow | fast |
 |---|---|---|---|
-| conv_dc | 0 / 0 LSB | 0 / 0 | 0 / 1 |
-| model_agree | 0 / 0 LSB | 0 / 0 | 0 / 1 |
-| decision (tdec_ns) | 16.1 / 13.9 ns | 35.5 / 29.7 | 9.0 / 8.0 |
-| energy a decision (comp_speed) | 0.23 / 0.59 pJ | 0.20 / 0.43 | 0.31 / 0.87 |
-| power (adc_dc) | 0.94 / 1.08 uW | 0.96 / 1.03 | 1.66 / 1.64 |
-| leakage of a top plate 0.49 V from vcm, open switch and firing comparator (adc_dc's model_leakage; before: the same deck on c041d51) | 0.033 / 0.64 nA | 0.006 / 0.10 | 0.34 / 3.7 |
-| top plates, conversion of -0.98 V after +0.98 V | -0.04 .. 1.02 / -0.35 .. 1.08 V | -0.01 .. 1.06 / | -0.02 .. 1.02 / |
-| noise (comp_noise) | 0.182 / 0.183 mV rms | 0.125 / 0.125 | 0.293 / 0.294 |
-| sndr, worst sample | 60.41 / 60.39 dB | 60.62 / 60.62 | 59.67 / 59.48 |
+| model_residue, worst sample | 0.094 / 0.076 LSB | 0.094 / 0.078 | 0.146 / 0.115 |
+| power (adc_dc) | 0.946 / 0.941 uW | 0.965 / 0.959 | 1.647 / 1.663 |
+| top plates (adc_dc) | -0.029 .. 1.000 / -0.038 .. 1.021 V | -0.015 .. 1.038 / -0.012 .. 1.062 | -0.005 .. 1.004 / -0.020 .. 1.019 |
+| droop, worst sample | 0.016 / 0.016 LSB | 0.003 / 0.003 | 0.184 / 0.190 |
+| routed controller power at 1 MHz | 2.34 uW / | 2.10 / 3.53 | 2.93 / 5.12 |
+| controller cells | 5245 / 4719 um2 | | |
 
-The decision takes longer because the two switches in the preamplifier's tail add resistance
-to it; the energy falls because the pair no longer conducts after the decision. The top plates of the
-release come from the review's run of the alternating sequence at typ (+1.19 V at ss, 1.08 V,
-85 C); no run of that sequence at slow or fast on 76fd71f was made here.
+model_residue grew with the shared complement alone. A hand run of sample 1 at fast on the
+circuit before it, with the new decks, gave 0.099 LSB, as before, and the new circuit gave
+0.146 LSB with the truncation tolerance of 3 and of 1 alike, so the step is the circuit's and
+not the integration's. The transistors' differential top plate before the first trial of
++0.98 V lies 0.09 mV lower than before, and before the second trial within 7 uV of it; the
+cause was not traced further.
 
 No row uses topsw_leak or dac_settle, so signoff does not run them; doc/crossings.md gives
-their figures at the seven crossings, and dac_settle at slow, run with signoff sim on 7870e22,
-gave an MSB tau of 5.65 ns, a park tau of 19.1 ns, a settling error of 0.0001 LSB and a top
+their figures at the seven crossings (on 7870e22, before the shared input-switch complement).
+dac_settle at slow, run with signoff sim on the circuit of 8161a71, gave an MSB tau of 5.65 ns,
+a park tau of 19.1 ns, a settling error of 0.0002 LSB, a tracking error of 0.0002 LSB and a top
 plate 22 mV below vss at the start of tracking (schematic).
 
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its MOS count, Newton iterations and CPU time from ngspice's
 own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the CI run
-on 79ea233, one thread a run. The whole of `.ci/run` took 1928 s on 8 cores, over the 30-minute
-aim by 128 s (2509 s on 76fd71f); signoff's spec group took 1695 s of it, its faults 160 s and
-signoff/kabsar_comp.toml about 70 s.
+on 1b24a94, one thread a run. The whole of `.ci/run` took 1721 s on 8 cores, under the 30-minute
+aim (1928 s on 79ea233); signoff's spec group took 1568 s of it and its faults 142 s, and
+signoff/kabsar_comp.toml ran beside it.
 
 | Bench | Simulated | typ | slow | fast | M MOS evaluations / us |
 |---|---|---|---|---|---|
-| adc_dc, two samples | 178 us | 599, 586 s | 600, 598 s | 552, 552 s | 0.63 .. 0.67 |
-| adc_psrr, two samples | 192.6 us | 702, 692 s | 728, 716 s | 673, 659 s | 0.68 .. 0.72 |
-| adc_reset, three samples | 64.6 us | 174 .. 180 s | 176 .. 180 s | 156 .. 165 s | 0.50 .. 0.54 |
+| adc_dc, two samples | 178 us | 397, 406 s | 420, 416 s | 379, 380 s | 0.42 .. 0.47 |
+| adc_tri, two samples | 178 us | 398, 414 s | 434, 428 s | 369, 394 s | 0.41 .. 0.47 |
+| adc_rate, one run | 161 us | 132 s | 135 s | 136 s | 0.15 .. 0.17 |
+| adc_psrr, two samples | 192.6 us | 448, 450 s | 446, 444 s | 385, 393 s | 0.45 .. 0.51 |
+| adc_reset, three samples | 64.6 us | 126 .. 132 s | 114 .. 115 s | 99 .. 103 s | 0.34 .. 0.38 |
 
-The circuit counts 739 MOS against 477 before: the park's mid-level switches and their
-interlock add 16 MOS a bit, the vref-driven inverters of the nMOS switches 4 a bit, the dummy's
-switches 16 and the eleven mid buffers 44. The whole-circuit runs took 9207 s of CPU in all. The
-slowest, adc_psrr at slow, took 728 s, 40% of signoff's 30-minute limit and over the third that
-the project keeps to. adc_dc's posts add the model's characterisation and two model runs, about
-two minutes a run.
+The whole-circuit runs took 8838 s of CPU in all, 33 runs against 21 on 79ea233 (9207 s). The
+slowest, adc_psrr at typ, took 450 s, 25% of signoff's 30-minute limit. The circuit counts 699
+MOS. XSPICE lowers the truncation tolerance of a circuit that holds the d_cosim controller from
+7 to 1, and the decks raise it to 3, which took 27 to 30% of the Newton iterations away
+(Kabsar design failures, note 40); the shared input-switch complement took 40 MOS away. adc_dc's
+and adc_tri's posts add the model's characterisation and two model runs, about half a minute a
+run. adc_rate's wait of 100 us with the clock stopped costs little, because nothing switches in
+it.
 
-The comparator's trip-point searches now integrate trapezoidally without a step guard
-(kabsar/trip_search.py): a comp_cal run takes about 27 s of CPU against 54 s, a comp_drift run
-26 s against 47 s, and model_sndr, whose characterisation needs two searches instead of three,
-about 33 s against 60 s. The planted DAC fault reruns the three runs of sndr_nominal instead of
-the thirty of sndr.
+The trip-point searches (kabsar/trip_search.py) run with the same tolerance: a comp_cal run took
+16 to 20 s of CPU (about 27 s on 79ea233) and a comp_drift run 17 to 20 s. model_sndr runs took
+about 40 s each, with the sine converted in both modes. The planted DAC fault reruns the three
+runs of sndr_nominal.
 
 On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
 took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
@@ -187,7 +200,7 @@ right. From the bottom up:
 
 Every port is labelled on metal in the top cell. In signoff/kabsar_comp.toml (kind analog) the
 cell passes the kit's KLayout DRC, LVS against spice/kabsar_comp.spice and extraction, and its
-decision row is met at every corner: SIGNOFF PASS in the CI run on 79ea233. It measures
+decision row is met at every corner: SIGNOFF PASS in the CI run on 1b24a94. It measures
 4148 um2 (kabsar_comp.area_um2) and carries 152 fF of wiring capacitance
 (kabsar_comp.wiring_fF); on d089d03, before the tail switches, 33.3 fF of 148 fF was on each
 preamplifier output and 8.15 fF on each latch node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
@@ -264,13 +277,17 @@ signoff/kabsar_comp.toml (kind analog), which includes the locked
 signoff/kabsar_comp.limits.toml and runs DRC, LVS, extraction and the decision row on that cell
 alone. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
-and the run then ends SIGNOFF OPEN. The list is empty now, and both configurations ended
-SIGNOFF PASS in the CI run on 79ea233. The stretch rows gate nothing:
+and the run then ends SIGNOFF OPEN. The list holds no row, cell or fault; it holds one target of
+the plan that is missed, the power at 1 kS/s in conventional mode (153.6 nW against 150 nW; the
+datasheet, section 6.4). Both configurations ended SIGNOFF PASS in the CI run on 1b24a94, and
+the signoff configurations run side by side (`make signoff`). The stretch rows gate nothing:
 offset_cal_stretch is measured by comp_cal and sndr_stretch by model_sndr, and both are met.
 The planted faults are tests/faults/comp_tail_length.patch (row decision),
 tests/faults/dac_port_order.patch (row sndr_nominal, the model's SNDR on the part without
 mismatch, through the model's characterisation of the DAC netlist; three runs instead of the
-thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench) and, in
+thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench),
+tests/faults/logic_tri_stays_mid.patch (row logic_bench: in tri-level mode bit 1 stays on vcm
+after its decision) and, in
 signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). Two more patches are
 applied by hand to a copy, because as signoff faults they would rerun six long runs each:
 tests/faults/psrr_supply_path.patch, which moves adc_psrr by 4 LSB (doc/failures.md, failure

@@ -66,7 +66,7 @@ The macro is specified over the conditions below. The three corners of every tab
 ## 4. Characteristics
 
 The table gives every figure at every corner with its source and the run that made it. CI is
-the signoff run of `.ci/run` on a clean clone of commit 79ea233. A range gives the least and
+the signoff run of `.ci/run` on a clean clone of commit 1b24a94. A range gives the least and
 greatest value over the mismatch samples of a corner. No block contains a feedback amplifier or
 a self-biased circuit, so no stability or start-up row applies.
 
@@ -75,22 +75,22 @@ a self-biased circuit, so no stability or start-up row applies.
 | Resolution | | | | 10 | 10 | 10 | bits |
 | DC error, eight inputs to ±0.98 V in alternating sign (2 samples) | conv_dc | extracted comparator, whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 2 LSB |
 | Model against transistors, same eight codes (2 samples) | model_agree | model and whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 1 LSB |
-| Model against transistors, differential top plate before each trial (2 samples) | model_residue | model and whole circuit | CI, adc_dc | 0.060 .. 0.076 | 0.064 .. 0.078 | 0.099 .. 0.115 | ≤ 0.5 LSB |
-| Top plates from the first tracking on, inputs in alternating sign (2 samples) | top_low, top_high | extracted comparator, whole circuit | CI, adc_dc | -0.038 .. 1.021 | -0.012 .. 1.062 | -0.020 .. 1.019 | -0.1 to 1.1 V |
-| Droop of one top plate over the ten trials at ±0.98 V (2 samples) | droop | extracted comparator, model characterisation | CI, adc_dc | 0.016 | 0.003 | 0.19 | ≤ 0.25 LSB |
-| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | CI, model_sndr | 60.41 | 60.62 | 59.67 | ≥ 56 dB, stretch 58 dB |
+| Model against transistors, differential top plate before each trial (2 samples) | model_residue | model and whole circuit | CI, adc_dc | 0.072 .. 0.094 | 0.070 .. 0.094 | 0.104 .. 0.146 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, inputs in alternating sign (2 samples) | top_low, top_high | extracted comparator, whole circuit | CI, adc_dc | -0.029 .. 1.000 | -0.015 .. 1.038 | -0.005 .. 1.004 | -0.1 to 1.1 V |
+| Droop of one top plate over the ten trials at ±0.98 V (2 samples) | droop | extracted comparator, model characterisation | CI, adc_dc | 0.016 | 0.003 | 0.16 .. 0.18 | ≤ 0.25 LSB |
+| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | CI, model_sndr | 60.41 | 60.62 | 59.68 | ≥ 56 dB, stretch 58 dB |
 | SNDR, the same without mismatch | sndr_nominal | model | CI, model_sndr | 60.49 | 60.74 | 59.88 | ≥ 56 dB |
-| SFDR (10 samples) | | model | CI, model_sndr | 80.4 .. 83.5 | 80.2 .. 84.0 | 80.1 .. 84.1 | dB |
+| SFDR (10 samples) | | model | CI, model_sndr | 80.5 .. 83.5 | 80.2 .. 84.0 | 80.5 .. 84.2 | dB |
 | Code shift under 30 mVpp, 1 MHz on vdd (2 samples) | psrr | extracted comparator, whole circuit | CI, adc_psrr | 0 | 0 | 0 | ≤ 1 LSB |
 | Comparator offset before calibration, rms of 20 samples | | extracted | CI, comp_cal | 0.91 | 0.85 | 1.20 | mV |
 | Comparator offset after calibration (20 samples) | offset_cal | extracted | CI, comp_cal | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | ±2.5 mV, stretch ±1.5 mV |
 | Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | ±2.5 mV |
-| Trim step | | extracted | CI, comp_cal | 0.626 .. 0.632 | 0.533 .. 0.538 | 0.714 .. 0.724 | mV |
+| Trim step | | extracted | CI, comp_cal | 0.625 .. 0.631 | 0.533 .. 0.538 | 0.713 .. 0.724 | mV |
 | Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.182 | 0.125 | 0.293 | ≤ 0.5 mV rms |
 | Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 16.1 | 35.5 | 9.0 | ≤ 50 ns |
 | Comparator energy a decision | | extracted | CI, comp_speed | 0.23 | 0.20 | 0.31 | pJ |
-| Analog power over conversions at 50 kS/s (2 samples) | power | extracted comparator, whole circuit | CI, adc_dc | 0.940 .. 0.941 | 0.957 .. 0.959 | 1.651 .. 1.663 | ≤ 4 uW at typ |
-| Routed controller power at 1 MHz | | routed logic | CI, logic_flow | | 3.53 | 5.12 | uW, reported |
+| Analog power over conversions at 50 kS/s (2 samples) | power | extracted comparator, whole circuit | CI, adc_dc | 0.946 | 0.965 | 1.626 .. 1.647 | ≤ 4 uW at typ |
+| Routed controller power at 1 MHz | | routed logic | CI, logic_flow | 2.34 | 2.10 | 2.93 | uW, reported |
 | Trim code after a reset in mid-conversion, change (3 samples) | cal_after_reset | extracted comparator, whole circuit | CI, adc_reset | 0 | 0 | 0 | 0 |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
@@ -105,8 +105,8 @@ given below (CI, logic_flow).
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow (1.08 V, 125 C Liberty) | 98.228 ns | 0.383 ns |
-| fast (1.32 V, -40 C Liberty) | 99.286 ns | 0.130 ns |
+| slow (1.08 V, 125 C Liberty) | 98.399 ns | 0.342 ns |
+| fast (1.32 V, -40 C Liberty) | 99.236 ns | 0.109 ns |
 
 ## 5. Operation
 
@@ -194,38 +194,46 @@ the sndr row in both modes from one characterisation.
 |---|---|---|---|---|---|---|---|
 | DC error, tri-level, eight inputs (2 samples) | tri_conv_dc | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 2 LSB |
 | Model against transistors, tri-level (2 samples) | tri_model_agree | model and whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 1 LSB |
-| Model against transistors, top plate before each trial, tri-level (2 samples) | tri_model_residue | model and whole circuit | CI, adc_tri | 0.054 .. 0.068 | 0.050 .. 0.066 | 0.069 .. 0.072 | ≤ 0.5 LSB |
-| Top plates from the first tracking on, tri-level (2 samples) | tri_top_low, tri_top_high | extracted comparator, whole circuit | CI, adc_tri | 0.010 .. 0.985 | -0.012 .. 0.984 | 0.013 .. 0.985 | -0.1 to 1.1 V |
+| Model against transistors, top plate before each trial, tri-level (2 samples) | tri_model_residue | model and whole circuit | CI, adc_tri | 0.065 | 0.062 .. 0.067 | 0.067 .. 0.092 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, tri-level (2 samples) | tri_top_low, tri_top_high | extracted comparator, whole circuit | CI, adc_tri | 0.011 .. 0.985 | -0.015 .. 0.984 | 0.013 .. 0.985 | -0.1 to 1.1 V |
 | Unresolved decisions, tri-level (2 samples) | tri_resolved | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | 0 |
-| Analog power at 50 kS/s, tri-level (2 samples) | tri_power | extracted comparator, whole circuit | CI, adc_tri | 0.427 .. 0.428 | 0.395 .. 0.396 | 1.188 .. 1.202 | ≤ 0.8 uW at typ |
-| vref power at 50 kS/s, tri-level | | extracted comparator, whole circuit | CI, adc_tri | 0.167 | 0.182 | 0.161 | uW |
-| SNDR, tri-level, worst of 10 samples | sndr_tri | model | CI, model_sndr | 60.40 | | | ≥ 56 dB |
+| Analog power at 50 kS/s, tri-level (2 samples) | tri_power | extracted comparator, whole circuit | CI, adc_tri | 0.428 | 0.398 | 1.158 .. 1.176 | ≤ 0.8 uW at typ |
+| vref power at 50 kS/s, tri-level (2 samples) | | extracted comparator, whole circuit | CI, adc_tri | 0.171 | 0.186 | 0.164 | uW |
+| SNDR, tri-level, worst of 10 samples | sndr_tri | model | CI, model_sndr | 60.40 | 60.63 | 59.65 | ≥ 56 dB |
+| SFDR, tri-level (10 samples) | | model | CI, model_sndr | 80.3 .. 83.5 | 79.8 .. 84.1 | 80.7 .. 84.3 | dB |
 | DC error before and after the wait | rate_conv | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | ≤ 2 LSB |
 | Unresolved decisions, on-demand | rate_resolved | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | 0 |
-| Analog energy of a conversion, conventional | | extracted comparator, whole circuit | CI, adc_rate | 15.0 | 14.8 | 29.6 | pJ |
-| Static power of the waiting core | | extracted comparator, whole circuit | CI, adc_rate | 11.2 | 0.57 | 636 | nW |
+| Analog energy of the conversion of +0.70 V, conventional | | extracted comparator, whole circuit | CI, adc_rate | 15.1 | 14.8 | 29.2 | pJ |
+| Static power of the waiting core | | extracted comparator, whole circuit | CI, adc_rate | 10.5 | 0.57 | 575 | nW |
 
-The vref power of tri-level switching at typ, 0.167 uW, is 3.35 pJ a conversion against 13.4 pJ
-of conventional switching over the same eight inputs. The static power is taken from the
-transient in the wait, from 10 us after the clock stops to 1 us before it restarts, and is
+The vref power of tri-level switching at typ, 0.171 uW, is 3.4 pJ a conversion, against 13.8 pJ
+for conventional switching over the same eight inputs (adc_dc). The static power is taken from
+the transient of the wait, from 10 us after the clock stops to 1 us before it restarts. It is
 nearly all leakage of the core's devices on vdd, which grows by three decades from slow (-20 C)
-to fast (85 C).
+to fast (85 C). The codes of adc_tri were those of adc_dc at every corner and sample, and
+adc_rate gave 870 and 296.
 
 ### 6.4 Power by mode and rate
 
 The energy of a conversion does not depend on the rate when the clock stops between
-conversions, so the power at a rate fs is E fs + P_static, with E the analog energy and the
-routed controller's energy of a conversion, and P_static the leakage of the waiting core and of
-the controller. The table gives both at typ.
+conversions, so the power at a rate fs is E fs + P_static. E is the analog energy and the routed
+controller's energy of a conversion, and P_static the leakage of the waiting core and of the
+controller. The table gives each term at typ with its source in the CI run of section 4.
 
 | Term | Conventional | Tri-level | Source |
 |---|---|---|---|
-| Analog energy of a conversion | 15.0 pJ | 8.6 pJ | adc_rate; adc_tri's power over 20 us |
+| Analog energy of a conversion | 15.1 pJ | 8.6 pJ | adc_rate (+0.70 V); adc_tri, 0.428 uW over 20 us (mean of eight inputs) |
 | Controller energy of a conversion | 45.2 pJ | 45.2 pJ | logic_flow, typical Liberty, conventional conversions |
-| Static power of the waiting core | 11.2 nW | 11.2 nW | adc_rate |
+| Static power of the waiting core | 10.5 nW | 10.5 nW | adc_rate |
 | Controller leakage | 82.8 nW | 82.8 nW | logic_flow, typical Liberty |
-| Power at 50 kS/s | 3.1 uW | 2.8 uW | |
-| Power at 1 kS/s | 154 nW | 148 nW | |
+| Power at 50 kS/s | 3.11 uW | 2.78 uW | E fs + P_static |
+| Power at 1 kS/s | 153.6 nW | 147.1 nW | E fs + P_static, target under 150 nW |
+
+Over the eight inputs of adc_dc the conventional analog energy is 18.9 pJ (0.946 uW), which
+puts conventional switching at 157.4 nW at 1 kS/s. The tri-level mode meets the target and the
+conventional mode misses it by 3.6 nW. The controller's leakage is over half of either figure,
+and the kit's library has one threshold voltage and no flop of lower leakage (Kabsar design failures,
+notes 38 and 39).
 
 ## 7. Power
 
@@ -236,24 +244,26 @@ conducting at the decision, which took the vdd power at typ from 0.42 to 0.26 uW
 
 | Supply | typ | slow | fast |
 |---|---|---|---|
-| vdd (comparator, switch drivers, control buffers) | 0.26 uW | 0.20 uW | 0.99 uW |
-| vref (DAC switching and the nMOS switch drive) | 0.68 uW | 0.74 uW | 0.65 uW |
-| vcm (park and top plates) | 0.0005 uW | 0.015 uW | 0.022 uW |
-| Total | 0.94 uW | 0.96 uW | 1.66 uW |
+| vdd (comparator, switch drivers, control buffers) | 0.26 uW | 0.20 uW | 0.97 uW |
+| vref (DAC switching and the nMOS switch drive) | 0.69 uW | 0.75 uW | 0.66 uW |
+| vcm (park and top plates) | 0.0001 uW | 0.015 uW | 0.021 uW |
+| Total | 0.95 uW | 0.97 uW | 1.65 uW |
 
-The routed controller takes 3.53 uW at the slow Liberty corner and 5.12 uW at the fast one, from
-a gate-level run of five conversions of the routed netlist whose switching OpenROAD's
-report_power reads (CI, logic_flow). Glitch power is not counted.
+The routed controller takes 2.34 uW at the typical Liberty corner (45.2 pJ a conversion and
+82.8 nW of leakage), 2.10 uW at the slow one and 2.93 uW at the fast one, at 1 MHz with a
+conversion every 20 cycles. The figures come from a gate-level run of five conversions of the
+routed netlist whose switching OpenROAD's report_power reads (CI, logic_flow). The registers
+that hold are clocked through the kit's clock gates. Glitch power is not counted.
 
 ## 8. Area
 
 The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI). The routed controller has
-4719 um2 of cells in a core of 102.7 x 98.3 um, on a die of 138.4 x 138.4 um with the flow's
-power ring (CI, logic_flow). The DAC arrays and their switches are not drawn. At
-a pitch of 3.5 um for the 2.5 um units and a ring of dummies, each array is estimated at
-about 14,000 um2, and the 22 input switches, 10 reference switches, the dummy switch, the two
-top-plate switches and the control buffers at about 1,500 um2, so the macro is estimated near
-0.05 mm2.
+5245 um2 of cells in a core of 108.5 x 105.8 um, on a die of 144.1 x 144.1 um with the flow's
+power ring (CI, logic_flow). The DAC arrays and their switches are not drawn. At a pitch of
+3.94 um for the 2.5 um units and a ring of dummies, each array is estimated at about 18,000 um2,
+and the 22 input switches, 10 reference switches, the dummy switch, the two top-plate switches
+and the control buffers at about 1,500 um2. With the controller's core the macro is estimated
+near 0.053 mm2.
 
 ## 9. Curves
 
@@ -281,13 +291,17 @@ model_sndr and comp_cal folders).
 
 The short benches were also run at the seven crossings of the ranges of process, supply,
 temperature and passives, outside CI (`make crossings` on 7870e22, whose circuits are those of
-79ea233). Every row is met at every crossing, and the figures are in doc/crossings.md.
+79ea233). Every row is met at every crossing, and the figures are in doc/crossings.md. They were
+not run again after the input switches came to share one enable complement and the searches'
+truncation tolerance was raised (Kabsar design failures, note 40); the comparator is unchanged
+since.
 
 ## 10. Open items
 
-signoff/pending is empty: every row of the specification and every project row is built and
-met at every corner in the runs above. The following are not covered, and are stated here so
-that they are not taken for covered.
+Every row of the specification and every project row is built and met at every corner in the
+runs above. signoff/pending holds one target of the plan that is missed, the power at 1 kS/s in
+conventional mode (section 6.4). The following are not covered, and are stated here so that
+they are not taken for covered.
 
 - The DAC arrays, switches and control buffers are schematics. Only the comparator is drawn
   and extracted.
@@ -319,6 +333,6 @@ that they are not taken for covered.
 - One RC extraction of the routed controller serves both timing corners.
 - The power at 1 kS/s in conventional mode misses the plan's target of 150 nW (section 6.4).
   The controller's leakage is over half of it, and the kit's library has one threshold voltage
-  and no flop of lower leakage (doc/failures.md, failure 39).
+  and no flop of lower leakage (Kabsar design failures, note 39).
 - The controller's energy is taken from conventional conversions only. Tri-level conversions
   clock the same registers, with the mid register written in ten cycles instead of two.

@@ -463,5 +463,6 @@ met and a wall time of 1759 s: adc_tri at slow, sample 1, stopped on "timestep t
 is repeatable from the run's own deck. It came with the truncation tolerance of 3 (failure 40)
 and the shared input-switch complement. Rerun to 172 us with one change each, the deck finished
 with a tolerance of 2, with rshunt=1e14, with trapezoidal damping (xmu) of 0.45 or 0.4, and with
-a charge tolerance of 5e-17. The fixture now sets xmu=0.4, as the trip-point searches do, which
-costs no Newton iterations (failure 40) and moved no firing time by more than 0.034 ns there.
+a charge tolerance of 5e-17. The fixture now sets xmu=0.4, as the trip-point searches do. In the
+short runs of failure 40 that damping cost no Newton iterations and moved no firing time by
+more than 0.034 ns.
