@@ -216,8 +216,8 @@ make test     # measurement tests, controller testbench and signoff run on every
 ```
 
 `make layout` draws the comparator into build/layout; the benches and `make test` do it first.
-The main job takes about 8 minutes of CPU, one of which is the model's characterisation at the
-typical corner and its conversion of the same eight inputs. CI runs `bash .ci/run`, which
+The main job takes about 7 minutes of CPU, about half a minute of which is the model's
+characterisation at the typical corner and its conversion of the same eight inputs. CI runs `bash .ci/run`, which
 installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
 of each whole-circuit run, signoff/pending and its own wall time, and fails on SIGNOFF FAIL or
 ERROR.
