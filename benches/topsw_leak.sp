@@ -33,7 +33,9 @@ vsenlo senlo 0 0
 * The precharge sources stay on, so the open bench switches have no voltage
 * across them and add only their junctions, kept small by minimum devices.
 vpre pre 0 pulse(0 {vdd} 0 1n 1n 2u 1)
-vpreb preb 0 pulse({vdd} 0 0 1n 1n 2u 1)
+* The complement comes from a buffer's first stage. Driven from a second ideal
+* source, the precharge gates stopped ff runs on a time step too small.
+xpreb pre preb prebuf vdd 0 kabsar_ctlbuf
 vphi phisrc 0 {vcm+0.49}
 vplo plosrc 0 {vcm-0.49}
 vpon ponsrc 0 {vcm-0.02}

@@ -466,3 +466,12 @@ with a tolerance of 2, with rshunt=1e14, with trapezoidal damping (xmu) of 0.45 
 a charge tolerance of 5e-17. The fixture now sets xmu=0.4, as the trip-point searches do. In the
 short runs of failure 40 that damping cost no Newton iterations and moved no firing time by
 more than 0.034 ns.
+
+## 42. topsw_leak stopped at ff crossings with a second precharge source
+
+When the input switches came to share one enable complement, the precharge switches of
+topsw_leak took their pMOS gate from a second ideal source, complementary to the first. At the
+crossings ff 1.08 V 85 C and ff 1.32 V -20 C, three of ten runs stopped on a time step too small
+at that source's branch, near 4 us. The complement now comes from the first stage of a
+kabsar_ctlbuf, as it came from the switch's own inverter before, and the five runs at ff 1.08 V
+85 C finished.
