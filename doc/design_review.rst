@@ -319,7 +319,8 @@ The table lists each finding with its failing case, severity and fix.
        controller's testbench check cycle 0 and that a reset opens every switch
      - closed: as R6-3; the park moves the MSB plate with a tau of 19 ns at slow and leaves the top
        plate 22 mV below vss at the start of tracking (dac_settle at slow, signoff sim on
-       7870e22), 0.4 to 23.6 ns and -32 to +65 mV at the seven crossings (doc/crossings.md);
+       7870e22), 0.4 to 20.7 ns and -37 to +64 mV at the seven crossings (doc/crossings.md,
+       24582a2);
        logic_tb 0 failures, logic_reset 0 unknown outputs
    * - R7-2
      - A free-running idle counter costs 0.15 uW or more at 1 MHz, so the planned power at

@@ -128,7 +128,7 @@ not the integration's. The transistors' differential top plate before the first 
 cause was not traced further.
 
 No row uses topsw_leak or dac_settle, so signoff does not run them; doc/crossings.md gives
-their figures at the seven crossings (on 7870e22, before the shared input-switch complement).
+their figures at the seven crossings (`make crossings` on 24582a2).
 dac_settle at slow, run with signoff sim on the circuit of 8161a71, gave an MSB tau of 5.65 ns,
 a park tau of 19.1 ns, a settling error of 0.0002 LSB, a tracking error of 0.0002 LSB and a top
 plate 22 mV below vss at the start of tracking (schematic).

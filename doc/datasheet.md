@@ -290,11 +290,9 @@ signoff run; those above come from the CI run of section 4 (doc/plot_model.py wi
 model_sndr and comp_cal folders).
 
 The short benches were also run at the seven crossings of the ranges of process, supply,
-temperature and passives, outside CI (`make crossings` on 7870e22, whose circuits are those of
-79ea233). Every row is met at every crossing, and the figures are in doc/crossings.md. They were
-not run again after the input switches came to share one enable complement and the searches'
-truncation tolerance was raised (Kabsar design failures, note 40); the comparator is unchanged
-since.
+temperature and passives, outside CI (`make crossings` on 24582a2, whose circuits are those of
+the CI run of section 4). Every row is met at every crossing, and the figures are in
+doc/crossings.md.
 
 ## 10. Open items
 
