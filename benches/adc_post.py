@@ -23,6 +23,9 @@ from model_char import (BITS, LEAK_DV, CharacterisationError, array_capacitance,
 PERIOD = 1e-6
 TRIALS = 10
 
+# (pin voltage, source current) of each supply of the macro
+SUPPLIES = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
+
 
 def run(name):
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -74,10 +77,9 @@ def dc(bench="adc_dc", tri=False):
         print(f"code_{index} = {code}")
     print(f"max_err_lsb = {worst_error(found, vref)}")
     start, code = calibrations(plot, vdd)[0]
-    supplies = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
     stop = start + 8 * 20 * PERIOD
-    print(f"p_uw = {average_power(plot, supplies, start, stop) * 1e6:.4f}")
-    for name, supply in zip(("vdd", "vref", "vcm"), supplies):
+    print(f"p_uw = {average_power(plot, SUPPLIES, start, stop) * 1e6:.4f}")
+    for name, supply in zip(("vdd", "vref", "vcm"), SUPPLIES):
         print(f"p_{name}_uw = {average_power(plot, [supply], start, stop) * 1e6:.4f}")
     print(f"trim_code = {code}")
     lowest, highest = plate_extremes(plot, vdd)
@@ -145,9 +147,8 @@ def rate():
     # Energy of conversion 0, from its park to the park of the next, and the
     # power of the core in the wait, from 10 us after the clock stops to 1 us
     # before it restarts.
-    supplies = [("v(vdd)", "i(vsup)"), ("v(vref)", "i(vvref)"), ("v(vcm)", "i(vvcm)")]
     start, _ = calibrations(plot, vdd)[0]
-    energy = average_power(plot, supplies, start, start + 20 * PERIOD) * 20 * PERIOD
+    energy = average_power(plot, SUPPLIES, start, start + 20 * PERIOD) * 20 * PERIOD
     try:
         stopped, restarted = clock_stop(plot, vdd)
     except ConversionError as error:
@@ -155,13 +156,13 @@ def rate():
     if restarted - stopped < 50 * PERIOD:
         sys.exit(f"adc_rate: the clock never stopped (longest gap {(restarted - stopped) * 1e6:.2f} us)")
     waited = (stopped + 10 * PERIOD, restarted - PERIOD)
-    static = average_power(plot, supplies, *waited)
+    static = average_power(plot, SUPPLIES, *waited)
     print(f"clock_gap_us = {(restarted - stopped) * 1e6:.3f}")
     print(f"e_conv_pj = {energy * 1e12:.3f}")
     print(f"p_wait_nw = {static * 1e9:.3f}")
     # A source that draws a few pW back reads -0.000 at this resolution, so each
     # part is rounded before it is printed.
-    for name, supply in zip(("vdd", "vref", "vcm"), supplies):
+    for name, supply in zip(("vdd", "vref", "vcm"), SUPPLIES):
         print(f"p_wait_{name}_nw = {round(average_power(plot, [supply], *waited) * 1e9, 3) + 0.0:.3f}")
     print(f"p_1ks_nw = {(energy * 1e3 + static) * 1e9:.3f}")
 
