@@ -475,3 +475,38 @@ crossings ff 1.08 V 85 C and ff 1.32 V -20 C, three of ten runs stopped on a tim
 at that source's branch, near 4 us. The complement now comes from the first stage of a
 kabsar_ctlbuf, as it came from the switch's own inverter before, and the five runs at ff 1.08 V
 85 C finished.
+
+## 43. Drawn DAC: bits coupled to each other, then bit 9 light
+
+The first drawn array (958ec83: 3.94 um pitch, every column line on Metal3) put 2.4 pF of
+Magic's extracted capacitance between bottom plates of different bits: 718 fF from b8 to b9,
+406 fF from b7 to b8. The Metal5 plates of different bits stood 0.24 um apart and the lines of
+a column ran side by side at 0.6 um over its whole height. Bits that switch apart recharge that
+capacitance from the reference: in adc_dc at typ, with that array in both halves (hand run,
+two samples), the reference took 1.208 uW against 0.688 uW with estimated wire loads.
+
+Lines alternating between Metal2 and Metal3 at a pitch of 4.2 um cut it to 1.30 pF, but the
+largest DNL rose to 0.29 to 0.36 LSB (signoff run of the array's configuration), with bit 9
+0.19 units light. Plates alone, extracted without their lines, couple to the top plate within
+0.02 units of their share. A line, though, couples to it through the gaps between plates, and
+bit 9 has the least line a unit: one line over a column of 32 of its units. A Metal4 strip under
+each gap between rows took bit 9 only to 0.14 units light.
+
+The array now lies over a vss plane on Metal4, with a hole around each via pad, so that a line
+sees the top plate only there: largest DNL 0.040 to 0.068 LSB, no bit beyond 0.018 units of its
+share, 1.14 pF between bits and 2.2 pF from bottom plates to vss. The reference takes 1.116 uW
+in the same hand run. A grid under the gaps alone put 0.55 pF less on bit 9 but left the DNL at
+0.075 to 0.168 LSB, and the plane's margin was kept, since the power row has 2.6 uW to spare.
+
+## 44. Extracted arrays made every whole-circuit run dearer
+
+Each cap_cmim of the kit is a subcircuit with a 55 mOhm resistor to an internal node, so the
+two extracted arrays added 2292 equations (2625 to 4917). On the first 20 us of adc_dc at typ
+(hand runs of one deck on an idle machine) the analysis took 49.6 s against 38.1 s with the
+estimated arrays; KLU in place of Sparse saved 13% of that, not enough. make layout now merges
+each bottom plate's units in signoff's extracted netlist into one cap_cmim of the same area and
+edge (spice/gen_dac.py --merge), which keeps the capacitance, because the kit's model is CJ
+times area plus CJSW times edge, and the mismatch, because the kit scales its area draw by
+1/sqrt(w l). Every wiring capacitor stays as extracted. signoff simulates it as the project's
+own extracted netlist once netgen has matched it with the unit-level schematic (parallel units
+merge by area and perimeter). The same 20 us took 42.3 s.
