@@ -97,6 +97,24 @@ def figures(units, unit_ff, couplings):
     return to_ground / array_ff, to_ground, array_ff, rows
 
 
+def bottom_loads(units, couplings):
+    """Capacitance (fF) between bottom nets of different bits, and from bottom nets to ground.
+
+    The reference recharges both whenever bits switch, so they set the array's share of its energy."""
+    between = 0.0
+    to_ground = 0.0
+    for pair, value in couplings.items():
+        nets = set(pair)
+        if TOP in nets or len(nets) != 2:
+            continue
+        bottoms = nets & set(units)
+        if len(bottoms) == 2:
+            between += value
+        elif len(bottoms) == 1 and (nets - bottoms) <= GROUNDS:
+            to_ground += value
+    return between, to_ground
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0] if argv else "build/extracted/kabsar_dac.spice")
@@ -112,6 +130,8 @@ def main(argv=None):
     print(f"{'net':<4} {'units':>5} {'to top fF':>10} {'units':>8} {'fF a unit':>10} {'excess units':>13}")
     for net, count, coupling, in_units, excess in sorted(rows, key=lambda row: -row[1]):
         print(f"{net:<4} {count:5d} {coupling:10.3f} {in_units:8.3f} {coupling / count:10.4f} {excess:13.4f}")
+    between, to_ground = bottom_loads(units, couplings)
+    print(f"between bottom nets: {between:.1f} fF; bottom nets to ground: {to_ground:.1f} fF")
     largest = max(rows, key=lambda row: row[3])
     worst = max(rows, key=lambda row: abs(row[4]))
     print(f"largest coupling to top: {largest[0]}, {largest[3]:.3f} units")

@@ -11,6 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kabsar.linearity import LinearityError, weight_linearity  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from dac_parasitics import ParasiticError, bottom_loads, figures, read_array  # noqa: E402
+
 BITS = 10
 NETS = [f"b{bit}" for bit in range(BITS - 1, -1, -1)] + ["bd"]
 
@@ -48,6 +52,19 @@ def main():
     print(f"dnl_worst_code = {found.worst_dnl_code}")
     print(f"inl_max_lsb = {found.worst_inl:.4f}")
     print(f"missing_codes = {len(found.missing)}")
+
+    # parasitics of the extracted array that the run simulated
+    try:
+        units, unit_ff, couplings = read_array((folder / "cells.spice").read_text())
+        fraction, _, _, rows = figures(units, unit_ff, couplings)
+    except (ParasiticError, OSError) as error:
+        sys.exit(f"dac_weights: cells.spice: {error}")
+    between, to_ground = bottom_loads(units, couplings)
+    print(f"top_ground_pct = {100 * fraction:.3f}")
+    print(f"top_coupling_max_units = {max(row[3] for row in rows):.3f}")
+    print(f"top_coupling_excess_units = {max(abs(row[4]) for row in rows):.4f}")
+    print(f"bottom_between_ff = {between:.1f}")
+    print(f"bottom_ground_ff = {to_ground:.1f}")
 
 
 if __name__ == "__main__":

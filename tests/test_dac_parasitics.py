@@ -20,6 +20,8 @@ Cw1 b1 top 0.8f
 Cw2 b0 top 1.1e-15
 Cw3 top vss 2f
 Cw4 top untied_substrate 0.9325f
+Cw5 b1 vss 3f
+Cw6 b0 untied_substrate 0.5f
 Rsubstrate untied_substrate 0 1m
 .ends kabsar_dac
 """
@@ -43,6 +45,13 @@ def test_known_array():
     assert found["b1"][2] == pytest.approx((0.8 - 2 * 1.9 / 3) / 9.775, abs=1e-6)
 
 
+def test_bottom_loads():
+    units, _, couplings = dac_parasitics.read_array(ARRAY)
+    between, to_ground = dac_parasitics.bottom_loads(units, couplings)
+    assert between == pytest.approx(5.0, abs=1e-9)
+    assert to_ground == pytest.approx(3.5, abs=1e-9)
+
+
 def test_prints_the_figures(tmp_path, capsys):
     path = tmp_path / "kabsar_dac.spice"
     path.write_text(ARRAY)
@@ -50,6 +59,7 @@ def test_prints_the_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "10.00% of the array" in out
     assert "largest coupling to top: b0, 0.113 units" in out
+    assert "between bottom nets: 5.0 fF; bottom nets to ground: 3.5 fF" in out
 
 
 @pytest.mark.parametrize("old, new", [
