@@ -4,8 +4,8 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/kabsar_dac.tcl
-# Layers: Metal2 and Metal3 column lines, Metal4 via pads and bottom-plate buses, Metal5
-# bottom plates, TopMetal1 top plates.
+# Layers: Metal2 and Metal3 column lines, Metal4 via pads, vss plane and bottom-plate
+# buses, Metal5 bottom plates, TopMetal1 top plates.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -179,7 +179,11 @@ foreach net $nets {
     dict set ybus $net [expr {$outer - $Bus0 - $k * $Bpitch}]
     incr k
 }
-# vss plane on Metal4 under the whole array, joined to the ring's Metal5
+# A vss plane on Metal4 lies between the lines and the plates, joined to the
+# ring's Metal5, with a hole round each via pad (cut where the pad is drawn),
+# so that a line sees the top plate only there. Without it the lines coupled
+# to the top plate through the gaps between plates, and bit 9, which has the
+# least line a unit, came out 0.19 units light.
 set plo [expr {[sx -1] - 0.6}]
 r metal4 $plo $plo [expr {-$plo}] [expr {-$plo}]
 for {set j 0} {$j <= $N} {incr j} {
@@ -213,6 +217,8 @@ for {set i 0} {$i < $N} {incr i} {
         for {set j 0} {$j < $N} {incr j} {
             if {$site($i,$j) eq $net} {
                 set y [expr {[sx $j] - $Ylink}]
+                # the plane's hole: 0.24 um or more round the pad, and at least the
+                # minimum width of plane left between the holes of neighbouring columns
                 box [expr {$x - 0.49}]um [expr {$y - 0.45}]um [expr {$x + 0.49}]um [expr {$y + 0.45}]um
                 erase metal4
                 r metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]

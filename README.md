@@ -206,6 +206,67 @@ decision row is met at every corner: SIGNOFF PASS in the CI run on 1b24a94. It m
 preamplifier output and 8.15 fF on each latch node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
 the script, and signoff's lvs check fails on it.
 
+### 2.3 DAC layout
+
+![Layout of kabsar_dac](doc/kabsar_dac_layout.png)
+
+layout/kabsar_dac.tcl draws the binary array, one cell that the macro places twice, from the
+kit's cap_cmim generator in loops and painted rectangles, with no router. `make layout` runs it
+after the comparator. It measures 146.3 x 156.8 um, 22,933 um2 (kabsar_dac.area_um2):
+
+- 1024 units of 2.5 x 2.5 um (9.78 fF as extracted) in a 32 x 32 matrix at a pitch of 4.2 um,
+  in a ring of 132 units with both plates on vss. The plates of different bits stand 0.5 um
+  apart, twice the wide-line space, which halved the coupling between bits (Kabsar design
+  failures, note 43);
+- bits by a common-centroid rule: each site pairs with its mirror through the centre, and each
+  bit is a regular lattice of pairs over the whole array, so a linear gradient moves no bit's
+  weight. b0 and the dummy sit on the two sites that touch the centre. The rows are scrambled
+  by the column so that the outer rows hold every bit in proportion;
+- the top plate, the comparator's input, is a TopMetal1 strip over each row of pads, joined by
+  spines over the first and last columns;
+- each column carries one line a bit under the plates, alternating between Metal3 and Metal2,
+  down to eleven Metal4 buses below the array, whose left ends are the ports. A via stack in
+  each plate's margin drops the unit onto its line;
+- a vss plane on Metal4 lies between the lines and the plates, with a hole round each via pad,
+  so that a line sees the top plate only there. Without it bit 9, which has the least line a
+  unit, came out 0.19 units light (note 43).
+
+spice/kabsar_dac.spice is the netlist that LVS compares against the drawing: every unit and
+ring dummy as its own cap_cmim, typed out by spice/gen_dac.py. In signoff/kabsar_dac.toml (kind
+analog, with its own limits file) the cell passes the kit's KLayout DRC, LVS and extraction,
+and its row dac_dnl is met at every corner. benches/dac_weights.sp steps each bottom net in turn
+from vss to vref through 100 Ohm with the top plate floating, and its post takes each bit's
+weight from the top plate's step and prints the extracted array's parasitics. The planted fault
+tests/faults/layout_dac_unit_bit.patch wires one unit of bit 3 to bit 4's line, and lvs fails
+on it.
+
+| Figure (signoff/kabsar_dac.toml, dac_weights, extracted) | typ | slow | fast | Target |
+|---|---|---|---|---|
+| dac_dnl: largest DNL of the extracted bit weights | 0.068 | 0.044 | 0.040 | ≤ 0.25 LSB |
+| INL of the same weights | 0.050 | 0.038 | 0.036 | LSB |
+| Top plate's capacitance beside the array's | 1.28% | 1.16% | 1.40% | under 10% |
+| Top plate to ground, extracted | 133 fF, 1.33% of the array | | | under 10% |
+| Largest coupling of a bottom net to the top plate | 18.9 units (b9) | | | |
+| Largest coupling beyond the bit's share | 0.018 units (b5) | | | under 0.05 units |
+| Between bottom nets of different bits | 1.14 pF | | | |
+| Bottom nets to vss and substrate | 2.65 pF | | | |
+
+A coupling of a bottom net to the top plate in proportion to its units scales every weight
+alike and costs gain only, so the plan's 0.05 units is read as the coupling beyond the bit's
+share, which is the weight error. The top plate's capacitance beside the array's is 1 -
+array_share of the bench, at each corner's capacitor density.
+
+The whole-circuit runs and the model's characterisation simulate the extracted array: `make
+layout` takes signoff's extraction (`signoff extract`) and merges each bottom plate's units into
+one cap_cmim of the same area and edge (`spice/gen_dac.py --merge`), keeping every wiring
+capacitor as extracted. That is the same capacitance, since the kit's model is CJ times area
+plus CJSW times edge, and the same mismatch, since the kit scales its area draw by 1/sqrt(w l),
+at one internal node a bit instead of one a unit. signoff/kabsar.toml gives it as the array's
+extracted netlist, and signoff simulates it once netgen has matched it with
+spice/kabsar_dac.spice. With every unit as its own cap_cmim, the two arrays added 2292 equations
+and 30% to the CPU time of the first 20 us of adc_dc; merged, they add 2 equations, and 4% over
+the whole of adc_dc at typ (hand runs of one deck, note 44).
+
 ## 3. Use
 
 Two commands set up and check a fresh machine that has the tools of section 5:

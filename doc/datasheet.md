@@ -20,7 +20,7 @@ Every figure in this datasheet names its source, in one of three kinds:
 
 | Source | Meaning |
 |---|---|
-| extracted | the comparator drawn in Magic and extracted with its wiring capacitance; in whole-circuit runs the other blocks are schematics |
+| extracted | the comparator and the DAC array drawn in Magic and extracted with their wiring capacitance (the array with each bottom plate's units merged into one cap_cmim of the same area and edge); in whole-circuit runs the switches and control buffers are schematics |
 | schematic | hand-written SPICE of the blocks, with junction areas, simulated in ngspice with the kit's PSP models |
 | model | the real-number model (model/kabsar_model.sv) under the controller RTL in Icarus, with every parameter taken from block runs at the same corner and mismatch seed |
 
@@ -257,13 +257,16 @@ that hold are clocked through the kit's clock gates. Glitch power is not counted
 
 ## 8. Area
 
-The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI). The routed controller has
-5245 um2 of cells in a core of 108.5 x 105.8 um, on a die of 144.1 x 144.1 um with the flow's
-power ring (CI, logic_flow). The DAC arrays and their switches are not drawn. At a pitch of
-3.94 um for the 2.5 um units and a ring of dummies, each array is estimated at about 18,000 um2,
-and the 22 input switches, 10 reference switches, the dummy switch, the two top-plate switches
-and the control buffers at about 1,500 um2. With the controller's core the macro is estimated
-near 0.053 mm2.
+The drawn comparator measures 4148 um2 (kabsar_comp.area_um2, CI) and the drawn DAC array
+22,933 um2 (kabsar_dac.area_um2, CI), 146.3 x 156.8 um with its ring and buses, placed once a
+side. The array's pitch is 4.2 um rather than the planned 3.94 um, which set about 18,000 um2,
+because plates of different bits 0.24 um apart coupled the bits to each other (Kabsar design
+failures, note 43). The routed controller has 5245 um2 of cells in a core of 108.5 x 105.8 um,
+on a die of 144.1 x 144.1 um with the flow's power ring (CI, logic_flow). The switches and
+control buffers are not drawn: the 22 input switches, 10 reference switches, the dummy switch,
+the two top-plate switches and the control buffers are estimated at about 1,500 um2. Both
+arrays, the comparator, the controller's core and that estimate come to 0.063 mm2 before the
+macro's own wiring.
 
 ## 9. Curves
 
@@ -285,6 +288,10 @@ The comparator's layout (doc/plot_layout.py):
 
 ![Layout](kabsar_comp_layout.png)
 
+The DAC array's layout (doc/plot_layout.py), 146.3 x 156.8 um, with the buses below:
+
+![DAC layout](kabsar_dac_layout.png)
+
 The three curves of the model and comp_cal are drawn by `make plots` from the folders of a
 signoff run; those above come from the CI run of section 4 (doc/plot_model.py with its
 model_sndr and comp_cal folders).
@@ -301,8 +308,14 @@ runs above. signoff/pending holds one target of the plan that is missed, the pow
 conventional mode (section 6.4). The following are not covered, and are stated here so that
 they are not taken for covered.
 
-- The DAC arrays, switches and control buffers are schematics. Only the comparator is drawn
-  and extracted.
+- The switches and control buffers are schematics with estimated wire loads; the comparator
+  and the DAC array are drawn and extracted. The macro's own wiring between blocks is not drawn,
+  so the run from each array's top plate to the comparator's input and from the switches to the
+  array's buses carries no extracted capacitance.
+- The whole-circuit runs simulate each bit of the extracted array as one cap_cmim of its units'
+  area and edge, with Magic's wiring capacitance. Their gradient across the array is outside
+  the kit's model, so the runs carry no systematic weight error beyond what the extracted wiring
+  puts on each bit.
 - The specification asks for a script of the project's own that measures two of the kit's
   rules (LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2). signoff's DRC of
   the drawn comparator already runs both rules (LU.b in its front-end deck, M1.e to M5.e in its

@@ -502,11 +502,12 @@ in the same hand run. A grid under the gaps alone put 0.55 pF less on bit 9 but 
 
 Each cap_cmim of the kit is a subcircuit with a 55 mOhm resistor to an internal node, so the
 two extracted arrays added 2292 equations (2625 to 4917). On the first 20 us of adc_dc at typ
-(hand runs of one deck on an idle machine) the analysis took 49.6 s against 38.1 s with the
+(hand runs of one deck, two or three at a time) the analysis took 49.6 s against 38.1 s with the
 estimated arrays; KLU in place of Sparse saved 13% of that, not enough. make layout now merges
 each bottom plate's units in signoff's extracted netlist into one cap_cmim of the same area and
 edge (spice/gen_dac.py --merge), which keeps the capacitance, because the kit's model is CJ
 times area plus CJSW times edge, and the mismatch, because the kit scales its area draw by
 1/sqrt(w l). Every wiring capacitor stays as extracted. signoff simulates it as the project's
 own extracted netlist once netgen has matched it with the unit-level schematic (parallel units
-merge by area and perimeter). The same 20 us took 42.3 s.
+merge by area and perimeter). The same 20 us took 42.3 s, and the whole of adc_dc at typ 531 s
+against 512 s, with 115,514 Newton iterations against 111,857 (two decks side by side).
