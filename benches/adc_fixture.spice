@@ -37,7 +37,10 @@ cstart start 0 5f
 * tolerance of 4 made calibration decisions at slow fire up to 0.35 ns early, and 7 left one
 * at fast 6 ns late. With that tolerance one regeneration at slow stopped on a time step too
 * small, and trapezoidal damping of 0.4 (xmu), as in the trip-point searches, carried it through.
-.options method=trap chgtol=1e-16 xmu=0.4
+* With the extracted DAC arrays adc_psrr at slow stopped on a time step too small at vref, 3 ns
+* after a clock edge in its last conversion, with 0.4 and with the arrays' substrate tied
+* straight to ground; damping of 0.45 carried it through.
+.options method=trap chgtol=1e-16 xmu=0.45
 
 * ---- Inputs
 rinp  vinp_src vinp 1k

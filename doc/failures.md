@@ -511,3 +511,15 @@ times area plus CJSW times edge, and the mismatch, because the kit scales its ar
 own extracted netlist once netgen has matched it with the unit-level schematic (parallel units
 merge by area and perimeter). The same 20 us took 42.3 s, and the whole of adc_dc at typ 531 s
 against 512 s, with 115,514 Newton iterations against 111,857 (two decks side by side).
+
+## 45. adc_psrr stopped at vref with the extracted arrays
+
+The CI run of aa6ccb5, the first with the extracted arrays in every whole-circuit run, ended
+SIGNOFF FAIL on one run that gave no figure: adc_psrr at slow, sample 1, stopped on "timestep
+too small" at node vref at 188.503 us, 3 ns after a clock edge in the conversion that follows
+the second calibration. Every other row was met. The stop is repeatable from the run's own
+deck. It stayed with the arrays' substrate tied straight to ground in place of the extraction's
+1 mOhm, and the deck finished with trapezoidal damping (xmu) of 0.45 and with a truncation
+tolerance of 2 (13% more Newton iterations). The fixture now sets xmu=0.45. On adc_dc at typ
+(two samples, hand run) that kept every code and trim code, the top plates within 0.3 mV and
+the slowest firing time within 0.02 ns, and the power moved by 0.5%.
