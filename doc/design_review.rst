@@ -14,7 +14,7 @@ controller gave R5-1 to R5-3, a reading of the release (76fd71f) with short runs
 R6-3, and a reading of the plan for the modes and the drawn DAC gave R7-1 to R7-5. Each
 row names the test or run that shows the finding closed and its state in the current tree. The comparator is
 now drawn and extracted. The rows R6-1 to R7-5 quote the signoff run of .ci/run on a clean clone
-of 79ea233, and R7-2 and R7-3 that of 1b24a94, in which the modes are built. Unless a row says otherwise, the figures of the others come from the signoff run of
+of 79ea233, and R7-2 to R7-4 that of c17eea8, in which the DAC arrays are drawn and extracted. Unless a row says otherwise, the figures of the others come from the signoff run of
 .ci/run on a clean clone of d089d03, in which comp_cal, comp_drift, comp_speed and the
 whole-circuit benches simulate the extracted comparator (capacitance only; the other blocks of
 the whole circuit are schematics) and comp_noise the schematic. The figures of that run against
@@ -332,26 +332,33 @@ The table lists each finding with its failing case, severity and fix.
        logic_tb and the controller's testbench (start held high, pulsed, rising in a conversion,
        a reset in the wait)
      - closed as a mode: codes exact after a wait of 100.5 us with the clock stopped at every
-       corner; at typ 15.1 pJ and 10.5 nW analog, 45.2 pJ and 82.8 nW of routed logic (CI run on
-       1b24a94). At 1 kS/s that is 147.1 nW in tri-level mode and 153.6 nW in conventional mode,
-       which misses the target of 150 nW and stands in signoff/pending after three recorded
-       attempts on the logic's leakage (Kabsar design failures, notes 38 and 39)
+       corner; at typ 21.8 pJ and 10.5 nW analog with the drawn arrays, 45.2 pJ and 82.8 nW of
+       routed logic (CI run on c17eea8). At 1 kS/s that is 149.4 nW in tri-level mode and
+       160.3 nW in conventional mode, which misses the target of 150 nW and stands in
+       signoff/pending after three recorded attempts on the logic's leakage (Kabsar design
+       failures, notes 38 and 39); before the arrays were drawn the figures were 147.1 and
+       153.6 nW (CI run on 1b24a94)
    * - R7-3
      - Tri-level switching of a 1024-unit array whose first step moves 512 units draws 3.34 pJ a
        conversion on average, not the planned 2 pJ.
      - medium
      - Targets of 3.4 pJ and 0.7 uW.
      - adc_tri's power (row tri_power, p_vref_uw)
-     - closed: 0.428 uW at typ, of which vref 0.171 uW, 3.4 pJ a conversion, against 0.946 uW
-       and 13.8 pJ in conventional mode over the same eight inputs; codes exact at every corner
-       and sample (CI run on 1b24a94)
+     - open: with the drawn arrays 0.542 uW at typ meets 0.7 uW, but vref takes 0.286 uW,
+       5.7 pJ a conversion, against 22.2 pJ in conventional mode over the same eight inputs, and
+       misses 3.4 pJ, because the reference also charges the arrays' wiring (Kabsar design
+       failures, note 43); codes exact at every corner and sample (CI run on c17eea8); in
+       signoff/pending. With schematic arrays the figures were 0.428 uW and 3.4 pJ (CI run on
+       1b24a94)
    * - R7-4
      - A 2.5 um cap_cmim has a 3.7 um Metal5 plate, so the planned 3.5 um pitch overlaps
        neighbouring plates of different bits.
      - medium
      - A pitch of 3.94 um or more, about 18,000 um2 a side.
-     - the drawn DAC's DRC and LVS
-     - open: the DAC array is not drawn yet
+     - the drawn DAC's DRC and LVS (signoff/kabsar_dac.toml)
+     - closed: the array is drawn at a pitch of 4.2 um, 22,933 um2 a side, because plates of
+       different bits 0.24 um apart coupled the bits (Kabsar design failures, note 43); DRC, LVS
+       and dac_dnl pass, SIGNOFF PASS in the CI run on c17eea8
    * - R7-5
      - Parking at the mid-scale code through vref draws 5.0 pJ a conversion on average.
      - medium

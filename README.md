@@ -22,7 +22,8 @@ the P side, and the controller drives every switch and reads the comparator.
 ```
 
 The blocks are listed below. Each analog block is one hand-written SPICE subcircuit, except the
-DAC array, which spice/gen_dac.py types out from its unit size and bit count.
+DAC array, which spice/gen_dac.py types out from its unit size, bit count and ring. The
+comparator and the DAC array are also drawn (sections 2.2 and 2.3).
 
 | Cell | File | Contents |
 |---|---|---|
@@ -30,7 +31,7 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 | kabsar_topsw | spice/kabsar_topsw.spice | top-plate switch to vcm: pMOS with a stack of two short nMOS |
 | kabsar_refsw | spice/kabsar_refsw.spice | interlocked drive of one bit's P and N bottom plates to vref, vss or vcm, switches scaled with the plate |
 | kabsar_refdum | spice/kabsar_refdum.spice | interlocked switches of the dummy plates (P to vss, N to vref, both to vcm) |
-| kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim, one capacitor a bit with their area and edge (generated) |
+| kabsar_dac | spice/kabsar_dac.spice | 512 .. 1 units and a dummy of 2.5 x 2.5 um cap_cmim in a ring of 132 vss dummies, every unit its own capacitor, as drawn in layout/kabsar_dac.tcl (generated) |
 | kabsar_preamp | spice/kabsar_preamp.spice | pMOS-input integrating preamplifier in weak inversion, tail opened by the latch's decision |
 | kabsar_latch | spice/kabsar_latch.spice | StrongARM latch with an SR latch |
 | kabsar_trim | spice/kabsar_trim.spice | 16, 8, 4, 2, 1 units of 1.14 x 1.15 um cap_cmim, nMOS switched |
@@ -44,51 +45,53 @@ DAC array, which spice/gen_dac.py types out from its unit size and bit count.
 
 ## 2. Results
 
-Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit 1b24a94
-with an empty HOME, unless its row is marked †. The comparator is drawn (section 2.2), and
-every bench that holds it simulates its extracted netlist (capacitance only): comp_cal,
-comp_drift, comp_speed, model_sndr's searches and the whole-circuit benches adc_dc, adc_tri,
-adc_rate, adc_psrr and adc_reset. In the whole-circuit runs the other blocks (DAC, switches, buffers) are still
-schematics, which is why signoff reports those rows as met on the schematic. comp_noise stays on
-the schematic, as its row says. The Bench column names the run behind each figure, with its
+Each figure below comes from the signoff run of `.ci/run` on a clean clone of commit c17eea8
+with an empty HOME, unless its row is marked †. The comparator and the DAC array are drawn
+(sections 2.2 and 2.3), and every bench that holds them simulates their extracted netlists
+(capacitance only): comp_cal, comp_drift, comp_speed, model_sndr's characterisation and
+searches, and the whole-circuit benches adc_dc, adc_tri, adc_rate, adc_psrr and adc_reset. In
+the whole-circuit runs the switches and control buffers are still schematics, which is why
+signoff reports those rows as met on the schematic. comp_noise stays on the schematic, as its
+row says. The Bench column names the run behind each figure, with its
 number of mismatch samples a corner where it has any, and a range gives the least and greatest
 value over the samples. Rows marked *project* are the project's own rows in
 signoff/kabsar.toml, and the others are the specification's.
 
 | Row | Bench (runs a corner) | Netlist | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|---|---|
-| conv_dc: worst code error of eight inputs up to ±0.98 V, in alternating sign | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
-| conv_dc_typ: the same at typ alone | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | | | met |
-| power over the conversions | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 4 uW at typ | 0.946 | 0.965 | 1.626 .. 1.647 | met |
+| conv_dc: worst code error of eight inputs up to ±0.98 V, in alternating sign | adc_dc (2 samples) | whole circuit, comparator and arrays extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| conv_dc_typ: the same at typ alone | adc_dc (2 samples) | whole circuit, comparator and arrays extracted | ≤ 2 LSB | 0 | | | met |
+| power over the conversions | adc_dc (2 samples) | whole circuit, comparator and arrays extracted | ≤ 4 uW at typ | 1.368 | 1.390 | 2.047 .. 2.067 | met |
 | model_agree: largest code difference of the model against the transistors on the eight inputs | adc_dc (2 samples) | model and whole circuit | ≤ 1 LSB | 0 | 0 | 0 | met |
-| psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | whole circuit, comparator extracted | ≤ 1 LSB | 0 | 0 | 0 | met |
+| psrr: worst code shift under a 30 mV square wave with edges before, during and at the decisions | adc_psrr (2 samples) | whole circuit, comparator and arrays extracted | ≤ 1 LSB | 0 | 0 | 0 | met |
 | offset_cal: offset after calibration | comp_cal (20 samples) | comparator extracted | ±2.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
 | offset_cal_stretch: the same (stretch) | comp_cal (20 samples) | comparator extracted | ±1.5 mV | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | met |
 | noise: preamplifier input-referred noise at decision time | comp_noise (1) | comparator schematic | ≤ 0.5 mV rms | 0.182 | 0.125 | 0.293 | met |
 | decision: worst decision time of trim codes -31, 0 and +31 for 1 mV | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met |
-| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.41 | 60.62 | 59.68 | met |
-| sndr_stretch: the same (stretch) | model_sndr (10 samples) | model | ≥ 58 dB | 60.41 | 60.62 | 59.68 | met |
-| *project* sndr_nominal: the same on the part without mismatch | model_sndr (1) | model | ≥ 56 dB | 60.49 | 60.74 | 59.88 | met |
-| *project* top_low: lowest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≥ -0.1 V | -0.029 .. 0.003 | -0.015 .. -0.014 | -0.005 .. 0.012 | met |
-| *project* top_high: highest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator extracted | ≤ 1.1 V | 0.992 .. 1.000 | 1.030 .. 1.038 | 0.998 .. 1.004 | met |
-| *project* droop: one top plate over the ten trials at ±0.98 V | adc_dc (2 samples) | model characterisation, comparator extracted | ≤ 0.25 LSB | 0.016 | 0.003 | 0.162 .. 0.184 | met |
-| *project* model_residue: model against transistors, differential top plate before each trial | adc_dc (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.072 .. 0.094 | 0.070 .. 0.094 | 0.104 .. 0.146 | met |
-| *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
-| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator extracted | ≤ 30 | 0 .. 1 | 0 .. 1 | 0 .. 1 | met |
+| sndr: -1 dBFS sine of 401 cycles in 4096 samples, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.39 | 60.64 | 59.68 | met |
+| sndr_stretch: the same (stretch) | model_sndr (10 samples) | model | ≥ 58 dB | 60.39 | 60.64 | 59.68 | met |
+| *project* sndr_nominal: the same on the part without mismatch | model_sndr (1) | model | ≥ 56 dB | 60.48 | 60.73 | 59.88 | met |
+| *project* top_low: lowest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator and arrays extracted | ≥ -0.1 V | 0.010 .. 0.011 | 0.001 | 0.017 .. 0.018 | met |
+| *project* top_high: highest top plate from the first tracking on | adc_dc (2 samples) | whole circuit, comparator and arrays extracted | ≤ 1.1 V | 0.982 | 0.984 | 0.981 | met |
+| *project* droop: one top plate over the ten trials at ±0.98 V | adc_dc (2 samples) | model characterisation, comparator and arrays extracted | ≤ 0.25 LSB | 0.016 | 0.003 | 0.157 .. 0.178 | met |
+| *project* model_residue: model against transistors, differential top plate before each trial | adc_dc (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.065 .. 0.101 | 0.064 .. 0.102 | 0.086 .. 0.108 | met |
+| *project* cal_after_reset: trim code change after a reset at k = 12 | adc_reset (3 samples) | whole circuit, comparator and arrays extracted | 0 | 0 | 0 | 0 | met |
+| *project* conv_after_reset: +0.98 V after the second calibration | adc_reset (3 samples) | whole circuit, comparator and arrays extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* cal_in_range: largest trim code of both calibrations | adc_reset (3 samples) | whole circuit, comparator and arrays extracted | ≤ 30 | 0 .. 1 | 0 .. 1 | 0 .. 2 | met |
 | *project* offset_drift: offset at the other temperature extreme with the held code | comp_drift (5 samples) | comparator extracted | ±2.5 mV | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | met |
-| *project* dc_resolved, psrr_resolved, reset_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc, adc_psrr (2 samples), adc_reset (3 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* tri_conv_dc: worst code error of the eight inputs, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* dc_resolved, psrr_resolved, reset_resolved: decisions still balanced 60 ns after the comparator clock | adc_dc, adc_psrr (2 samples), adc_reset (3 samples) | whole circuit, comparator and arrays extracted | 0 | 0 | 0 | 0 | met |
+| *project* tri_conv_dc: worst code error of the eight inputs, tri-level mode | adc_tri (2 samples) | whole circuit, comparator and arrays extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
 | *project* tri_model_agree: model against transistors, tri-level mode | adc_tri (2 samples) | model and whole circuit | ≤ 1 LSB | 0 | 0 | 0 | met |
-| *project* tri_model_residue: differential top plate before each trial, tri-level mode | adc_tri (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.065 | 0.062 .. 0.067 | 0.067 .. 0.092 | met |
-| *project* tri_top_low, tri_top_high: top plates from the first tracking on, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | -0.1 to 1.1 V | 0.011 .. 0.985 | -0.015 .. 0.984 | 0.013 .. 0.985 | met |
-| *project* tri_resolved: decisions still balanced, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
-| *project* tri_power: analog power at 50 kS/s, tri-level mode | adc_tri (2 samples) | whole circuit, comparator extracted | ≤ 0.8 uW at typ | 0.428 | | | met |
-| *project* sndr_tri: the sndr row's sine in tri-level mode, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.40 | 60.63 | 59.65 | met |
-| *project* rate_conv: codes before and after a wait of 100 us with the clock stopped | adc_rate (1) | whole circuit, comparator extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
-| *project* rate_resolved: decisions still balanced, on-demand conversion | adc_rate (1) | whole circuit, comparator extracted | 0 | 0 | 0 | 0 | met |
+| *project* tri_model_residue: differential top plate before each trial, tri-level mode | adc_tri (2 samples) | model and whole circuit | ≤ 0.5 LSB | 0.047 .. 0.096 | 0.046 .. 0.099 | 0.061 .. 0.102 | met |
+| *project* tri_top_low, tri_top_high: top plates from the first tracking on, tri-level mode | adc_tri (2 samples) | whole circuit, comparator and arrays extracted | -0.1 to 1.1 V | 0.019 .. 0.982 | 0.001 .. 0.982 | 0.020 .. 0.981 | met |
+| *project* tri_resolved: decisions still balanced, tri-level mode | adc_tri (2 samples) | whole circuit, comparator and arrays extracted | 0 | 0 | 0 | 0 | met |
+| *project* tri_power: analog power at 50 kS/s, tri-level mode | adc_tri (2 samples) | whole circuit, comparator and arrays extracted | ≤ 0.8 uW at typ | 0.542 |  | 
+| *project* sndr_tri: the sndr row's sine in tri-level mode, worst sample | model_sndr (10 samples) | model | ≥ 56 dB | 60.39 | 60.64 | 59.67 | met |
+| *project* rate_conv: codes before and after a wait of 100 us with the clock stopped | adc_rate (1) | whole circuit, comparator and arrays extracted | ≤ 2 LSB | 0 | 0 | 0 | met |
+| *project* rate_resolved: decisions still balanced, on-demand conversion | adc_rate (1) | whole circuit, comparator and arrays extracted | 0 | 0 | 0 | 0 | met |
 | *project* cal_resolved, drift_resolved: the same in the trip-point searches | comp_cal (20 samples), comp_drift (5 samples) | comparator extracted | 0 | 0 | 0 | 0 | met |
 | decision on the drawn cell alone (signoff/kabsar_comp.toml) | comp_speed (1) | comparator extracted | ≤ 50 ns | 16.1 | 35.5 | 9.0 | met, SIGNOFF PASS |
+| dac_dnl: largest DNL of the drawn array's extracted bit weights (signoff/kabsar_dac.toml) | dac_weights (1) | array extracted | ≤ 0.25 LSB | 0.068 | 0.044 | 0.040 | met, SIGNOFF PASS |
 | logic_bench: failed checks of the controller's bench around the model | logic_tb | RTL and model | 0 | 0 | | | met |
 | logic_reset: unknown outputs after any reset | logic_reset | RTL | 0 | 0 | | | met |
 | flow_route: routing violations | logic_flow | routed controller | 0 | 0 | | | met |
@@ -96,8 +99,8 @@ signoff/kabsar.toml, and the others are the specification's.
 | flow_setup_fast, flow_hold_fast: worst slack, 5% derate | logic_flow | routed controller | ≥ 0 ns | | | 99.236, 0.109 | met |
 
 The datasheet (doc/datasheet.md) gives every figure with its source and run, the power split,
-the modes, the areas and the curves. The SFDR of the model was 80.5 to 83.5, 80.2 to 84.0 and
-80.5 to 84.2 dB at typ, slow and fast (tri-level mode: 80.3 to 83.5, 79.8 to 84.1 and 80.7 to
+the modes, the areas and the curves. The SFDR of the model was 80.7 to 83.5, 79.4 to 83.7 and
+78.5 to 84.5 dB at typ, slow and fast (tri-level mode: 80.9 to 83.5, 79.4 to 83.7 and 78.7 to
 84.3 dB). The eight codes of adc_dc and of adc_tri were exact at every corner and sample (1013,
 10, 870, 153, 727, 296, 583 and 440 for +0.98, -0.98, +0.70, -0.70, +0.42, -0.42, +0.14 and
 -0.14 V), with trim codes of -1 and 0, and adc_rate converted 870 and 296 at every corner.
@@ -105,63 +108,83 @@ comp_cal found raw offsets of 0.91, 0.85 and 1.20 mV rms (largest 1.95 mV), trim
 2, and trim steps of 0.625 to 0.631, 0.533 to 0.538 and 0.713 to 0.724 mV. No deck of the run
 was retried (retried_decks 0 in every run).
 
-The table below sets the figures that moved against the CI run of 79ea233. Between the two, the
-input switches came to share one enable complement, the controller gained the modes and clock
-gates, and every whole-circuit deck and trip-point search runs with a truncation tolerance of 3
-and the fixture with trapezoidal damping of 0.4 (Kabsar design failures, notes 40 and 41). The
-codes, trim codes and every row of the specification held.
+The table below sets the figures that the drawn arrays moved, against the CI run of 35692e7,
+whose arrays were schematics with estimated wire loads (the same figures as the run on
+1b24a94). Between the two, the arrays became the extracted drawing, each plate's units merged
+into one cap_cmim (section 2.3), and the whole-circuit fixture's trapezoidal damping went from
+0.4 to 0.45 (Kabsar design failures, notes 43 to 45). The codes, the trim codes of adc_dc and
+adc_tri, the comparator's own figures and every row held.
 
 | Row or figure | typ: now / before | slow | fast |
 |---|---|---|---|
-| model_residue, worst sample | 0.094 / 0.076 LSB | 0.094 / 0.078 | 0.146 / 0.115 |
-| power (adc_dc) | 0.946 / 0.941 uW | 0.965 / 0.959 | 1.647 / 1.663 |
-| top plates (adc_dc) | -0.029 .. 1.000 / -0.038 .. 1.021 V | -0.015 .. 1.038 / -0.012 .. 1.062 | -0.005 .. 1.004 / -0.020 .. 1.019 |
-| droop, worst sample | 0.016 / 0.016 LSB | 0.003 / 0.003 | 0.184 / 0.190 |
-| routed controller power at 1 MHz | 2.34 uW / | 2.10 / 3.53 | 2.93 / 5.12 |
-| controller cells | 5245 / 4719 um2 | | |
+| power (adc_dc) | 1.368 / 0.946 uW | 1.390 / 0.965 | 2.047 .. 2.067 / 1.626 .. 1.647 |
+| vref power (adc_dc) | 1.110 / 0.688 uW | 1.175 / 0.751 | 1.074 .. 1.078 / 0.653 .. 0.657 |
+| tri_power (adc_tri) | 0.542 / 0.428 uW | 0.514 / 0.398 | 1.273 .. 1.290 / 1.158 .. 1.176 |
+| vref power, tri-level (adc_tri) | 0.286 / 0.171 uW | 0.301 / 0.186 | 0.279 .. 0.280 / 0.164 |
+| analog energy of +0.70 V (adc_rate) | 21.8 / 15.1 pJ | 21.6 / 14.8 | 35.8 / 29.2 |
+| top plates (adc_dc) | 0.010 .. 0.982 / -0.029 .. 1.000 V | 0.001 .. 0.984 / -0.015 .. 1.038 | 0.017 .. 0.981 / -0.005 .. 1.004 |
+| top plates (adc_tri) | 0.019 .. 0.982 / 0.011 .. 0.985 V | 0.001 .. 0.982 / -0.015 .. 0.984 | 0.020 .. 0.981 / 0.013 .. 0.985 |
+| model_residue, worst sample | 0.101 / 0.094 LSB | 0.102 / 0.094 | 0.108 / 0.146 |
+| tri_model_residue, worst sample | 0.096 / 0.065 LSB | 0.099 / 0.067 | 0.102 / 0.092 |
+| droop, worst sample | 0.016 / 0.016 LSB | 0.003 / 0.003 | 0.178 / 0.184 |
+| sndr, worst of 10 samples | 60.39 / 60.41 dB | 60.64 / 60.62 | 59.68 / 59.68 |
+| sndr_tri, worst of 10 samples | 60.39 / 60.40 dB | 60.64 / 60.63 | 59.67 / 59.65 |
+| cal_in_range, largest trim code (adc_reset) | 1 / 1 | 1 / 1 | 2 / 1 |
 
-model_residue grew with the shared complement alone. A hand run of sample 1 at fast on the
-circuit before it, with the new decks, gave 0.099 LSB, as before, and the new circuit gave
-0.146 LSB with the truncation tolerance of 3 and of 1 alike, so the step is the circuit's and
-not the integration's. The transistors' differential top plate before the first trial of
-+0.98 V lies 0.09 mV lower than before, and before the second trial within 7 uV of it; the
-cause was not traced further.
+The reference now also charges the arrays' wiring: 1.14 pF between bottom plates of different
+bits, which bits that switch apart recharge, and 2.65 pF from bottom plates to vss and the
+substrate, most of it to the Metal4 plane under the plates (section 2.3). The reference's share
+grew by 8.4 pJ a conventional conversion over the eight inputs of adc_dc and by 2.3 pJ a
+tri-level one. The top plates, which swung to -0.029 and 1.038 V in the first trials, stayed
+within 0.001 and 0.984 V; the cause was not traced. The SNDR moved by 0.02 dB or less.
 
 No row uses topsw_leak or dac_settle, so signoff does not run them; doc/crossings.md gives
 their figures at the seven crossings (`make crossings` on 24582a2).
 dac_settle at slow, run with signoff sim on the circuit of 8161a71, gave an MSB tau of 5.65 ns,
 a park tau of 19.1 ns, a settling error of 0.0002 LSB, a tracking error of 0.0002 LSB and a top
-plate 22 mV below vss at the start of tracking (schematic).
+plate 22 mV below vss at the start of tracking (schematic). dac_settle's runs at the crossings
+and at slow came before the arrays were drawn; topsw_leak holds no array. dac_settle at typ with the extracted arrays (signoff sim on
+the circuit of b6186b0, whose arrays are those of this run) gave an MSB tau of 6.70 ns, a park
+tau of 2.9 ns, a settling error of 0.0002 LSB and a tracking error of 0.0022 LSB; the crossings
+were not rerun.
 
 ### 2.1 Simulation cost
 
 Every whole-circuit bench prints its MOS count, Newton iterations and CPU time from ngspice's
 own statistics, and `.ci/run` lists them. The table gives the CPU time of each run in the CI run
-on 1b24a94, one thread a run. The whole of `.ci/run` took 1721 s on 8 cores, under the 30-minute
-aim (1928 s on 79ea233); signoff's spec group took 1568 s of it and its faults 142 s, and
-signoff/kabsar_comp.toml ran beside it.
+on c17eea8, one thread a run. The whole of `.ci/run` took 1910 s on 8 cores, **over the
+30-minute aim** (1818 s on 35692e7, before the arrays were extracted, and 1926 s on bb221ae);
+signoff's spec group took 1808 s of it and its faults 84 s, and signoff/kabsar_comp.toml and
+signoff/kabsar_dac.toml ran beside it. The spec group kept all eight cores busy from its first
+minute to its last three runs, so CI can only come under the aim with less CPU, not with
+better packing.
 
 | Bench | Simulated | typ | slow | fast | M MOS evaluations / us |
 |---|---|---|---|---|---|
-| adc_dc, two samples | 178 us | 397, 406 s | 420, 416 s | 379, 380 s | 0.42 .. 0.47 |
-| adc_tri, two samples | 178 us | 398, 414 s | 434, 428 s | 369, 394 s | 0.41 .. 0.47 |
-| adc_rate, one run | 161 us | 132 s | 135 s | 136 s | 0.15 .. 0.17 |
-| adc_psrr, two samples | 192.6 us | 448, 450 s | 446, 444 s | 385, 393 s | 0.45 .. 0.51 |
-| adc_reset, three samples | 64.6 us | 126 .. 132 s | 114 .. 115 s | 99 .. 103 s | 0.34 .. 0.38 |
+| adc_dc, two samples | 178 us | 496, 521 s | 531, 537 s | 480, 460 s | 0.43 .. 0.47 |
+| adc_tri, two samples | 178 us | 408, 415 s | 438, 443 s | 394, 391 s | 0.42 .. 0.47 |
+| adc_rate, one run | 161 us | 136 s | 145 s | 138 s | 0.16 .. 0.17 |
+| adc_psrr, two samples | 192.6 us | 557, 589 s | 496, 496 s | 426, 432 s | 0.46 .. 0.50 |
+| adc_reset, three samples | 64.6 us | 124 .. 133 s | 129 .. 139 s | 119 .. 122 s | 0.35 .. 0.39 |
 
-The whole-circuit runs took 8838 s of CPU in all, 33 runs against 21 on 79ea233 (9207 s). The
-slowest, adc_psrr at typ, took 450 s, 25% of signoff's 30-minute limit. The circuit counts 699
-MOS. XSPICE lowers the truncation tolerance of a circuit that holds the d_cosim controller from
-7 to 1, and the decks raise it to 3, which took 27 to 30% of the Newton iterations away
-(Kabsar design failures, note 40); the shared input-switch complement took 40 MOS away. adc_dc's
-and adc_tri's posts add the model's characterisation and two model runs, about half a minute a
-run. adc_rate's wait of 100 us with the clock stopped costs little, because nothing switches in
-it.
+The whole-circuit runs took 10085 s of CPU in all, against 9373 s on 35692e7. The slowest,
+adc_psrr at typ, took 589 s, 33% of signoff's 30-minute limit and under the 10 CPU minutes that
+the drawn arrays were allowed. The circuit counts 699 MOS. The extracted arrays, merged to one
+cap_cmim a plate, add 2 equations to the circuit's 2625 and 1 to 4% to the Newton iterations
+(adc_dc at typ, sample 1: 116,103 against 111,519; adc_psrr: 132,137 against 130,820); kept unit
+by unit they added 2292 equations and 30% (Kabsar design failures, note 44). The CPU time of a
+Newton iteration rises with the machine's load: adc_dc at typ took 380 to 388 s in a hand run
+beside two other runs, and 496 to 521 s in CI beside seven. XSPICE lowers the truncation
+tolerance of a circuit that holds the d_cosim controller from 7 to 1, and the decks raise it to
+3, which took 27 to 30% of the Newton iterations away (note 40). adc_dc's and adc_tri's posts add
+the model's characterisation and two model runs, about half a minute a run. adc_rate's wait of
+100 us with the clock stopped costs little, because nothing switches in it.
 
 The trip-point searches (kabsar/trip_search.py) run with the same tolerance: a comp_cal run took
-16 to 20 s of CPU (about 27 s on 79ea233) and a comp_drift run 17 to 20 s. model_sndr runs took
-about 40 s each, with the sine converted in both modes. The planted DAC fault reruns the three
-runs of sndr_nominal.
+16 to 23 s of CPU in its ngspice deck and a comp_drift run 17 to 24 s in its two. model_sndr
+runs took about 43 s each, with the sine converted in both modes. The planted DAC fault reruns the three
+runs of sndr_nominal, and the comparator's tail fault, in signoff/kabsar_comp.toml, the three of
+its decision row.
 
 On the first 37 us of adc_dc at typ (calibration and one conversion) the circuit of b0c538e
 took 1.21 million MOS evaluations per simulated microsecond (728 MOS at 1655 Newton iterations
@@ -200,7 +223,7 @@ right. From the bottom up:
 
 Every port is labelled on metal in the top cell. In signoff/kabsar_comp.toml (kind analog) the
 cell passes the kit's KLayout DRC, LVS against spice/kabsar_comp.spice and extraction, and its
-decision row is met at every corner: SIGNOFF PASS in the CI run on 1b24a94. It measures
+decision row is met at every corner: SIGNOFF PASS in the CI run on c17eea8. It measures
 4148 um2 (kabsar_comp.area_um2) and carries 152 fF of wiring capacitance
 (kabsar_comp.wiring_fF); on d089d03, before the tail switches, 33.3 fF of 148 fF was on each
 preamplifier output and 8.15 fF on each latch node. The planted fault tests/faults/layout_trim_bit.patch wires one unit of bit 4 to bit 3 in
@@ -234,13 +257,14 @@ after the comparator. It measures 146.3 x 156.8 um, 22,933 um2 (kabsar_dac.area_
 spice/kabsar_dac.spice is the netlist that LVS compares against the drawing: every unit and
 ring dummy as its own cap_cmim, typed out by spice/gen_dac.py. In signoff/kabsar_dac.toml (kind
 analog, with its own limits file) the cell passes the kit's KLayout DRC, LVS and extraction,
-and its row dac_dnl is met at every corner. benches/dac_weights.sp steps each bottom net in turn
+and its row dac_dnl is met at every corner: SIGNOFF PASS in the CI run on c17eea8.
+benches/dac_weights.sp steps each bottom net in turn
 from vss to vref through 100 Ohm with the top plate floating, and its post takes each bit's
 weight from the top plate's step and prints the extracted array's parasitics. The planted fault
 tests/faults/layout_dac_unit_bit.patch wires one unit of bit 3 to bit 4's line, and lvs fails
 on it.
 
-| Figure (signoff/kabsar_dac.toml, dac_weights, extracted) | typ | slow | fast | Target |
+| Figure (CI run on c17eea8, signoff/kabsar_dac.toml, dac_weights, extracted) | typ | slow | fast | Target |
 |---|---|---|---|---|
 | dac_dnl: largest DNL of the extracted bit weights | 0.068 | 0.044 | 0.040 | ≤ 0.25 LSB |
 | INL of the same weights | 0.050 | 0.038 | 0.036 | LSB |
@@ -276,7 +300,9 @@ make          # the main job: the whole circuit calibrates and converts at typic
 make test     # measurement tests, controller testbench and signoff run on every configuration
 ```
 
-`make layout` draws the comparator into build/layout; the benches and `make test` do it first.
+`make layout` draws the comparator and the DAC array into build/layout and writes the array's
+extracted netlist with its units merged (build/extracted); the benches and `make test` do it
+first.
 The main job takes about 7 minutes of CPU, about half a minute of which is the model's
 characterisation at the typical corner and its conversion of the same eight inputs. CI runs `bash .ci/run`, which
 installs the Python packages and any missing Debian tools, runs `make test`, prints the CPU time
@@ -336,20 +362,26 @@ signoff/kabsar.limits.toml, a locked copy, and signoff/kabsar.toml adds the cell
 and the project's own rows. The drawn comparator has its own configuration,
 signoff/kabsar_comp.toml (kind analog), which includes the locked
 signoff/kabsar_comp.limits.toml and runs DRC, LVS, extraction and the decision row on that cell
-alone. Only a last line of SIGNOFF PASS is signed off. Every row, cell and
+alone. The drawn DAC array has signoff/kabsar_dac.toml (kind analog), which includes
+signoff/kabsar_dac.limits.toml, a limits file of the project's own that no lock holds yet, and
+runs DRC, LVS, extraction and the row dac_dnl on the array alone. Only a last line of SIGNOFF
+PASS is signed off. Every row, cell and
 fault that is not built or not met yet stands in signoff/pending with its reason and best figure,
-and the run then ends SIGNOFF OPEN. The list holds no row, cell or fault; it holds one target of
-the plan that is missed, the power at 1 kS/s in conventional mode (153.6 nW against 150 nW; the
-datasheet, section 6.4). Both configurations ended SIGNOFF PASS in the CI run on 1b24a94, and
-the signoff configurations run side by side (`make signoff`). The stretch rows gate nothing:
+and the run then ends SIGNOFF OPEN. The list holds no row, cell or fault; it holds two targets of
+the plan that are missed: the power at 1 kS/s in conventional mode (160.3 nW against 150 nW; the
+datasheet, section 6.4) and the reference's energy of a tri-level conversion (5.7 pJ against
+3.4 pJ), both of which the drawn arrays' wiring raised. All three configurations ended SIGNOFF PASS in the CI run on c17eea8,
+and the signoff configurations run side by side (`make signoff`). The stretch rows gate nothing:
 offset_cal_stretch is measured by comp_cal and sndr_stretch by model_sndr, and both are met.
-The planted faults are tests/faults/comp_tail_length.patch (row decision),
-tests/faults/dac_port_order.patch (row sndr_nominal, the model's SNDR on the part without
-mismatch, through the model's characterisation of the DAC netlist; three runs instead of the
-thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench),
-tests/faults/logic_tri_stays_mid.patch (row logic_bench: in tri-level mode bit 1 stays on vcm
-after its decision) and, in
-signoff/kabsar_comp.toml, tests/faults/layout_trim_bit.patch (lvs). Two more patches are
+The planted faults are, in signoff/kabsar.toml, tests/faults/dac_port_order.patch (row
+sndr_nominal, the model's SNDR on the part without mismatch, through the model's
+characterisation of the extracted array, which takes the schematic's port order; three runs
+instead of the thirty of the sndr row), tests/faults/logic_trim_n_keep.patch (row logic_bench)
+and tests/faults/logic_tri_stays_mid.patch (row logic_bench: in tri-level mode bit 1 stays on
+vcm after its decision); in signoff/kabsar_comp.toml tests/faults/layout_trim_bit.patch (lvs)
+and tests/faults/comp_tail_length.patch (row decision), which moved there from kabsar.toml so
+that it runs beside the long runs rather than after them; and in signoff/kabsar_dac.toml
+tests/faults/layout_dac_unit_bit.patch (lvs). Two more patches are
 applied by hand to a copy, because as signoff faults they would rerun six long runs each:
 tests/faults/psrr_supply_path.patch, which moves adc_psrr by 4 LSB (doc/failures.md, failure
 14), and tests/faults/model_no_leakage.patch, which drops the model's leakage term. The latter

@@ -66,22 +66,22 @@ The macro is specified over the conditions below. The three corners of every tab
 ## 4. Characteristics
 
 The table gives every figure at every corner with its source and the run that made it. CI is
-the signoff run of `.ci/run` on a clean clone of commit 1b24a94. A range gives the least and
+the signoff run of `.ci/run` on a clean clone of commit c17eea8. A range gives the least and
 greatest value over the mismatch samples of a corner. No block contains a feedback amplifier or
 a self-biased circuit, so no stability or start-up row applies.
 
 | Parameter | Row | Source | Run | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|---|
 | Resolution | | | | 10 | 10 | 10 | bits |
-| DC error, eight inputs to ±0.98 V in alternating sign (2 samples) | conv_dc | extracted comparator, whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 2 LSB |
+| DC error, eight inputs to ±0.98 V in alternating sign (2 samples) | conv_dc | extracted comparator and arrays, whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 2 LSB |
 | Model against transistors, same eight codes (2 samples) | model_agree | model and whole circuit | CI, adc_dc | 0 | 0 | 0 | ≤ 1 LSB |
-| Model against transistors, differential top plate before each trial (2 samples) | model_residue | model and whole circuit | CI, adc_dc | 0.072 .. 0.094 | 0.070 .. 0.094 | 0.104 .. 0.146 | ≤ 0.5 LSB |
-| Top plates from the first tracking on, inputs in alternating sign (2 samples) | top_low, top_high | extracted comparator, whole circuit | CI, adc_dc | -0.029 .. 1.000 | -0.015 .. 1.038 | -0.005 .. 1.004 | -0.1 to 1.1 V |
-| Droop of one top plate over the ten trials at ±0.98 V (2 samples) | droop | extracted comparator, model characterisation | CI, adc_dc | 0.016 | 0.003 | 0.16 .. 0.18 | ≤ 0.25 LSB |
-| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | CI, model_sndr | 60.41 | 60.62 | 59.68 | ≥ 56 dB, stretch 58 dB |
-| SNDR, the same without mismatch | sndr_nominal | model | CI, model_sndr | 60.49 | 60.74 | 59.88 | ≥ 56 dB |
-| SFDR (10 samples) | | model | CI, model_sndr | 80.5 .. 83.5 | 80.2 .. 84.0 | 80.5 .. 84.2 | dB |
-| Code shift under 30 mVpp, 1 MHz on vdd (2 samples) | psrr | extracted comparator, whole circuit | CI, adc_psrr | 0 | 0 | 0 | ≤ 1 LSB |
+| Model against transistors, differential top plate before each trial (2 samples) | model_residue | model and whole circuit | CI, adc_dc | 0.065 .. 0.101 | 0.064 .. 0.102 | 0.086 .. 0.108 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, inputs in alternating sign (2 samples) | top_low, top_high | extracted comparator and arrays, whole circuit | CI, adc_dc | 0.010 .. 0.982 | 0.001 .. 0.984 | 0.017 .. 0.981 | -0.1 to 1.1 V |
+| Droop of one top plate over the ten trials at ±0.98 V (2 samples) | droop | extracted comparator and arrays, model characterisation | CI, adc_dc | 0.016 | 0.003 | 0.16 .. 0.18 | ≤ 0.25 LSB |
+| SNDR, -1 dBFS, 401 cycles in 4096 samples, worst of 10 samples | sndr | model | CI, model_sndr | 60.39 | 60.64 | 59.68 | ≥ 56 dB, stretch 58 dB |
+| SNDR, the same without mismatch | sndr_nominal | model | CI, model_sndr | 60.48 | 60.73 | 59.88 | ≥ 56 dB |
+| SFDR (10 samples) | | model | CI, model_sndr | 80.5 .. 83.5 | 80.7 .. 83.5 | 79.4 .. 83.7 | 78.5 .. 84.5
+| Code shift under 30 mVpp, 1 MHz on vdd (2 samples) | psrr | extracted comparator and arrays, whole circuit | CI, adc_psrr | 0 | 0 | 0 | ≤ 1 LSB |
 | Comparator offset before calibration, rms of 20 samples | | extracted | CI, comp_cal | 0.91 | 0.85 | 1.20 | mV |
 | Comparator offset after calibration (20 samples) | offset_cal | extracted | CI, comp_cal | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | ±2.5 mV, stretch ±1.5 mV |
 | Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | ±2.5 mV |
@@ -89,9 +89,11 @@ a self-biased circuit, so no stability or start-up row applies.
 | Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.182 | 0.125 | 0.293 | ≤ 0.5 mV rms |
 | Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 16.1 | 35.5 | 9.0 | ≤ 50 ns |
 | Comparator energy a decision | | extracted | CI, comp_speed | 0.23 | 0.20 | 0.31 | pJ |
-| Analog power over conversions at 50 kS/s (2 samples) | power | extracted comparator, whole circuit | CI, adc_dc | 0.946 | 0.965 | 1.626 .. 1.647 | ≤ 4 uW at typ |
+| Analog power over conversions at 50 kS/s (2 samples) | power | extracted comparator and arrays, whole circuit | CI, adc_dc | 1.368 | 1.390 | 2.047 .. 2.067 | ≤ 4 uW at typ |
 | Routed controller power at 1 MHz | | routed logic | CI, logic_flow | 2.34 | 2.10 | 2.93 | uW, reported |
-| Trim code after a reset in mid-conversion, change (3 samples) | cal_after_reset | extracted comparator, whole circuit | CI, adc_reset | 0 | 0 | 0 | 0 |
+| Trim code after a reset in mid-conversion, change (3 samples) | cal_after_reset | extracted comparator and arrays, whole circuit | CI, adc_reset | 0 | 0 | 0 | 0 |
+| DNL of the drawn array's extracted bit weights | dac_dnl | extracted array (signoff/kabsar_dac.toml) | CI, dac_weights | 0.068 | 0.044 | 0.040 | ≤ 0.25 LSB |
+| INL of the same weights | | extracted array | CI, dac_weights | 0.050 | 0.038 | 0.036 | LSB |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in a transient, so comp_noise integrates the preamplifier's .noise density at its
@@ -192,22 +194,24 @@ the sndr row in both modes from one characterisation.
 
 | Parameter | Row | Source | Run | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|---|
-| DC error, tri-level, eight inputs (2 samples) | tri_conv_dc | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 2 LSB |
+| DC error, tri-level, eight inputs (2 samples) | tri_conv_dc | extracted comparator and arrays, whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 2 LSB |
 | Model against transistors, tri-level (2 samples) | tri_model_agree | model and whole circuit | CI, adc_tri | 0 | 0 | 0 | ≤ 1 LSB |
-| Model against transistors, top plate before each trial, tri-level (2 samples) | tri_model_residue | model and whole circuit | CI, adc_tri | 0.065 | 0.062 .. 0.067 | 0.067 .. 0.092 | ≤ 0.5 LSB |
-| Top plates from the first tracking on, tri-level (2 samples) | tri_top_low, tri_top_high | extracted comparator, whole circuit | CI, adc_tri | 0.011 .. 0.985 | -0.015 .. 0.984 | 0.013 .. 0.985 | -0.1 to 1.1 V |
-| Unresolved decisions, tri-level (2 samples) | tri_resolved | extracted comparator, whole circuit | CI, adc_tri | 0 | 0 | 0 | 0 |
-| Analog power at 50 kS/s, tri-level (2 samples) | tri_power | extracted comparator, whole circuit | CI, adc_tri | 0.428 | 0.398 | 1.158 .. 1.176 | ≤ 0.8 uW at typ |
-| vref power at 50 kS/s, tri-level (2 samples) | | extracted comparator, whole circuit | CI, adc_tri | 0.171 | 0.186 | 0.164 | uW |
-| SNDR, tri-level, worst of 10 samples | sndr_tri | model | CI, model_sndr | 60.40 | 60.63 | 59.65 | ≥ 56 dB |
-| SFDR, tri-level (10 samples) | | model | CI, model_sndr | 80.3 .. 83.5 | 79.8 .. 84.1 | 80.7 .. 84.3 | dB |
-| DC error before and after the wait | rate_conv | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | ≤ 2 LSB |
-| Unresolved decisions, on-demand | rate_resolved | extracted comparator, whole circuit | CI, adc_rate | 0 | 0 | 0 | 0 |
-| Analog energy of the conversion of +0.70 V, conventional | | extracted comparator, whole circuit | CI, adc_rate | 15.1 | 14.8 | 29.2 | pJ |
-| Static power of the waiting core | | extracted comparator, whole circuit | CI, adc_rate | 10.5 | 0.57 | 575 | nW |
+| Model against transistors, top plate before each trial, tri-level (2 samples) | tri_model_residue | model and whole circuit | CI, adc_tri | 0.047 .. 0.096 | 0.046 .. 0.099 | 0.061 .. 0.102 | ≤ 0.5 LSB |
+| Top plates from the first tracking on, tri-level (2 samples) | tri_top_low, tri_top_high | extracted comparator and arrays, whole circuit | CI, adc_tri | 0.019 .. 0.982 | 0.001 .. 0.982 | 0.020 .. 0.981 | -0.1 to 1.1 V |
+| Unresolved decisions, tri-level (2 samples) | tri_resolved | extracted comparator and arrays, whole circuit | CI, adc_tri | 0 | 0 | 0 | 0 |
+| Analog power at 50 kS/s, tri-level (2 samples) | tri_power | extracted comparator and arrays, whole circuit | CI, adc_tri | 0.542 | 0.514 | 1.273 .. 1.290 | ≤ 0.8 uW at typ |
+| vref power at 50 kS/s, tri-level (2 samples) | | extracted comparator and arrays, whole circuit | CI, adc_tri | 0.171 | 0.286 | 0.301 | 0.279 .. 0.280
+| SNDR, tri-level, worst of 10 samples | sndr_tri | model | CI, model_sndr | 60.39 | 60.64 | 59.67 | ≥ 56 dB |
+| SFDR, tri-level (10 samples) | | model | CI, model_sndr | 80.3 .. 83.5 | 80.9 .. 83.5 | 79.4 .. 83.7 | 78.7 .. 84.3
+| DC error before and after the wait | rate_conv | extracted comparator and arrays, whole circuit | CI, adc_rate | 0 | 0 | 0 | ≤ 2 LSB |
+| Unresolved decisions, on-demand | rate_resolved | extracted comparator and arrays, whole circuit | CI, adc_rate | 0 | 0 | 0 | 0 |
+| Analog energy of the conversion of +0.70 V, conventional | | extracted comparator and arrays, whole circuit | CI, adc_rate | 15.1 | 21.8 | 21.6 | 35.8
+| Static power of the waiting core | | extracted comparator and arrays, whole circuit | CI, adc_rate | 10.5 | 0.57 | 575 | nW |
 
-The vref power of tri-level switching at typ, 0.171 uW, is 3.4 pJ a conversion, against 13.8 pJ
-for conventional switching over the same eight inputs (adc_dc). The static power is taken from
+The vref power of tri-level switching at typ, 0.286 uW, is 5.7 pJ a conversion, against 22.2 pJ
+for conventional switching over the same eight inputs (adc_dc). With schematic arrays it was
+3.4 pJ against 13.8 pJ (CI run on 1b24a94): the reference now also charges the drawn arrays'
+wiring, and the plan's 3.4 pJ stands in signoff/pending (Kabsar design failures, note 43). The static power is taken from
 the transient of the wait, from 10 us after the clock stops to 1 us before it restarts. It is
 nearly all leakage of the core's devices on vdd, which grows by three decades from slow (-20 C)
 to fast (85 C). The codes of adc_tri were those of adc_dc at every corner and sample, and
@@ -222,32 +226,39 @@ controller. The table gives each term at typ with its source in the CI run of se
 
 | Term | Conventional | Tri-level | Source |
 |---|---|---|---|
-| Analog energy of a conversion | 15.1 pJ | 8.6 pJ | adc_rate (+0.70 V); adc_tri, 0.428 uW over 20 us (mean of eight inputs) |
+| Analog energy of a conversion | 21.8 pJ | 10.8 pJ | adc_rate (+0.70 V); adc_tri, 0.542 uW over 20 us (mean of eight inputs) |
 | Controller energy of a conversion | 45.2 pJ | 45.2 pJ | logic_flow, typical Liberty, conventional conversions |
 | Static power of the waiting core | 10.5 nW | 10.5 nW | adc_rate |
 | Controller leakage | 82.8 nW | 82.8 nW | logic_flow, typical Liberty |
-| Power at 50 kS/s | 3.11 uW | 2.78 uW | E fs + P_static |
-| Power at 1 kS/s | 153.6 nW | 147.1 nW | E fs + P_static, target under 150 nW |
+| Power at 50 kS/s | 3.44 uW | 2.90 uW | E fs + P_static |
+| Power at 1 kS/s | 160.3 nW | 149.4 nW | E fs + P_static, target under 150 nW |
 
-Over the eight inputs of adc_dc the conventional analog energy is 18.9 pJ (0.946 uW), which
-puts conventional switching at 157.4 nW at 1 kS/s. The tri-level mode meets the target and the
-conventional mode misses it by 3.6 nW. The controller's leakage is over half of either figure,
+Over the eight inputs of adc_dc the conventional analog energy is 27.4 pJ (1.368 uW), which
+puts conventional switching at 165.9 nW at 1 kS/s. The tri-level mode meets the target by
+0.6 nW and the conventional mode misses it by 10.3 nW. With schematic arrays the two were 147.1
+and 153.6 nW (CI run on 1b24a94); the drawn arrays' wiring added 6.7 pJ to the conversion of
+adc_rate and 2.3 pJ to a tri-level one. The controller's leakage is over half of either figure,
 and the kit's library has one threshold voltage and no flop of lower leakage (Kabsar design failures,
 notes 38 and 39).
 
 ## 7. Power
 
 The analog power over conversions at 50 kS/s is split by supply below (CI, adc_dc, extracted
-comparator in the whole circuit, the higher of the two mismatch samples). Calibration is
+comparator and arrays in the whole circuit, the higher of the two mismatch samples). Calibration is
 excluded. The park of cycle 0 draws from vcm, not from vref, and the preamplifier stops
 conducting at the decision, which took the vdd power at typ from 0.42 to 0.26 uW.
 
 | Supply | typ | slow | fast |
 |---|---|---|---|
 | vdd (comparator, switch drivers, control buffers) | 0.26 uW | 0.20 uW | 0.97 uW |
-| vref (DAC switching and the nMOS switch drive) | 0.69 uW | 0.75 uW | 0.66 uW |
-| vcm (park and top plates) | 0.0001 uW | 0.015 uW | 0.021 uW |
-| Total | 0.95 uW | 0.97 uW | 1.65 uW |
+| vref (DAC switching and the nMOS switch drive) | 1.11 uW | 1.17 uW | 1.08 uW |
+| vcm (park and top plates) | -0.0004 uW | 0.016 uW | 0.021 uW |
+| Total | 1.37 uW | 1.39 uW | 2.07 uW |
+
+The drawn arrays took the vref power at typ from 0.69 uW with schematic arrays (CI run on
+1b24a94) to 1.11 uW: the reference also charges 1.14 pF between bottom plates of different bits
+and 2.65 pF from bottom plates to vss and the substrate (Kabsar design failures, note 43). At
+typ the vcm figure is -0.0004 uW, a net flow back into the source.
 
 The routed controller takes 2.34 uW at the typical Liberty corner (45.2 pJ a conversion and
 82.8 nW of leakage), 2.10 uW at the slow one and 2.93 uW at the fast one, at 1 MHz with a
@@ -297,15 +308,18 @@ signoff run; those above come from the CI run of section 4 (doc/plot_model.py wi
 model_sndr and comp_cal folders).
 
 The short benches were also run at the seven crossings of the ranges of process, supply,
-temperature and passives, outside CI (`make crossings` on 24582a2, whose circuits are those of
-the CI run of section 4). Every row is met at every crossing, and the figures are in
-doc/crossings.md.
+temperature and passives, outside CI (`make crossings` on 24582a2). Every row is met at every
+crossing, and the figures are in doc/crossings.md. That run came before the arrays were drawn:
+comp_speed, comp_cal, comp_noise and topsw_leak hold no array, and their circuits are those of
+the CI run of section 4, but dac_settle simulated the schematic arrays and was not run again at
+the crossings.
 
 ## 10. Open items
 
 Every row of the specification and every project row is built and met at every corner in the
-runs above. signoff/pending holds one target of the plan that is missed, the power at 1 kS/s in
-conventional mode (section 6.4). The following are not covered, and are stated here so that
+runs above. signoff/pending holds two targets of the plan that are missed: the power at 1 kS/s in
+conventional mode (section 6.4) and the reference's energy of a tri-level conversion, 5.7 pJ
+against 3.4 pJ (section 6.3). The following are not covered, and are stated here so that
 they are not taken for covered.
 
 - The switches and control buffers are schematics with estimated wire loads; the comparator
