@@ -155,7 +155,9 @@ own statistics, and `.ci/run` lists them. The table gives the CPU time of each r
 on c17eea8, one thread a run. The whole of `.ci/run` took 1910 s on 8 cores, **over the
 30-minute aim** (1818 s on 35692e7, before the arrays were extracted, and 1926 s on bb221ae);
 signoff's spec group took 1808 s of it and its faults 84 s, and signoff/kabsar_comp.toml and
-signoff/kabsar_dac.toml ran beside it. The spec group kept all eight cores busy from its first
+signoff/kabsar_dac.toml ran beside it. A second clean-clone run, on 754d97b, which changes only
+documents and the text of signoff/pending, gave the same figures and took 1853 s (spec group
+1756 s, whole-circuit runs 9915 s of CPU). The spec group kept all eight cores busy from its first
 minute to its last three runs, so CI can only come under the aim with less CPU, not with
 better packing.
 
@@ -239,8 +241,8 @@ after the comparator. It measures 146.3 x 156.8 um, 22,933 um2 (kabsar_dac.area_
 
 - 1024 units of 2.5 x 2.5 um (9.78 fF as extracted) in a 32 x 32 matrix at a pitch of 4.2 um,
   in a ring of 132 units with both plates on vss. The plates of different bits stand 0.5 um
-  apart, twice the wide-line space, which halved the coupling between bits (Kabsar design
-  failures, note 43);
+  apart, twice the wide-line space; with the column lines alternating between two layers, that
+  cut the coupling between bits from 2.4 to 1.3 pF (Kabsar design failures, note 43);
 - bits by a common-centroid rule: each site pairs with its mirror through the centre, and each
   bit is a regular lattice of pairs over the whole array, so a linear gradient moves no bit's
   weight. b0 and the dummy sit on the two sites that touch the centre. The rows are scrambled
