@@ -13,7 +13,6 @@ units merged into one cap_cmim of the same area and edge length and every
 wiring capacitor kept as extracted."""
 
 import argparse
-import collections
 import math
 import pathlib
 import re
@@ -83,7 +82,7 @@ def merged_netlist(extracted, source):
     kit scales its area draw by 1/sqrt(w l). Netgen merges parallel cap_cmim by area
     and perimeter, so the merged netlist still matches the schematic. Units with
     both plates on one net (the ring) hold no charge and are left out."""
-    groups = collections.OrderedDict()
+    groups = {}
     kept = []
     for line in extracted.splitlines():
         words = line.split()
@@ -96,27 +95,26 @@ def merged_netlist(extracted, source):
                 size[match.group(1)] = float(match.group(2))
             if set(size) != {"w", "l"}:
                 raise ValueError(f"gen_dac: cap_cmim without w and l: {line}")
-            plus, minus = words[1], words[2]
-            area, edge = groups.get((plus, minus), (0.0, 0.0))
-            groups[(plus, minus)] = (area + size["w"] * size["l"], edge + 2 * (size["w"] + size["l"]))
-            if words[0][0] == "X":
-                kept.append(("cap", (plus, minus)))
+            plates = (words[1], words[2])
+            if plates not in groups:
+                # the merged unit takes the place of the first unit of its plates
+                kept.append(plates)
+            area, edge = groups.get(plates, (0.0, 0.0))
+            groups[plates] = (area + size["w"] * size["l"], edge + 2 * (size["w"] + size["l"]))
             continue
-        kept.append(("line", line))
+        kept.append(line)
     if not groups:
         raise ValueError("gen_dac: the extracted netlist holds no cap_cmim")
     out = [f"* kabsar_dac merged by spice/gen_dac.py --merge from {source}:",
            "* each bottom plate's cap_cmim units as one of the same area and edge,",
            "* every wiring capacitor as extracted"]
-    written = set()
-    for kind, item in kept:
-        if kind == "line":
+    for item in kept:
+        if isinstance(item, str):
             out.append(item)
             continue
         plus, minus = item
-        if item in written or plus == minus:
+        if plus == minus:
             continue
-        written.add(item)
         width, length = merged_size(*groups[item])
         out.append(f"Xm_{minus} {plus} {minus} cap_cmim w={width:.6g}u l={length:.6g}u")
     return "\n".join(out) + "\n"
