@@ -157,7 +157,10 @@ on c17eea8, one thread a run. The whole of `.ci/run` took 1910 s on 8 cores, **o
 signoff's spec group took 1808 s of it and its faults 84 s, and signoff/kabsar_comp.toml and
 signoff/kabsar_dac.toml ran beside it. A second clean-clone run, on 754d97b, which changes only
 documents and the text of signoff/pending, gave the same figures and took 1853 s (spec group
-1756 s, whole-circuit runs 9915 s of CPU). The spec group kept all eight cores busy from its first
+1756 s, whole-circuit runs 9915 s of CPU), and a third, on 57f7dbc, whose merged array netlist
+is byte for byte the same, gave the same figures in 1737 s (spec group 1644 s, whole-circuit
+runs 9136 s of CPU, slowest 492 s). Three of the four runs with the drawn arrays were over the
+aim, so it is met only on a quiet machine. The spec group kept all eight cores busy from its first
 minute to its last three runs, so CI can only come under the aim with less CPU, not with
 better packing.
 
