@@ -105,8 +105,8 @@ the modes, the areas and the curves. The SFDR of the model was 80.7 to 83.5, 79.
 10, 870, 153, 727, 296, 583 and 440 for +0.98, -0.98, +0.70, -0.70, +0.42, -0.42, +0.14 and
 -0.14 V), with trim codes of -1 and 0, and adc_rate converted 870 and 296 at every corner.
 comp_cal found raw offsets of 0.91, 0.85 and 1.20 mV rms (largest 1.95 mV), trim codes of -3 to
-2, and trim steps of 0.625 to 0.631, 0.533 to 0.538 and 0.713 to 0.724 mV. No deck of the run
-was retried (retried_decks 0 in every run).
+2, and mean trim steps over codes -8 to +8 of 0.625 to 0.631, 0.533 to 0.538 and 0.713 to
+0.724 mV. No deck of the run was retried (retried_decks 0 in every run).
 
 The table below sets the figures that the drawn arrays moved, against the CI run of 35692e7,
 whose arrays were schematics with estimated wire loads (the same figures as the run on

@@ -85,7 +85,7 @@ a self-biased circuit, so no stability or start-up row applies.
 | Comparator offset before calibration, rms of 20 samples | | extracted | CI, comp_cal | 0.91 | 0.85 | 1.20 | mV |
 | Comparator offset after calibration (20 samples) | offset_cal | extracted | CI, comp_cal | -0.48 .. 0.66 | -0.29 .. 0.46 | -0.76 .. 0.51 | ±2.5 mV, stretch ±1.5 mV |
 | Offset at the other temperature extreme, code held (5 samples) | offset_drift | extracted | CI, comp_drift | -0.12 .. 0.96 | -0.02 .. 0.73 | -0.55 .. 0.34 | ±2.5 mV |
-| Trim step | | extracted | CI, comp_cal | 0.625 .. 0.631 | 0.533 .. 0.538 | 0.713 .. 0.724 | mV |
+| Trim step, mean over codes -8 to +8 | | extracted | CI, comp_cal | 0.625 .. 0.631 | 0.533 .. 0.538 | 0.713 .. 0.724 | mV |
 | Comparator input-referred noise, .noise estimate at decision time | noise | schematic | CI, comp_noise | 0.182 | 0.125 | 0.293 | ≤ 0.5 mV rms |
 | Decision time, 1 mV input, trim codes 0 and ±31 | decision | extracted | CI, comp_speed | 16.1 | 35.5 | 9.0 | ≤ 50 ns |
 | Comparator energy a decision | | extracted | CI, comp_speed | 0.23 | 0.20 | 0.31 | pJ |
@@ -119,9 +119,11 @@ c = 0 to 13. The top-plate switches tie both comparator inputs to vcm, the input
 open and the bottom plates hold the mid-scale code. The first eight cycles only settle the top
 plates, because a reset in mid-conversion can leave them 0.5 V from vcm. In c = 8 to 13 the
 comparator fires once a cycle: the sign at trim code 0, then five magnitude bits from the top,
-each kept while the decision still has the sign of the first. The residual offset then lies
-between 0 and one trim step, on the side of the raw offset. The signed code s (-31 to +31) is
-held on trim_p (s > 0) or trim_n (s < 0) until the next reset, and cal_done rises.
+each kept while the decision still has the sign of the first. The residual offset is then at
+most the gap between neighbouring trim codes. The banks' lowest bits are not exactly binary, so
+that gap can exceed the mean step of section 4, and row offset_cal gives the measured residual.
+The signed code s (-31 to +31) is held on trim_p (s > 0) or trim_n (s < 0) until the next reset,
+and cal_done rises.
 
 The trim step is (Id/gm)(dC/C) of an input pair in weak inversion, so it follows absolute
 temperature. A code found at one temperature extreme holds the offset within the row
