@@ -223,8 +223,8 @@ The table lists each finding with its failing case, severity and fix.
        and 34.4 fF of MIM, so bit 4 weighs about 1.2 units more than bits 0 to 3 together.
      - low
      - None: the extra capacitance is the same on both sides and grows with each bit, so the
-       banks stay monotonic. Neighbouring codes can also lie more than one mean step apart at low
-       codes, which row offset_cal covers.
+       banks stay monotonic. Neighbouring codes can also lie more than one mean step apart where
+       the lowest bits carry, which row offset_cal covers.
      - comp_cal (trim_step_mv, vos_raw_mv); row offset_cal
      - accepted: the 60 calibrations of comp_cal ended at codes -3 to 3 (raw offset 0.64 to
        1.12 mV rms), and the offset after calibration stayed within -0.73 to 0.73 mV
